@@ -1,0 +1,30 @@
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build"
+
+
+@pytest.fixture
+def empty_home(tmp_path, monkeypatch):
+    home = tmp_path / "home"
+    home.mkdir()
+    monkeypatch.setenv("HOME", str(home))
+    return home
+
+
+def netlist(cell):
+    path = BUILD / "netlist" / f"{cell}.spice"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; run make first")
+    return path
+
+
+def klayout(script, env_extra, cwd=ROOT):
+    env = dict(os.environ)
+    env["KLAYOUT_PATH"] = str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout")
+    env.update(env_extra)
+    return subprocess.run(["klayout", "-zz", "-r", str(script)], cwd=cwd, env=env, capture_output=True, text=True)
