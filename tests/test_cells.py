@@ -63,3 +63,31 @@ def test_cascaded_transconductance_against_hand_product(tmp_path):
 def test_tier1_input_capacitance_within_budget(tmp_path):
     found = spice.run(deck("cascaded_cell_input.sp", [netlist("cascaded_cell")]), tmp_path / "run")
     assert spice.require(found, ["cin_ff"], "cascaded_cell_input")["cin_ff"] <= 330
+
+
+def margins(tmp_path, corner, temp, vdd, cascaded):
+    text = deck("cells_margin.sp", [cascaded, netlist("cs_cell")], temp=temp)
+    text = text.replace("mos_tt", f"mos_{corner}").replace(".param vdd=1.2", f".param vdd={vdd}")
+    found = spice.run(text, tmp_path / f"{corner}_{temp}_{vdd}")
+    return spice.require(found, ["margin_m1", "margin_m2", "margin_m3", "margin_mc", "v_gate2"], "cells_margin")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff", "sf", "fs"])
+@pytest.mark.parametrize("temp", [-40, 27, 85])
+def test_saturation_margin_at_low_supply(tmp_path, corner, temp):
+    found = margins(tmp_path, corner, temp, 1.08, netlist("cascaded_cell"))
+    for device in ("m1", "m2", "m3", "mc"):
+        assert found[f"margin_{device}"] >= 0.1, f"{device} at {corner}, {temp} C, 1.08 V"
+
+
+@pytest.mark.parametrize("scale", [2 / 3, 4 / 3])
+def test_m2_bias_does_not_follow_the_load_taper(tmp_path, scale):
+    text = netlist("cascaded_cell").read_text()
+    rl = DESIGN["cells"]["cascaded_cell"]["rl"]
+    scaled = text.replace(f"l={rl['l']:g}e-6", f"l={rl['l'] * scale:.4g}e-6", 1)
+    assert scaled != text
+    copy = tmp_path / "scaled.spice"
+    copy.write_text(scaled)
+    base = margins(tmp_path / "base", "tt", 27, 1.2, netlist("cascaded_cell"))
+    tapered = margins(tmp_path / "taper", "tt", 27, 1.2, copy)
+    assert tapered["v_gate2"] == pytest.approx(base["v_gate2"], abs=0.002)

@@ -1,0 +1,135 @@
+Design review
+=============
+
+This table holds every fault found in the plan of the 3x2 tapered matrix DA, with the case that shows it, the fix and the test or run that covers it. Findings R1 to R11 come from the first review of the plan. Findings C1 to C4 come from the review of the DC coupling added to both gain cells, which was run by a reviewer that had no part in the change and read only the specification and the plan. Findings S1 to S3 come from the second review of the plan. A test named here is in ``tests/`` unless the row says that it is built by a later step, and then ``signoff/pending`` holds it.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The RL termination returns the gate line to vss, so the 20 kohm bias feeds cannot lift it and every M1 is off.
+     - high
+     - The termination returns to vss through a cap_cmim of 20 pF or more, and the termination module codes equation (37) with that block.
+     - An .op run of the whole DA at every corner printing the gate-line level, within 20 mV of the tool's value. Built with the whole DA (pending ``cartis:test:line_bias``).
+   * - R2
+     - The central line has no DC feed and no termination, so M3 is off or, fed from vdd, draws about 55 mA a cell.
+     - high
+     - R6 returns the forward end to vdd, the reverse end is terminated through a cap_cmim, and each M3 gate is DC blocked and fed on its own. cs_cell now holds its block CB and feed RB.
+     - ``test_saturation_margin_at_low_supply`` holds M3 and its cascode in saturation with their own feed at every process corner. The DA-level .op and the tier-1 to tier-2 flatness run come with the whole DA (pending ``cartis:test:line_bias``, ``cartis:cell:central_line``).
+   * - R3
+     - The central line's node capacitance, with the Miller term of a common-source tier 2, leaves S21 near 6 dB.
+     - high
+     - cs_cell is a cascode, and the budget gains a central-line row.
+     - cs_cell is drawn as a cascode and passes LVS. The prediction against ngspice .sp at every corner is built with the sizing and rf steps (pending ``cartis:test:s21_vs_sp``).
+   * - R4
+     - The output line has no back termination, so S22 is about -2 dB.
+     - high
+     - The far end of the output line is terminated through a cap_cmim. See also S2.
+     - S22 of the rf bench on the schematic at every corner. Not built (pending ``cartis:cell:output_line``).
+   * - R5
+     - With R2 = 88 ohm and the DC blocks, S11 misses at 1 GHz.
+     - high
+     - The tool chooses R2 and the R1 and L1 knee from S11 and noise together.
+     - The termination module's hand-worked case and an .ac run of the network. Built with the analysis modules (pending ``cartis:tool:analysis``).
+   * - R6
+     - The average noise figure comes out near 9.5 dB.
+     - high
+     - M1 may take up to 330 fF of the gate-line section, gm1 times the cascaded cell's load exceeds 1, and a shunt-peaking inductor2 is allowed in that load.
+     - ``test_cascaded_transconductance_against_hand_product`` holds gm1 times the load above 1 and the cell's gmT to the product of its small-signal parameters within 15%. The tool's NF against .noise comes with the noise module (pending ``cartis:test:noise``).
+   * - R7
+     - The project's extraction of an inductor-bearing cell would hold under half of Magic's capacitance.
+     - high
+     - The extraction writes each spiral's capacitance as explicit capacitors, and the model leaves it out on request.
+     - ``signoff run`` of the one-spiral trial cell and the spiral capacitance against a hand calculation. Built with the inductor model (pending ``cartis:cell:spiral_test``).
+   * - R8
+     - lEstim and rEstim of the PCell are fixed defaults, so the inductor invariant against them can never pass.
+     - high
+     - L is held to a second spiral formula and R to a hand calculation, and lEstim and rEstim only at the PCell's default geometry.
+     - The inductor model's tests. Built with the inductor model (pending ``cartis:model:inductor2``).
+   * - R9
+     - With a constant-gm bias, resistor corners move S21 by up to 5 dB and the current to 46 mA if R_B is rhigh.
+     - medium
+     - R_B is rppd, the body of the gain-cell loads.
+     - The corner crossings, run once outside CI. Not built (pending ``cartis:cell:bias_cell``, ``cartis:test:corner_crossings``).
+   * - R10
+     - With an empty HOME ngspice cannot find the kit's models.
+     - medium
+     - Every run folder gets a .spiceinit copied at run time from the kit.
+     - ``test_operating_point_with_empty_home`` and CI, which runs with an empty HOME.
+   * - R11
+     - The datasheet and the gmT test read files written only later.
+     - medium
+     - ``make`` extracts the gain cells with ``signoff extract``, and the datasheet is written in ``make test`` after the sign-off run.
+     - ``.ci/run`` on a clean clone. The datasheet writer is not built (pending ``cartis:view:datasheet``).
+
+Review of the DC coupling in the gain cells
+-------------------------------------------
+
+The change puts a cap_cmim between M1's drain and M2's gate in the tier-1 cell, with M2's gate fed from a bias port, and gives the tier-2 cell its own block and feed at M3's gate and a cascode gate port. The reviewer ran one cell at a time in ngspice at tt and at the corners, with an ideal constant-gm bias.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - M1's Miller capacitance through RL loads the gate line: Cin is about 363 fF with RL = 80 ohm at 1 GHz against the 330 fF budget, and 517 fF with 200 ohm, which brings the section cutoff to 12.3 GHz. The three columns load the line unequally, and their input conductance costs 3 to 5 dB of drive at the last gate at 8 GHz.
+     - high
+     - Budget Cin = Cgs + Cgd (1 + gm1 RL_k) for each column and carry its conductance into the gate-line loss; shrink M1 or put a common-gate device under RL. Open until the sizing step.
+     - ``test_tier1_input_capacitance_within_budget``, a listed miss (xfail) at the first-budget sizes.
+   * - C2
+     - With the cascode gate tied straight to vdd, 0.2 to 1 nH of supply wiring gives the tier-2 output a negative conductance (down to -24 mS near 22 GHz with 0.5 nH), so the output line could oscillate although an ideal bench shows nothing.
+     - medium
+     - The cascode gate is fed through RC (rppd, 1 kohm) and decoupled by CD (cap_cmim, 1 pF) inside cs_cell.
+     - ``test_cascode_output_stays_passive_with_supply_inductance`` at 0.2, 0.5 and 1 nH from 0.1 to 30 GHz, with the planted patch ``cascode_gate_direct.patch`` that must drive the conductance negative.
+   * - C3
+     - A fixed 2 pF block against M3 widths scaled by a_k skews the taper by about 3%.
+     - low
+     - The block of cs_cell_k scales with a_k.
+     - A column-ratio check of the output currents at 1 GHz, built with the a_k columns (pending ``cartis:cell:cs_cell_k``).
+   * - C4
+     - The two coupling dividers cost 1.2 to 1.8 dB of S21, and the kit's cap_cmim model carries no bottom-plate capacitance.
+     - low
+     - The sizing budget carries both dividers. The extraction counts the bottom plate's Metal5 capacitance as wiring.
+     - The prediction against .sp on the schematic and extraction (pending ``cartis:test:s21_vs_sp``).
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - M2's gate sits at M1's drain, so the load taper and the supply set M2's bias, and the column meant for the most current is nearly off.
+     - high
+     - cap_cmim CC couples M1's drain to M2's gate, and rhigh RB feeds that gate from the port vb. Fixed in cascaded_cell.
+     - ``test_m2_bias_does_not_follow_the_load_taper`` (RL scaled by 2/3 and 4/3), ``test_saturation_margin_at_low_supply`` (5 process corners, -40, 27 and 85 C, 1.08 V), and the ``cells`` bench run by ``signoff sim`` on the extracted cells at 5 corners and 3 supplies.
+   * - S2
+     - A reverse termination equal to its section impedance, with a choke, cannot give the S22 budget at 1 GHz, and the termination carries signal current.
+     - high
+     - The output line's reverse termination, choke and rfout block are chosen together for S22 from 1 GHz over resistor corners, and the termination's signal current is counted in the gain budget.
+     - S22 of the rf bench. The output line is not built (pending ``cartis:review2:output_match``).
+   * - S3
+     - The extracted netlist gives RF wires and ground returns no inductance, so S21, S11 and NF at 8 GHz can differ on silicon.
+     - high
+     - Series inductance from drawn length is added for RF wires and vss returns in the project's extraction, and a second rf run with it is held to the same limits.
+     - Not built (pending ``cartis:review2:wire_inductance``).

@@ -1,0 +1,46 @@
+# Cartis
+
+Cartis sizes tapered matrix distributed amplifiers on the IHP SG13G2 kit. It is proved on one block, the 3x2 broadband front end (1 to 8 GHz, 50 ohm) that a wake-up or RFID receiver places ahead of its detector, built from sg13_lv_nmos and sg13_lv_pmos at 1.2 V. The tool reads a YAML specification, ngspice gm/ID sweeps at each corner of cornerMOSlv and a matrix shape, and writes the sized schematic, benches, layout scripts and the other views of the block.
+
+The first release is being built. Today the two gain cells of the matrix (the tier-1 cascaded cell and the tier-2 cascode cell) are drawn from a design file, netlisted by xschem, laid out by KLayout scripts and checked by the sign-off. Everything still missing is listed in `signoff/pending`.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | creates `.venv`, installs the package, writes the cell schematics from `design/matrix_da.json` into `build/xschem`, netlists `xschem/*.sch` into `build/netlist`, draws `build/gds/*.gds` and extracts the gain cells with `signoff extract` |
+| `make test` | runs pytest, then `signoff run signoff/matrix_da.toml`, and prints `signoff/pending` |
+
+CI runs both with an empty HOME (`.ci/run`).
+
+## Sign-off
+
+The project is signed off by the machine's `signoff` command, which the project needs but does not contain. A block is signed off only when the last line of `signoff run signoff/matrix_da.toml` reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on the pending list, and nothing is signed off then. `signoff/matrix_da.limits.toml` is an exact copy of the locked specification, which `signoff` compares.
+
+## Tools needed on the machine
+
+| Tool | Use |
+|---|---|
+| ngspice (45) | every simulation, with the kit's OSDI models |
+| xschem | schematics and their netlists |
+| KLayout, with the kit's PCells | layout scripts (`klayout -zz -r`) |
+| Magic and Netgen | extraction and LVS, run by `signoff` |
+| OpenVAF | the Verilog-A model (not built yet) |
+| IHP SG13G2 kit under `PDK_ROOT` | models, PCells, DRC deck |
+| `signoff` | the sign-off |
+| Python 3.11 | the package; its PyPI dependencies are listed in `pyproject.toml` |
+
+Every ngspice run gets a folder of its own with a `.spiceinit` copied at run time from the kit, because the kit's models are loaded from there and CI runs with an empty HOME. xschem needs `~/.xschem` to exist.
+
+## Layout of the repository
+
+| Folder | Content |
+|---|---|
+| `cartis/` | the package |
+| `design/` | the design file with every device size |
+| `xschem/` | cell schematics, written by `cartis views` from the design file |
+| `layout/` | KLayout scripts of the cells |
+| `benches/` | ngspice benches run by `signoff` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest suite; decks and planted faults in `tests/cases/` |
+| `doc/` | the design review and the datasheet sections |
