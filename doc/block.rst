@@ -1,0 +1,112 @@
+The 3x2 tapered matrix DA
+=========================
+
+The amplifier is a matrix of two tiers and three columns. The input drives a gate line that feeds the three tier-1 cells, whose currents add on a tapered central line. The central line feeds the three tier-2 cells, whose currents add on a tapered output line that drives the 50 ohm load. Only kit devices are used, and every inductor is the kit's inductor2.
+
+Parts
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Part
+     - State
+     - Description
+   * - cascaded_cell
+     - drawn
+     - M1 on the gate line, its load RL (rppd) to vdd, and M2 on the central line. CC (cap_cmim) couples M1's drain to M2's gate, and RB (rhigh, about 21 kohm) feeds that gate from the port vb, so that RL sets the gain and the column ratio a_k without moving M2's bias.
+   * - cs_cell
+     - drawn
+     - The cascode of M3 and MC. CB (cap_cmim) blocks the central line from M3's gate, which RB (rhigh) feeds from the port vb. MC's gate is fed from the port vcas through RC (rppd, 1 kohm) and decoupled to vss by CD (cap_cmim, 1 pF), because inductance in a direct supply connection gives the output a negative conductance above 10 GHz.
+   * - spiral_test
+     - drawn
+     - One inductor2 of about 1.1 nH (w = 3 um, s = 2.1 um, d = 60 um, 3 turns) between the ports p and m, inside a ground ring. It is the trial of the project's own extraction.
+   * - gate line
+     - not built
+     - Three LC sections at 50 ohm with half sections at the ends. Each M1 source must return to vss through 0.1 nH or less of drawn wiring.
+   * - RL termination
+     - not built
+     - R1 parallel L1, in series with R2, returned to vss through a cap_cmim of 20 pF or more.
+   * - central line
+     - not built
+     - Section impedance following b_k. R6 terminates the forward end to vdd and feeds the M2 drains. The reverse end is terminated in its section impedance through a cap_cmim.
+   * - output line
+     - not built
+     - Section impedance falling towards rfout. The reverse termination, the choke, the rfout block and the termination's block are sized together as one matching network for S22 from 1 GHz, with the termination at plus and minus 20% for the resistor corners. The reverse termination takes a share of the signal at the low band edge (about 37% of the power at 1 GHz), and the S21 budget counts it.
+   * - bias_cell
+     - not built
+     - Constant-gm reference with a start-up path, its gm-setting resistor in rppd. It feeds the gate line, the vb ports of both cell types and vcas.
+
+Ports of the cells
+------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Port
+     - Function
+   * - cascaded_cell
+     - in
+     - M1 gate, on the gate line
+   * -
+     - out
+     - M2 drain, on the central line
+   * -
+     - vb
+     - M2 gate bias
+   * -
+     - vdd, vss
+     - supply of RL, ground and substrate
+   * - cs_cell
+     - in
+     - central line, DC blocked
+   * -
+     - out
+     - cascode drain, on the output line
+   * -
+     - vb
+     - M3 gate bias
+   * -
+     - vcas
+     - cascode gate supply
+   * -
+     - vss
+     - ground and substrate
+   * - spiral_test
+     - p, m
+     - the spiral's terminals
+   * -
+     - vss
+     - ground ring and the spiral's substrate terminal
+
+Gain cells at the first budget
+------------------------------
+
+The sizes are those of ``design/matrix_da.json``, which the sizing step will replace. The figures come from ``signoff sim signoff/matrix_da.toml cells --corner tt`` on the netlists extracted by ``signoff`` (bench ``benches/cells.sp``). The bench biases each gate from a diode-connected replica with the cell's finger width and holds both outputs at vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 1.2 V, 27 C
+     - Range over 5 process corners and 1.08 to 1.32 V
+   * - M1 current
+     - 2.01 mA
+     - 1.79 to 2.21 mA
+   * - M2 current
+     - 0.76 mA
+     - 0.68 to 0.84 mA
+   * - cs_cell current
+     - 1.50 mA
+     - 1.29 to 1.71 mA
+   * - M1 drain
+     - 1.03 V
+     - 0.92 to 1.15 V
+   * - gmT of cascaded_cell at 2 GHz
+     - 15.4 mS, -18.6 degrees
+     - 14.0 to 17.7 mS
+   * - gm of cs_cell at 2 GHz
+     - 15.1 mS
+     - 14.1 to 16.7 mS
