@@ -2,7 +2,10 @@ PYTHON_BASE ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/matrix_da.toml
-CELLS := cascaded_cell cs_cell
+CELLS := cascaded_cell cs_cell spiral_test
+# cells that signoff extracts; the others hold an inductor2 and get the project's own extraction
+MAGIC_CELLS := cascaded_cell cs_cell
+OWN_CELLS := spiral_test
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 export KLAYOUT_PATH
@@ -10,7 +13,8 @@ export KLAYOUT_PATH
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VIEWS := $(CELLS:%=build/xschem/%.sch)
-EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+EXTRACTED := $(MAGIC_CELLS:%=build/extracted/%.spice)
+OWN_EXTRACTED := $(OWN_CELLS:%=build/pex/%.spice)
 
 .PHONY: all venv views netlists layout extract test clean
 
@@ -27,7 +31,7 @@ $(VENV)/.installed: pyproject.toml
 # schematics are committed in xschem/; the build writes a second copy that the tests compare
 views: $(VIEWS)
 
-$(VIEWS) &: design/matrix_da.json $(VENV)/.installed cartis/views/schematic.py cartis/cells.py
+$(VIEWS) &: design/matrix_da.json $(VENV)/.installed cartis/views/schematic.py cartis/cells.py cartis/design.py
 	$(PYTHON) -m cartis.cli views design/matrix_da.json --folder build/xschem
 
 netlists: $(NETLISTS)
@@ -45,10 +49,13 @@ build/gds/%.gds: layout/%.py layout/lib.py design/matrix_da.json
 	klayout -zz -r $<
 	@test -s $@ || { echo "klayout wrote no layout for $*"; exit 1; }
 
-extract: $(EXTRACTED)
+extract: $(EXTRACTED) $(OWN_EXTRACTED)
 
 $(EXTRACTED) &: $(GDS) $(NETLISTS) $(CONFIG)
-	signoff extract $(CONFIG) $(CELLS)
+	signoff extract $(CONFIG) $(MAGIC_CELLS)
+
+build/pex/spiral_test.spice: build/gds/spiral_test.gds cartis/extract.py cartis/inductor.py extract/strip_inductors.py
+	$(PYTHON) -m cartis.extract spiral_test --gds $< --ports "p m vss" --output $@
 
 test: all
 	$(PYTHON) -m pytest -q

@@ -17,6 +17,7 @@ NMOS = "sg13g2_pr/sg13_lv_nmos.sym"
 RPPD = "sg13g2_pr/rppd.sym"
 RHIGH = "sg13g2_pr/rhigh.sym"
 CMIM = "sg13g2_pr/cap_cmim.sym"
+INDUCTOR = "sg13g2_pr/inductor.sym"
 
 CELLS = {
     "cascaded_cell": {
@@ -38,6 +39,12 @@ CELLS = {
             Device("RB", "res", RHIGH, "rhigh", "rb", ("vb", "g3")),
             Device("RC", "res", RPPD, "rppd", "rc", ("vcas", "gc")),
             Device("CD", "cap", CMIM, "cap_cmim", "cd", ("gc", "vss")),
+        ),
+    },
+    "spiral_test": {
+        "ports": ("p", "m", "vss"),
+        "devices": (
+            Device("L1", "ind", INDUCTOR, "inductor2", "l1", ("p", "m", "vss")),
         ),
     },
 }

@@ -1,7 +1,7 @@
 import json
 from pathlib import Path
 
-DEVICE_KEYS = {"mos": ("w", "l", "ng"), "res": ("w", "l"), "cap": ("w", "l")}
+DEVICE_KEYS = {"mos": ("w", "l", "ng"), "res": ("w", "l"), "cap": ("w", "l"), "ind": ("w", "s", "d", "nr_r")}
 
 
 class DesignError(ValueError):
@@ -34,6 +34,6 @@ def device(path, cell, name, kind, entry):
             raise DesignError(f"{where} = {value!r} is not a number")
         if value <= 0:
             raise DesignError(f"{where} = {value!r} must be positive")
-        if key == "ng" and value != int(value):
+        if key in ("ng", "nr_r") and value != int(value):
             raise DesignError(f"{where} = {value!r} must be a whole number")
     return entry

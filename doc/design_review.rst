@@ -49,12 +49,12 @@ First review of the plan
      - The project's extraction of an inductor-bearing cell would hold under half of Magic's capacitance.
      - high
      - The extraction writes each spiral's capacitance as explicit capacitors, and the model leaves it out on request.
-     - ``signoff run`` of the one-spiral trial cell and the spiral capacitance against a hand calculation. Built with the inductor model (pending ``cartis:cell:spiral_test``).
+     - ``signoff run`` passes drc, lvs and pex of spiral_test on the project's own netlist, and ``test_spiral_capacitance_against_hand_calculation`` holds the written capacitance to a hand calculation within 20%.
    * - R8
      - lEstim and rEstim of the PCell are fixed defaults, so the inductor invariant against them can never pass.
      - high
      - L is held to a second spiral formula and R to a hand calculation, and lEstim and rEstim only at the PCell's default geometry.
-     - The inductor model's tests. Built with the inductor model (pending ``cartis:model:inductor2``).
+     - ``tests/test_inductor.py``: L against a segment summation within 10% at the gate-line spiral, R against a hand calculation within 5%, and L and R against lEstim and rEstim at the PCell default (L misses by 53%, a listed miss).
    * - R9
      - With a constant-gm bias, resistor corners move S21 by up to 5 dB and the current to 46 mA if R_B is rhigh.
      - medium

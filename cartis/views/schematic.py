@@ -13,6 +13,7 @@ PIN_OFFSETS = {
     "mos": ((20, -30), (-20, 0), (20, 30), (20, 0)),
     "res": ((0, -30), (0, 30)),
     "cap": ((0, -30), (0, 30)),
+    "ind": ((0, -30), (0, 30), (30, 30)),
 }
 SPACING = 200
 
@@ -26,6 +27,9 @@ def attributes(device, size):
         return f"l={um(size['l'])} w={um(size['w'])} ng={int(size['ng'])} m=1 model={device.model} spiceprefix=X"
     if device.kind == "res":
         return f"w={size['w']:g}e-6 l={size['l']:g}e-6 model={device.model} body=vss spiceprefix=X b=0 m=1"
+    if device.kind == "ind":
+        return (f"m=1 value=1n footprint=1206 device={device.model} spiceprefix=X "
+                f"w={size['w']:g}e-6 s={size['s']:g}e-6 d={size['d']:g}e-6 nr_r={int(size['nr_r'])}")
     return f"model={device.model} w={size['w']:g}e-6 l={size['l']:g}e-6 m=1 spiceprefix=X"
 
 
