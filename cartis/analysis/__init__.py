@@ -1,0 +1,1 @@
+"""The analysis of the reference, one module a topic."""
