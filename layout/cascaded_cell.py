@@ -2,14 +2,11 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from lib import Box, Drawing, guard_ring, load_cell, mim, mos, resistor  # noqa: E402
+from lib import Box, begin, guard_ring, mim, mos, resistor  # noqa: E402
 
-NAME = os.environ.get("CARTIS_CELL", "cascaded_cell")
-OUTPUT = os.environ.get("CARTIS_GDS", f"build/gds/{NAME}.gds")
 MODEL = "sg13_lv_nmos"
 
-size = load_cell(NAME)
-drawing = Drawing(NAME)
+NAME, OUTPUT, size, drawing = begin("cascaded_cell")
 
 # input device and output device side by side
 m1 = mos(drawing, 0.0, 0.0, MODEL, size["m1"]["w"], size["m1"]["l"], size["m1"]["ng"])

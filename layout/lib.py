@@ -43,6 +43,13 @@ def load_cell(name):
         raise LayoutError(f"{design_file()}: no entry cells.{name}")
 
 
+def begin(default_name):
+    """The cell's name, its output path, its design entry and an empty drawing."""
+    name = os.environ.get("CARTIS_CELL", default_name)
+    output = os.environ.get("CARTIS_GDS", f"build/gds/{name}.gds")
+    return name, output, load_cell(name), Drawing(name)
+
+
 class Box:
     """A rectangle in um."""
 

@@ -2,13 +2,10 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from lib import Box, Drawing, guard_ring, load_cell  # noqa: E402
+from lib import Box, begin, guard_ring  # noqa: E402
 
-NAME = os.environ.get("CARTIS_CELL", "spiral_test")
-OUTPUT = os.environ.get("CARTIS_GDS", f"build/gds/{NAME}.gds")
-
-size = load_cell(NAME)["l1"]
-drawing = Drawing(NAME)
+NAME, OUTPUT, entry, drawing = begin("spiral_test")
+size = entry["l1"]
 
 # the spiral, leads pointing down
 spiral = drawing.pcell("inductor2", {"w": f"{size['w']:.3f}u", "s": f"{size['s']:.3f}u", "d": f"{size['d']:.3f}u",
