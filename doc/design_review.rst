@@ -39,7 +39,7 @@ First review of the plan
      - With R2 = 88 ohm and the DC blocks, S11 misses at 1 GHz.
      - high
      - The tool chooses R2 and the R1 and L1 knee from S11 and noise together.
-     - The termination module's hand-worked case and an .ac run of the network. Built with the analysis modules (pending ``cartis:tool:analysis``).
+     - The termination cases in ``tests/cases/analysis/termination`` (the reference's 250 and 88 ohm worked by hand at 1, 4 and 8 GHz) and ``test_agrees_with_ac_of_kit_parts``, which runs the network of rppd, inductor2 and cap_cmim in ngspice .ac and holds the module within 2% at 1, 4 and 8 GHz. The choice of R1, R2 and L1 from S11 and noise comes with the sizing (pending ``cartis:tool:size``).
    * - R6
      - The average noise figure comes out near 9.5 dB.
      - high

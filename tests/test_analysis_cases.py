@@ -30,7 +30,6 @@ def close(found, expected, tolerance):
     return math.isclose(float(np.real(found)), float(expected), rel_tol=tolerance, abs_tol=tolerance * 1e-12)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the noise, linearity and termination modules are not in main yet")
 def test_every_module_has_a_case():
     modules = {load(path)["module"] for path in FILES}
     assert {"taper", "gain_cell", "gain", "noise", "linearity", "termination", "stability"} <= modules

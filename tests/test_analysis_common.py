@@ -57,3 +57,9 @@ def test_least_and_greatest_in_both_orders():
     assert common.least(np.array([2.0, 3.0, 1.0]), where) == (1.0, 3.0)
     assert common.greatest(np.array([3.0, 1.0, 2.0]), where) == (3.0, 1.0)
     assert common.greatest(np.array([1.0, 2.0, 3.0]), where) == (3.0, 3.0)
+
+
+def test_vector_lower_bound_is_exclusive():
+    assert common.vector({"f": [1e-9, 2.0]}, "f", above=0).tolist() == [1e-9, 2.0]
+    with pytest.raises(common.AnalysisError, match="input f must hold only values above 0"):
+        common.vector({"f": [2.0, 0.0]}, "f", above=0)

@@ -37,7 +37,7 @@ def number(inputs, name, minimum=None, maximum=None, above=None, below=None, int
     return value
 
 
-def vector(inputs, name, length=None, complex_values=False):
+def vector(inputs, name, length=None, complex_values=False, above=None):
     """inputs[name] as a 1-D numpy array of finite numbers, or an AnalysisError that names the input."""
     if not isinstance(inputs, dict):
         raise AnalysisError(f"inputs must be a table, not {type(inputs).__name__}")
@@ -53,6 +53,8 @@ def vector(inputs, name, length=None, complex_values=False):
         raise AnalysisError(f"input {name} holds a value that is not a finite number")
     if length is not None and values.size != length:
         raise AnalysisError(f"input {name} has {values.size} values, not {length}")
+    if above is not None and np.any(values.real <= above):
+        raise AnalysisError(f"input {name} must hold only values above {above!r}")
     return values
 
 

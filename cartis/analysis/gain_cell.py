@@ -49,9 +49,7 @@ def transconductance(inputs):
     cgd2 = number(inputs, "cgd2", minimum=0)
     cc = number(inputs, "cc", above=0)
     rb = number(inputs, "rb", above=0)
-    frequency = vector(inputs, "frequency")
-    if np.any(frequency <= 0):
-        raise AnalysisError("input frequency must hold only values above 0")
+    frequency = vector(inputs, "frequency", above=0)
 
     # c_drain and c_gate2 are the whole capacitance of each node to AC ground, cgd1 and cgd2
     # included, because the output is shorted and the gate is driven from an ideal source
@@ -91,9 +89,7 @@ def column_loads(inputs):
     rl = number(inputs, "rl", above=0)
     l_load = number(inputs, "l_load", minimum=0)
     gds1 = number(inputs, "gds1", minimum=0)
-    a = vector(inputs, "a")
-    if np.any(a <= 0):
-        raise AnalysisError("input a must hold only values above 0")
+    a = vector(inputs, "a", above=0)
 
     # equations (9) and (10): RL and its inductance scale with a_k
     scaled = a * rl
