@@ -21,7 +21,7 @@ Parts
      - The cascode of M3 and MC. CB (cap_cmim) blocks the central line from M3's gate, which RB (rhigh) feeds from the port vb. MC's gate is fed from the port vcas through RC (rppd, 1 kohm) and decoupled to vss by CD (cap_cmim, 1 pF), because inductance in a direct supply connection gives the output a negative conductance above 10 GHz.
    * - spiral_test
      - drawn
-     - One inductor2 of about 1.1 nH (w = 3 um, s = 2.1 um, d = 60 um, 3 turns) between the ports p and m, inside a ground ring. It is the trial of the project's own extraction.
+     - One inductor2 of about 1.0 nH (w = 8 um, s = 2.1 um, d = 112 um, 2 turns, as in ``design/matrix_da.json``) between the ports p and m, inside a ground ring. It is the trial of the project's own extraction.
    * - gate line
      - not built
      - Three LC sections at 50 ohm with half sections at the ends. Each M1 source must return to vss through 0.1 nH or less of drawn wiring.
@@ -30,7 +30,7 @@ Parts
      - R1 parallel L1, in series with R2, returned to vss through a cap_cmim of 20 pF or more.
    * - central line
      - not built
-     - Section impedance following b_k. R6 terminates the forward end to vdd and feeds the M2 drains. The reverse end is terminated in its section impedance through a cap_cmim.
+     - Section impedance following b_k. R6 terminates the forward end to vdd and feeds the M2 drains. The reverse end is open, because the current-ratio taper sends every column's current forward only into an open end.
    * - output line
      - not built
      - Section impedance falling towards rfout. The reverse termination, the choke, the rfout block and the termination's block are sized together as one matching network for S22 from 1 GHz, with the termination at plus and minus 20% for the resistor corners. The reverse termination takes a share of the signal at the low band edge (about 37% of the power at 1 GHz), and the S21 budget counts it.

@@ -39,7 +39,7 @@ First review of the plan
      - With R2 = 88 ohm and the DC blocks, S11 misses at 1 GHz.
      - high
      - The tool chooses R2 and the R1 and L1 knee from S11 and noise together.
-     - The termination cases in ``tests/cases/analysis/termination`` (the reference's 250 and 88 ohm worked by hand at 1, 4 and 8 GHz) and ``test_agrees_with_ac_of_kit_parts``, which runs the network of rppd, inductor2 and cap_cmim in ngspice .ac and holds the module within 2% at 1, 4 and 8 GHz. The choice of R1, R2 and L1 from S11 and noise comes with the sizing (pending ``cartis:tool:size``).
+     - The termination cases in ``tests/cases/analysis/termination`` (the reference's 250 and 88 ohm worked by hand at 1, 4 and 8 GHz) and ``test_agrees_with_ac_of_kit_parts``, which runs the network of rppd, inductor2 and cap_cmim in ngspice .ac and holds the module within 2% at 1, 4 and 8 GHz. The choice of R1, R2 and L1 from S11 and noise comes with the sizing (pending ``cartis:chain:size``).
    * - R6
      - The average noise figure comes out near 9.5 dB.
      - high
@@ -89,17 +89,17 @@ The change puts a cap_cmim between M1's drain and M2's gate in the tier-1 cell, 
      - M1's Miller capacitance through RL loads the gate line: Cin is about 363 fF with RL = 80 ohm at 1 GHz against the 330 fF budget, and 517 fF with 200 ohm, which brings the section cutoff to 12.3 GHz. The three columns load the line unequally, and their input conductance costs 3 to 5 dB of drive at the last gate at 8 GHz.
      - high
      - Budget Cin = Cgs + Cgd (1 + gm1 RL_k) for each column and carry its conductance into the gate-line loss; shrink M1 or put a common-gate device under RL. Open until the sizing step.
-     - ``test_tier1_input_capacitance_within_budget``, a listed miss (xfail) at the first-budget sizes. Runs: ``review/coupling_change/r04_*``, ``r13_*``.
+     - ``test_tier1_input_capacitance_within_budget``, a listed miss (xfail) at the first-budget sizes. Runs: ``doc/review/coupling_change/r04_*``, ``r13_*``.
    * - C2
      - With the cascode gate tied straight to vdd, 0.2 to 1 nH of supply wiring gives the tier-2 output a negative conductance (down to -24 mS near 22 GHz with 0.5 nH), so the output line could oscillate although an ideal bench shows nothing.
      - medium
      - The cascode gate is fed through RC (rppd, 1 kohm) and decoupled by CD (cap_cmim, 1 pF) inside cs_cell.
-     - ``test_cascode_output_stays_passive_with_supply_inductance`` at 0.2, 0.5 and 1 nH from 0.1 to 30 GHz, with the planted patch ``cascode_gate_direct.patch`` that must drive the conductance negative. Runs: ``review/coupling_change/r07_*`` to ``r09_*``.
+     - ``test_cascode_output_stays_passive_with_supply_inductance`` at 0.2, 0.5 and 1 nH from 0.1 to 30 GHz, with the planted patch ``cascode_gate_direct.patch`` that must drive the conductance negative. Runs: ``doc/review/coupling_change/r07_*`` to ``r09_*``.
    * - C3
      - A fixed 2 pF block against M3 widths scaled by a_k skews the taper by about 3%.
      - low
      - The block of cs_cell_k scales with a_k.
-     - A column-ratio check of the output currents at 1 GHz, built with the a_k columns (pending ``cartis:cell:cs_cell_k``). Run: ``review/coupling_change/r10_*``.
+     - A column-ratio check of the output currents at 1 GHz, built with the a_k columns (pending ``cartis:cell:cs_cell_k``). Run: ``doc/review/coupling_change/r10_*``.
    * - C4
      - The two coupling dividers cost 1.2 to 1.8 dB of S21, and the kit's cap_cmim model carries no bottom-plate capacitance.
      - low
@@ -127,9 +127,9 @@ Second review of the plan
      - Held. The line alone gives -8.4 dB at 1 GHz in either taper direction, and a 10 nH choke with large blocks gives -5.5 to -7.0 dB. With the termination at 0.8 and 1.2 times its value and the choke, rfout block and termination block searched together, the best worst case from 1 to 8 GHz is about -10.1 dB (112.5 ohm, 8 nH, 4.48 pF rfout block, 1.99 pF termination block). The reverse termination takes 37% (impedance falling forward) or 73% (rising) of the output power at 1 GHz, which costs about 2 dB or 5.7 dB of S21.
      - high
      - The output line's impedance falls towards rfout. Its reverse termination, choke, rfout block and termination block are sized together as one matching network against the termination at plus and minus 20%, and the S21 budget counts the termination's share of the signal. With those parts alone about -10 dB is reachable, so a matching element is added or the -11 dB budget row is replaced by -10 dB in the sizing step.
-     - S22 of the rf bench. The output line is not built (pending ``cartis:review2:output_match``). Runs: ``review/second_review/c2_*``.
+     - S22 of the rf bench. The output line is not built (pending ``cartis:review2:output_match``). Runs: ``doc/review/second_review/c2_*``.
    * - S3
      - Held in kind, half in size. With 0.2 nH in the source return of a 2 mA M1 the input conductance at 8 GHz is 1.8 mS (207 fF device) to 3.1 mS (311 fF device), against the 5.3 mS of the case, because only the gate-to-source part of the input capacitance is degenerated. That is 0.4 to 0.6 dB a cell, 1.1 to 1.9 dB for three. The kit's RF mode (rfmode=1) adds about 35 ohm of gate resistance, which gives more loss at 8 GHz than 0.2 nH does.
      - high
      - Each M1 source returns to vss through 0.1 nH or less. The project's extraction adds series inductance from drawn length for RF wires and vss returns, the gate-line budget counts G = w^2 gm Ls Cgs a cell, and the rf bench states whether it uses rfmode=1.
-     - Not built (pending ``cartis:review2:wire_inductance``). Runs: ``review/second_review/c3_*``.
+     - Not built (pending ``cartis:review2:wire_inductance``). Runs: ``doc/review/second_review/c3_*``.

@@ -1,17 +1,14 @@
-"""Two-port stability factors and the Touchstone reader that feeds them."""
+"""Two-port stability factors, from S-parameters that scikit-rf reads."""
 
 import re
+import warnings
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+import skrf
 
 from .common import AnalysisError, greatest, least, vector
-
-NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
-UNITS = {"hz": 1.0, "khz": 1e3, "mhz": 1e6, "ghz": 1e9}
-FORMATS = ("ri", "ma", "db")
-PARAMETERS = ("s", "y", "z", "h", "g")
 
 
 @dataclass(frozen=True)
@@ -65,9 +62,7 @@ def factors(inputs):
 def touchstone(inputs):
     """Frequency (Hz), s11, s21, s12, s22, the reference impedance z0 and the header comments of an .s2p file.
 
-    The file is Touchstone version 1 as ngspice's wrs2p writes it: comment lines, one options line
-    (# unit parameter format R z0, with the defaults GHz S MA R 50) and one row of nine numbers a
-    frequency. The result can be passed to factors() as it is."""
+    scikit-rf reads the file. The result can be passed to factors() as it is."""
     path = file_name(inputs)
     if not path.is_file():
         raise AnalysisError(f"{path}: no such file")
@@ -77,43 +72,31 @@ def touchstone(inputs):
     if match.group(1) != "2":
         raise AnalysisError(f"{path}: a {match.group(1)}-port file, and only two-port files are read")
 
-    header, options, rows = [], None, []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
-        where = f"{path}: line {number}"
-        text, _, comment = line.partition("!")
-        text = text.strip()
-        if not text:
-            if options is None and comment.strip():
-                header.append(comment.strip())
-            continue
-        if text.startswith("["):
-            raise AnalysisError(f"{where}: Touchstone 2.0 keyword {text.split()[0]} is not read")
-        if text.startswith("#"):
-            # the format allows repeated options lines and uses the first
-            if options is None:
-                options = read_options(text, where)
-            continue
-        if options is None:
-            raise AnalysisError(f"{where}: data before the options line (# unit S format R z0)")
-        rows.append(read_row(text, where, rows[-1][0] if rows else None))
+    # scikit-rf reads some faults with only a warning (frequencies out of order), so a warning fails here
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("error")
+            network = skrf.Network(str(path))
+    except Exception as error:
+        raise AnalysisError(f"{path}: scikit-rf could not read it ({type(error).__name__}: {error})") from None
 
-    if options is None:
-        raise AnalysisError(f"{path}: no options line (# unit S format R z0)")
-    if not rows:
-        raise AnalysisError(f"{path}: no data rows after the options line")
+    # it also takes a short row into the next one, so the numbers are counted: nine a frequency
+    numbers = sum(len(line.partition("!")[0].split()) for line in path.read_text(errors="replace").splitlines()
+                  if line.partition("!")[0].strip() and not line.lstrip().startswith("#"))
+    if network.nports != 2 or numbers != 9 * network.f.size:
+        raise AnalysisError(f"{path}: {numbers} numbers for {network.f.size} frequencies, "
+                            f"where a two-port table holds 9 a frequency")
+    if network.f.size == 0 or network.f[0] < 0 or np.any(np.diff(network.f) <= 0):
+        raise AnalysisError(f"{path}: frequencies must start at 0 or above and rise from row to row")
+    z0 = np.unique(network.z0)
+    if z0.size != 1 or z0[0].imag != 0 or z0[0].real <= 0:
+        raise AnalysisError(f"{path}: reference impedance {z0.tolist()} is not one real value above 0")
+    if not np.all(np.isfinite(network.s)):
+        raise AnalysisError(f"{path}: a parameter is not a finite number")
 
-    scale, form, z0 = options
-    data = np.array(rows)
-    pairs = {}
-    for column, name in enumerate(("s11", "s21", "s12", "s22")):
-        first, second = data[:, 1 + 2 * column], data[:, 2 + 2 * column]
-        if form == "ri":
-            pairs[name] = first + 1j * second
-        elif form == "ma":
-            pairs[name] = first * np.exp(1j * np.radians(second))
-        else:
-            pairs[name] = 10 ** (first / 20) * np.exp(1j * np.radians(second))
-    return {"frequency": data[:, 0] * scale, **pairs, "z0": z0, "header": header}
+    header = [line.strip() for line in (network.comments or "").splitlines() if line.strip()]
+    return {"frequency": network.f.copy(), "s11": network.s[:, 0, 0], "s21": network.s[:, 1, 0],
+            "s12": network.s[:, 0, 1], "s22": network.s[:, 1, 1], "z0": float(z0[0].real), "header": header}
 
 
 def file_name(inputs):
@@ -125,52 +108,3 @@ def file_name(inputs):
     if not isinstance(value, (str, Path)) or not str(value).strip():
         raise AnalysisError(f"input path = {value!r} is not a file name")
     return Path(value)
-
-
-def read_options(text, where):
-    unit, parameter, form, z0 = "ghz", "s", "ma", 50.0
-    tokens = text[1:].split()
-    position = 0
-    while position < len(tokens):
-        token = tokens[position].lower()
-        if token in UNITS:
-            unit = token
-        elif token in PARAMETERS:
-            parameter = token
-        elif token in FORMATS:
-            form = token
-        elif token == "r":
-            if position + 1 == len(tokens):
-                raise AnalysisError(f"{where}: the options line gives R without a value")
-            z0 = read_number(tokens[position + 1], where)
-            if z0 <= 0:
-                raise AnalysisError(f"{where}: reference impedance R {tokens[position + 1]} must be above 0")
-            position += 1
-        else:
-            raise AnalysisError(f"{where}: unknown option {tokens[position]!r} in the options line")
-        position += 1
-    if parameter != "s":
-        raise AnalysisError(f"{where}: the file holds {parameter.upper()} parameters, and only S parameters are read")
-    return UNITS[unit], form, z0
-
-
-def read_row(text, where, previous):
-    tokens = text.split()
-    if len(tokens) < 9:
-        raise AnalysisError(f"{where}: short row of {len(tokens)} numbers, a two-port row holds 9")
-    if len(tokens) > 9:
-        raise AnalysisError(f"{where}: row of {len(tokens)} numbers, a two-port row holds 9")
-    values = [read_number(token, where) for token in tokens]
-    if values[0] < 0:
-        raise AnalysisError(f"{where}: negative frequency {tokens[0]}")
-    if previous is not None and values[0] <= previous:
-        raise AnalysisError(f"{where}: frequency {tokens[0]} does not exceed the row before it "
-                            f"(noise parameter blocks are not read)")
-    return values
-
-
-def read_number(token, where):
-    value = float(token) if NUMBER.match(token) else None
-    if value is None or not np.isfinite(value):
-        raise AnalysisError(f"{where}: {token!r} is not a finite number")
-    return value

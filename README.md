@@ -28,7 +28,7 @@ The project is signed off by the machine's `signoff` command, which the project 
 | OpenVAF | the Verilog-A model (not built yet) |
 | IHP SG13G2 kit under `PDK_ROOT` | models, PCells, DRC deck |
 | `signoff` | the sign-off |
-| Python 3.11 | the package; its PyPI dependencies are listed in `pyproject.toml` |
+| Python 3.11 or later | the package; its PyPI dependencies are listed in `pyproject.toml` |
 
 Every ngspice run gets a folder of its own with a `.spiceinit` copied at run time from the kit, because the kit's models are loaded from there and CI runs with an empty HOME. xschem needs `~/.xschem` to exist.
 
@@ -43,4 +43,4 @@ Every ngspice run gets a folder of its own with a `.spiceinit` copied at run tim
 | `benches/` | ngspice benches run by `signoff` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest suite; decks and planted faults in `tests/cases/` |
-| `doc/` | the design review and the datasheet sections |
+| `doc/` | the design review with the decks of its runs (`doc/review/`), the block description and the inductor model |

@@ -1,6 +1,6 @@
 # Review runs
 
-Decks and results of the runs behind the design review (doc/design_review.rst). They were run once in folders outside the project tree, with the kit's .spiceinit beside each deck, and are kept as they ran, so the generators name those folders. They check the plan with ideal lines, sources and bias, and are not benches of the block.
+Decks and results of the runs behind the design review (the Design review table in doc/). They were run once in folders outside the project tree, with the kit's .spiceinit beside each deck, and are kept as they ran, so the generators name those folders. They check the plan with ideal lines, sources and bias, and are not benches of the block.
 
 | Folder | Rows | What was run |
 |---|---|---|
