@@ -16,9 +16,9 @@ VIEWS := $(CELLS:%=build/xschem/%.sch)
 EXTRACTED := $(MAGIC_CELLS:%=build/extracted/%.spice)
 OWN_EXTRACTED := $(OWN_CELLS:%=build/pex/%.spice)
 
-.PHONY: all venv views netlists layout extract test clean
+.PHONY: all venv sweep views netlists layout extract test clean
 
-all: venv views netlists layout extract
+all: venv sweep views netlists layout extract
 
 venv: $(VENV)/.installed
 
@@ -26,6 +26,13 @@ $(VENV)/.installed: pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --upgrade pip
 	$(PYTHON) -m pip install --quiet -e .
+	touch $@
+
+# gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at every corner and temperature
+sweep: build/gmid/.swept
+
+build/gmid/.swept: cartis/sweep.py $(VENV)/.installed
+	$(PYTHON) -m cartis.cli sweep --folder build/gmid
 	touch $@
 
 # schematics are committed in xschem/; the build writes a second copy that the tests compare

@@ -1,6 +1,7 @@
 import argparse
 import sys
 
+from cartis import model, sweep
 from cartis.views import schematic
 
 
@@ -10,9 +11,17 @@ def main(argv=None):
     views = commands.add_parser("views", help="write the xschem schematics of the cells from the design file")
     views.add_argument("design", nargs="?", default="design/matrix_da.json")
     views.add_argument("--folder", default="xschem")
+    sweep.arguments(commands.add_parser("sweep", help="write the gm/ID tables of the kit's lv MOSFETs with ngspice"))
+    commands.add_parser("model", help="the matrix model: run, compare with ngspice, benchmark", add_help=False)
+    if argv is None:
+        argv = sys.argv[1:]
+    if argv and argv[0] == "model":
+        return model.main(argv[1:])
     args = parser.parse_args(argv)
     if args.command == "views":
         return schematic.main([args.design, "--folder", args.folder])
+    if args.command == "sweep":
+        return sweep.run(args)
     return 2
 
 
