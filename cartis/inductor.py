@@ -212,6 +212,32 @@ def drawn_capacitance(area_um2, perimeter_um):
     return total * 1e-18
 
 
+def diameter_for(inductance, w, s, turns):
+    """The inner diameter d (um, on the 10 nm grid the model reads d on) that gives the inductance (H)."""
+    target = number("inductance", inductance)
+    largest = 500.0
+    w, s, _, turns = check(w, s, largest, turns)
+
+    def inductance_at(step):
+        return spiral(w, s, step / 100, turns).inductance
+
+    # bisect over grid steps; 16 halvings cover every step up to 500 um
+    low, high = math.ceil(minimum_diameter(w, s, turns) * 100 - 1e-6), round(largest * 100)
+    reach = inductance_at(low), inductance_at(high)
+    if not reach[0] <= target <= reach[1]:
+        raise InductorError(f"inductor2 inductance = {target * 1e9:g} nH is out of reach: d from {low / 100:g} "
+                            f"to {largest:g} um gives {reach[0] * 1e9:.4g} to {reach[1] * 1e9:.4g} nH "
+                            f"for w = {w:g} um, s = {s:g} um and {turns} turns")
+    for _ in range(16):
+        middle = (low + high) // 2
+        if inductance_at(middle) < target:
+            low = middle
+        else:
+            high = middle
+    best = min((low, high), key=lambda step: abs(inductance_at(step) - target))
+    return round(best / 100, 2)
+
+
 # segment summation, used only by the tests
 
 NODES, WEIGHTS = np.polynomial.legendre.leggauss(64)
