@@ -1,4 +1,5 @@
 import json
+from pathlib import Path
 
 import pytest
 
@@ -53,5 +54,59 @@ def test_smallest_positive_size_passes(tmp_path):
 
 
 def test_missing_device_fails(tmp_path):
-    with pytest.raises(design.DesignError, match="not a table"):
+    with pytest.raises(design.DesignError, match="cells.cs_cell.cb is missing"):
         design.device(tmp_path / "d.json", "cs_cell", "cb", "cap", None)
+    with pytest.raises(design.DesignError, match="cells.cs_cell.cb is not a table"):
+        design.device(tmp_path / "d.json", "cs_cell", "cb", "cap", [1.0, 2.0])
+
+
+# the whole amplifier
+
+DESIGNS = Path(__file__).resolve().parent / "cases" / "designs"
+
+
+@pytest.mark.parametrize("name", ["first_budget", "flat"])
+def test_both_test_designs_load(name):
+    amplifier = design.amplifier(DESIGNS / f"{name}.json")
+    assert amplifier.columns == 3 and amplifier.s == 3
+    assert amplifier.gate.taps == (2, 1, 0)
+    assert all(part.current > 0 for cell in amplifier.cells.values() for part in cell.values() if part.kind == "mos")
+
+
+def test_design_file_holds_the_first_budget():
+    committed = json.loads((DESIGNS.parents[2] / "design" / "matrix_da.json").read_text())
+    budget = json.loads((DESIGNS / "first_budget.json").read_text())
+    assert committed["matrix"] == budget["matrix"]
+    assert {name: committed["cells"][name] for name in budget["cells"]} == budget["cells"]
+
+
+def damaged(tmp_path, change):
+    data = json.loads((DESIGNS / "flat.json").read_text())
+    change(data)
+    return write(tmp_path, data)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda d: d["matrix"].pop("gate_line"), r"matrix.gate_line is missing"),
+    (lambda d: d["matrix"]["shape"].update(columns=4), r"matrix.shape.columns = 4 is not a supported shape"),
+    (lambda d: d["matrix"]["shape"].update(s=1.0), r"matrix.shape.s = 1.0 must be above 1"),
+    (lambda d: d["matrix"]["supply"].update(vdd="1.2 V"), r"matrix.supply.vdd = '1.2 V' is not a number"),
+    (lambda d: d["matrix"]["supply"].update(inductance=-1e-12), r"matrix.supply.inductance = -1e-12 must be at least 0"),
+    (lambda d: d["cells"]["cs_cell_2"]["m3"].pop("id"), r"cells.cs_cell_2.m3.id is missing"),
+    (lambda d: d["cells"]["cs_cell_2"]["m3"].update(id=0.0), r"cells.cs_cell_2.m3.id = 0.0 must be above 0"),
+    (lambda d: d["cells"].pop("cascaded_cell_1"), r"cells.cascaded_cell_1 is missing"),
+    (lambda d: d["cells"]["cascaded_cell_1"]["rl"].update(w=-4.0), r"cells.cascaded_cell_1.rl.w = -4.0 must be positive"),
+    (lambda d: d["matrix"]["gate_line"].update(taps=[2, 1, 1]), r"matrix.gate_line.taps = \[2, 1, 1\] must name every column"),
+    (lambda d: d["matrix"]["output_line"]["pads"].pop(), r"matrix.output_line.pads must be a list of 3 entries"),
+    (lambda d: d["matrix"]["output_line"]["spirals"].__setitem__(1, None), r"matrix.output_line.spirals\[1\] joins two taps"),
+    (lambda d: d["matrix"]["central_line"]["spirals"].__setitem__(0, d["matrix"]["central_line"]["spirals"][1]),
+     r"matrix.central_line.spirals\[0\] must be null where the reverse end is open"),
+    (lambda d: d["matrix"]["gate_line"]["termination"].update(r1={"w": 2.0, "l": 1.66}),
+     r"matrix.gate_line.termination needs both r1 and l1, or neither"),
+    (lambda d: d["matrix"]["output_line"].update(reverse=None), r"matrix.output_line.reverse is missing"),
+    (lambda d: d["matrix"]["central_line"]["r6"].update(l=float("nan")), r"matrix.central_line.r6.l = nan is not a number"),
+])
+def test_amplifier_names_the_damaged_key(tmp_path, change, message):
+    with pytest.raises(design.DesignError, match=message) as raised:
+        design.amplifier(damaged(tmp_path, change))
+    assert "design.json" in str(raised.value)
