@@ -86,9 +86,11 @@ def require(found, names, where):
     return {name: found[name] for name in names}
 
 
-def header(corner="tt", res="res_typ", cap="cap_typ", vdd=1.2, includes=()):
-    """Model and netlist lines for a deck of the project's own."""
+def header(corner="tt", res="res_typ", cap="cap_typ", vdd=1.2, includes=(), temperature=None):
+    """Model and netlist lines for a deck of the project's own; .temp is written only when a temperature is given."""
     lines = ["* cartis run", f".lib cornerMOSlv.lib mos_{corner}", f".lib cornerRES.lib {res}",
              f".lib cornerCAP.lib {cap}", f".param vdd={vdd}"]
+    if temperature is not None:
+        lines.append(f".temp {temperature}")
     lines += [f".include {Path(path).resolve()}" for path in includes]
     return "\n".join(lines) + "\n"
