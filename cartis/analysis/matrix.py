@@ -1,0 +1,573 @@
+"""The whole tapered matrix over frequency: lines, spirals, terminations and the small-signal cells.
+
+Equation (14) of A Low-Power Tapered Matrix Distributed Amplifier for Ultra-Wideband Applications
+(section 3-1) gives the matrix gain with no frequency in it. This model keeps every line node,
+every inductor2 spiral (the project's pi model), every kit resistor and capacitor, and each
+transistor as its admittance at the operating point read from the gm/ID tables, and scikit-rf
+joins them. The bias is the bench's: every gate is set by a diode-connected replica that carries
+the device's design current density, and the cascode gates sit at vdd.
+"""
+
+import functools
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+import skrf
+
+from cartis import gmid, inductor, passives
+from cartis.analysis import network
+from cartis.analysis.common import AnalysisError, greatest, least, number, vector
+from cartis.analysis.network import GROUND, Branch, CommonSource, Device, Pi, Shunt
+from cartis.analysis.stability import factors
+
+SP_START = 0.1e9
+SP_STOP = 30e9
+SP_POINTS = 300
+NOISE_START = 1e9
+NOISE_STOP = 8e9
+NOISE_POINTS = 15
+BAND = (1e9, 8e9)
+MIDBAND = (3e9, 5e9)
+CMIM_RESISTANCE = 0.055
+DC_STEPS = 40
+DC_PASSES = 8
+
+
+@dataclass(frozen=True)
+class Conditions:
+    corner: str = "tt"
+    temperature: float = 27.0
+    vdd: float | None = None
+    supply_inductance: float | None = None
+
+
+@dataclass(frozen=True)
+class Transistor:
+    name: str
+    w: float
+    l: float
+    vgs: float
+    vds: float
+    current: float
+    small_signal: dict
+
+
+@dataclass
+class OperatingPoint:
+    vdd: float
+    devices: dict = field(default_factory=dict)
+    levels: dict = field(default_factory=dict)
+
+    @property
+    def idd(self):
+        return sum(device.current for name, device in self.devices.items() if not name.endswith(".mc"))
+
+
+@dataclass(frozen=True)
+class NodeDelay:
+    line: str
+    node: str
+    column: int
+    inductance: float
+    capacitance: float
+    delay: float
+    impedance: float
+
+
+@dataclass(frozen=True)
+class Result:
+    conditions: Conditions
+    frequency: np.ndarray
+    s: np.ndarray
+    k: np.ndarray
+    delta: np.ndarray
+    noise_frequency: np.ndarray
+    nf_db: np.ndarray
+    tier1: np.ndarray
+    tier2: np.ndarray
+    delays: tuple
+    bias: OperatingPoint
+    figures: dict
+
+
+# passive parts of the design
+
+def resistor(name, a, b, part, temperature):
+    value = passives.rppd if part.model == "rppd" else passives.rhigh
+    found = value(part.size["w"], part.size["l"], temperature=temperature)
+    kelvin = temperature + 273.15
+    first, second = found.end_capacitance
+    if b == GROUND:
+        return [Branch(name, (a, GROUND), r=found.resistance, temperature=kelvin), Shunt(f"{name}.c", (a,), first)]
+    return [Pi(name, (a, b), r=found.resistance, l=0.0, ca=first, cb=second, temperature=kelvin)]
+
+
+def resistance(part, temperature):
+    value = passives.rppd if part.model == "rppd" else passives.rhigh
+    return value(part.size["w"], part.size["l"], temperature=temperature).resistance
+
+
+def capacitor(name, a, b, part, temperature):
+    """cap_cmim; to ground it is a bare capacitance, because its 55 mohm is far below any node's impedance."""
+    found = passives.cap_cmim(part.size["w"], part.size["l"], temperature=temperature)
+    if b == GROUND:
+        return [Shunt(name, (a,), found.capacitance)]
+    return [Branch(name, (a, b), r=found.resistance, c=found.capacitance, temperature=temperature + 273.15)]
+
+
+def spiral_model(part):
+    return spiral_of(part.size["w"], part.size["s"], part.size["d"], int(part.size["nr_r"]))
+
+
+@functools.lru_cache(maxsize=None)
+def spiral_of(w, s, d, turns):
+    return inductor.spiral(w, s, d, turns)
+
+
+def spiral(name, a, b, part, temperature):
+    model = spiral_model(part)
+    half = model.capacitance / 2
+    if b == GROUND:
+        return [Branch(name, (a, GROUND), r=model.resistance, l=model.inductance, temperature=temperature + 273.15),
+                Shunt(f"{name}.c", (a,), half)]
+    return [Pi(name, (a, b), r=model.resistance, l=model.inductance, ca=half, cb=half,
+               temperature=temperature + 273.15)]
+
+
+PARTS = {"res": resistor, "cap": capacitor, "ind": spiral}
+
+
+def passive(name, a, b, part, temperature):
+    if a == GROUND:
+        a, b = b, a
+    return PARTS[part.kind](name, a, b, part, temperature)
+
+
+# transistors
+
+def transistor_elements(name, gate, drain, source, device, temperature):
+    values = device.small_signal
+    kelvin = temperature + 273.15
+    if source == GROUND:
+        return [CommonSource(name, (gate, drain), gm=values["gm"], gds=values["gds"], cgg=values["cgg"],
+                             cgd=values["cgd"], cdg=values["cdg"], cdd=values["cdd"], rg=values["rg"],
+                             sid=values["sid"], temperature=kelvin)]
+    inner = f"{name}.gi"
+    order = ("g", "d", "s")
+    capacitances = tuple(values[f"c{row}{column}"] for row in order for column in order)
+    return [Device(name, (inner, drain, source), gm=values["gm"], gmb=values["gmb"], capacitances=capacitances),
+            Branch(f"{name}.rg", (gate, inner), r=values["rg"], temperature=kelvin),
+            Branch(f"{name}.gds", (drain, source), g=values["gds"], current_noise=values["sid"])]
+
+
+def small_signal(table, l, vds, vgs, w):
+    point = table.at(l, vds, vgs)
+    values = {
+        "id": point["id_w"] * w, "gm": point["gm_w"] * w, "gds": point["gds_w"] * w, "gmb": point["gmb_w"] * w,
+        "sid": point["sid_w"] * w, "rg": point["rg_wum"] / w,
+    }
+    for row in "gds":
+        for column in "gds":
+            values[f"c{row}{column}"] = point[f"c{row}{column}_w"] * w
+    return values
+
+
+# operating point
+
+def bisect(function, low, high, what):
+    """The root of a function that falls from low to high, with a fixed count of halvings."""
+    at_low, at_high = function(low), function(high)
+    if at_low < 0 or at_high > 0:
+        raise AnalysisError(f"{what}: no operating point between {low:.3f} and {high:.3f} V")
+    for _ in range(DC_STEPS):
+        middle = (low + high) / 2
+        if function(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def line_levels(top, spirals, taps, currents, temperature):
+    """DC level of each tap of a line fed at its forward end, from the spirals' resistance.
+
+    The current through the spiral after tap i (towards the forward end) is the sum of the taps'
+    currents up to i, because the reverse end carries no DC."""
+    levels = {}
+    level = top
+    carried = sum(currents[tap] for tap in taps)
+    for index in range(len(taps) - 1, -1, -1):
+        level -= spiral_model(spirals[index + 1]).resistance * carried
+        levels[taps[index]] = level
+        carried -= currents[taps[index]]
+    return levels
+
+
+def operating_point(amplifier, table, temperature, vdd):
+    point = OperatingPoint(vdd=vdd)
+    columns = range(amplifier.columns)
+    tier1 = [amplifier.column("cascaded_cell", k) for k in columns]
+    tier2 = [amplifier.column("cs_cell", k) for k in columns]
+    limit = gmid.VDS[-1]
+    floor = gmid.VDS[0]
+
+    # gate line: one replica for every M1
+    m1 = tier1[0]["m1"]
+    if any(cell["m1"] != m1 for cell in tier1):
+        raise AnalysisError(f"{amplifier.path}: the M1 devices differ between columns, so one gate-line level "
+                            f"can't bias them")
+    vg1 = table.diode_vgs(m1.size["l"], m1.current / m1.size["w"])
+    point.levels["gate"] = vg1
+
+    for k, cell in enumerate(tier1):
+        part = cell["m1"]
+        load = resistance(cell["rl"], temperature)
+        w, l = part.size["w"], part.size["l"]
+
+        def drain(vds):
+            return vdd - table.at(l, vds, vg1)["id_w"] * w * load - vds
+
+        vds = bisect(drain, floor, min(vdd, limit), f"M1 of column {k}")
+        point.levels[f"x_{k}"] = vds
+        point.devices[f"cascaded_cell_{k}.m1"] = transistor(table, f"cascaded_cell_{k}.m1", part, vg1, vds)
+
+    # central line: R6 and the spirals feed the M2 drains
+    central = amplifier.central
+    vg2 = [table.diode_vgs(cell["m2"].size["l"], cell["m2"].current / cell["m2"].size["w"]) for cell in tier1]
+    r6 = resistance(central.ends["r6"], temperature)
+    currents = {k: tier1[k]["m2"].current for k in columns}
+    for _ in range(DC_PASSES):
+        forward = vdd - r6 * sum(currents.values())
+        levels = line_levels(forward, central.spirals, central.taps, currents, temperature)
+        for k in columns:
+            part = tier1[k]["m2"]
+            if not floor <= levels[k] <= limit:
+                raise AnalysisError(f"M2 of column {k}: drain at {levels[k]:.3f} V lies outside the table")
+            currents[k] = table.at(part.size["l"], levels[k], vg2[k])["id_w"] * part.size["w"]
+    point.levels["central_fwd"] = forward
+    for k in columns:
+        point.levels[f"central_{k}"] = levels[k]
+        point.devices[f"cascaded_cell_{k}.m2"] = transistor(table, f"cascaded_cell_{k}.m2", tier1[k]["m2"],
+                                                           vg2[k], levels[k])
+
+    # output line and the cascodes, with the cascode gates at vdd
+    output = amplifier.output
+    vg3 = [table.diode_vgs(cell["m3"].size["l"], cell["m3"].current / cell["m3"].size["w"]) for cell in tier2]
+    choke = spiral_model(output.ends["choke"]).resistance
+    currents = {k: tier2[k]["m3"].current for k in columns}
+    middles = {}
+    for _ in range(DC_PASSES):
+        forward = vdd - choke * sum(currents.values())
+        levels = line_levels(forward, output.spirals, output.taps, currents, temperature)
+        for k in columns:
+            m3, mc = tier2[k]["m3"], tier2[k]["mc"]
+
+            def balance(middle):
+                lower = table.at(m3.size["l"], middle, vg3[k])["id_w"] * m3.size["w"]
+                upper = table.at(mc.size["l"], levels[k] - middle, cascode_vgs(table, mc, vdd, middle,
+                                                                                levels[k]))["id_w"] * mc.size["w"]
+                return upper - lower
+
+            middles[k] = bisect(balance, floor, levels[k] - floor, f"cascode of column {k}")
+            currents[k] = table.at(m3.size["l"], middles[k], vg3[k])["id_w"] * m3.size["w"]
+    point.levels["out_fwd"] = forward
+    for k in columns:
+        point.levels[f"out_{k}"] = levels[k]
+        point.levels[f"mid_{k}"] = middles[k]
+        point.devices[f"cs_cell_{k}.m3"] = transistor(table, f"cs_cell_{k}.m3", tier2[k]["m3"], vg3[k], middles[k])
+        point.devices[f"cs_cell_{k}.mc"] = transistor(
+            table, f"cs_cell_{k}.mc", tier2[k]["mc"], cascode_vgs(table, tier2[k]["mc"], vdd, middles[k], levels[k]),
+            levels[k] - middles[k])
+    return point
+
+
+def cascode_vgs(table, part, gate, source, drain):
+    """The gate-source voltage that a table swept with the source on the bulk needs for the cascode.
+
+    Its source sits above the bulk, and the threshold shift is taken as linear, gmb / gm times the
+    source voltage, which is the body effect's slope at zero bias and so a little too large."""
+    vgs = gate - source
+    point = table.at(part.size["l"], drain - source, vgs)
+    return vgs - point["gmb_w"] / point["gm_w"] * source
+
+
+def transistor(table, name, part, vgs, vds):
+    w, l = part.size["w"], part.size["l"]
+    values = small_signal(table, l, vds, vgs, w)
+    return Transistor(name, w, l, vgs, vds, values["id"], values)
+
+
+# cells and lines
+
+def cascaded_cell(amplifier, k, gate, out, vdd, point, temperature):
+    cell = amplifier.column("cascaded_cell", k)
+    name = f"cascaded_cell_{k}"
+    x, g2 = f"{name}.x", f"{name}.g2"
+    return (transistor_elements(f"{name}.m1", gate, x, GROUND, point.devices[f"{name}.m1"], temperature)
+            + passive(f"{name}.rl", vdd, x, cell["rl"], temperature)
+            + passive(f"{name}.cc", x, g2, cell["cc"], temperature)
+            + passive(f"{name}.rb", g2, GROUND, cell["rb"], temperature)
+            + transistor_elements(f"{name}.m2", g2, out, GROUND, point.devices[f"{name}.m2"], temperature))
+
+
+def cs_cell(amplifier, k, central, out, point, temperature):
+    cell = amplifier.column("cs_cell", k)
+    name = f"cs_cell_{k}"
+    g3, mid, gc = f"{name}.g3", f"{name}.mid", f"{name}.gc"
+    return (passive(f"{name}.cb", central, g3, cell["cb"], temperature)
+            + passive(f"{name}.rb", g3, GROUND, cell["rb"], temperature)
+            + transistor_elements(f"{name}.m3", g3, mid, GROUND, point.devices[f"{name}.m3"], temperature)
+            + transistor_elements(f"{name}.mc", gc, out, mid, point.devices[f"{name}.mc"], temperature)
+            + passive(f"{name}.rc", gc, GROUND, cell["rc"], temperature)
+            + passive(f"{name}.cd", gc, GROUND, cell["cd"], temperature))
+
+
+def line(name, prefix, line_design, start, end, temperature):
+    """Spirals and pads of a line from its start node to its end node; taps are PREFIX_k."""
+    elements = []
+    nodes = [start] + [f"{prefix}_{tap}" for tap in line_design.taps] + [end]
+    for index, part in enumerate(line_design.spirals):
+        if part is not None:
+            elements += passive(f"{name}.spiral{index}", nodes[index], nodes[index + 1], part, temperature)
+    for index, part in enumerate(line_design.pads):
+        if part is not None:
+            elements += passive(f"{name}.pad{index}", nodes[index + 1], GROUND, part, temperature)
+    return elements
+
+
+def elements(amplifier, point, temperature, supply_inductance):
+    vdd = "vdd" if supply_inductance > 0 else GROUND
+    parts = []
+    if supply_inductance > 0:
+        parts.append(Branch("supply", ("vdd", GROUND), l=supply_inductance))
+
+    # gate line and its termination
+    gate = amplifier.gate
+    ends = gate.ends
+    parts += passive("gate.block", "rfin", "gate_in", ends["input_block"], temperature)
+    parts += line("gate", "gate", gate, "gate_in", "gate_end", temperature)
+    after = "gate_end"
+    if ends["r1"] is not None:
+        parts += passive("gate.r1", "gate_end", "term_a", ends["r1"], temperature)
+        parts += passive("gate.l1", "gate_end", "term_a", ends["l1"], temperature)
+        after = "term_a"
+    parts += passive("gate.r2", after, "term_b", ends["r2"], temperature)
+    parts += passive("gate.term_block", "term_b", GROUND, ends["block"], temperature)
+    parts += passive("gate.feed", "gate_end", GROUND, ends["feed"], temperature)
+
+    # central line
+    central = amplifier.central
+    start = f"central_{central.taps[0]}"
+    if central.ends["reverse"] is not None:
+        start = "central_rev"
+        parts += passive("central.reverse", "central_rev", "central_rev_b", central.ends["reverse"]["r"], temperature)
+        parts += passive("central.reverse_block", "central_rev_b", GROUND, central.ends["reverse"]["block"],
+                         temperature)
+    parts += line("central", "central", central, start, "central_fwd", temperature)
+    parts += passive("central.r6", "central_fwd", vdd, central.ends["r6"], temperature)
+    decoupler = central.ends["decoupler"]
+    if decoupler is not None:
+        parts += passive("central.decoupler_c", vdd, "decoupler_m", decoupler["c"], temperature)
+        parts += passive("central.decoupler_r", "decoupler_m", GROUND, decoupler["r"], temperature)
+
+    # output line
+    output = amplifier.output
+    parts += passive("output.reverse", "out_rev", "out_rev_b", output.ends["reverse"]["r"], temperature)
+    parts += passive("output.reverse_block", "out_rev_b", GROUND, output.ends["reverse"]["block"], temperature)
+    parts += line("output", "out", output, "out_rev", "out_fwd", temperature)
+    parts += passive("output.choke", vdd, "out_fwd", output.ends["choke"], temperature)
+    parts += passive("output.block", "out_fwd", "rfout", output.ends["output_block"], temperature)
+
+    # columns
+    for k in range(amplifier.columns):
+        parts += cascaded_cell(amplifier, k, f"gate_{k}", f"central_{k}", vdd, point, temperature)
+        parts += cs_cell(amplifier, k, f"central_{k}", f"out_{k}", point, temperature)
+    return parts
+
+
+# column transconductance and node delays
+
+def column_transconductance(cell_elements, gate, out, frequency):
+    """Current into an AC-grounded output per volt at the gate, from the cell's own two-port."""
+    built = network.circuit(cell_elements, [gate, out], frequency)
+    y = skrf.network.s2y(built.s_external, network.Z0)
+    return y[:, 1, 0]
+
+
+def node_delays(amplifier, point, temperature, frequency=1e9):
+    """Delay sqrt(L C) and impedance sqrt(L / C) of every tap of the three lines.
+
+    C is every capacitance on the node but the spirals' series branches (device, pad and the
+    spirals' own ends), taken from the node's admittance at 1 GHz with the far sides grounded. L is
+    the node's share of the series inductance: half of each spiral between two taps, and the whole
+    of a spiral that runs from the tap to the line's end, as a half section does."""
+    single = skrf.Frequency(frequency, frequency, 1, "Hz")
+    delays = []
+    lines = (("gate", "gate", amplifier.gate), ("central", "central", amplifier.central),
+             ("output", "out", amplifier.output))
+    for label, prefix, line_design in lines:
+        last = len(line_design.spirals) - 1
+        for index, tap in enumerate(line_design.taps):
+            node = f"{prefix}_{tap}"
+            attached = []
+            if label == "gate":
+                attached += cascaded_cell(amplifier, tap, node, GROUND, GROUND, point, temperature)
+            elif label == "central":
+                attached += cascaded_cell(amplifier, tap, GROUND, node, GROUND, point, temperature)
+                attached += cs_cell(amplifier, tap, node, GROUND, point, temperature)
+            else:
+                attached += cs_cell(amplifier, tap, GROUND, node, point, temperature)
+            if line_design.pads[index] is not None:
+                attached += passive("pad", node, GROUND, line_design.pads[index], temperature)
+            inductance = 0.0
+            for side in (index, index + 1):
+                part = line_design.spirals[side]
+                if part is not None:
+                    model = spiral_model(part)
+                    inductance += model.inductance if side in (0, last) else model.inductance / 2
+                    attached.append(Shunt(f"spiral{side}.c", (node,), model.capacitance / 2))
+            built = network.circuit(attached, [node], single)
+            admittance = skrf.network.s2y(built.s_external, network.Z0)[0, 0, 0]
+            capacitance = float(admittance.imag / (2 * math.pi * frequency))
+            if capacitance <= 0 or inductance <= 0:
+                raise AnalysisError(f"{label} line node of column {tap}: L = {inductance:g} H, C = {capacitance:g} F")
+            delays.append(NodeDelay(label, node, tap, inductance, capacitance, math.sqrt(inductance * capacitance),
+                                    math.sqrt(inductance / capacitance)))
+    return tuple(delays)
+
+
+# the whole amplifier
+
+def grid(start, stop, points):
+    return skrf.Frequency(start, stop, points, "Hz")
+
+
+def band_values(frequency, values, band):
+    inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
+    if not np.any(inside):
+        raise AnalysisError(f"no frequency of the grid lies in {band[0]:g} to {band[1]:g} Hz")
+    return frequency[inside], values[inside]
+
+
+def db(values):
+    return 20 * np.log10(np.abs(values))
+
+
+def at(frequency, values, point):
+    index = int(np.argmin(np.abs(frequency - point)))
+    if abs(frequency[index] - point) > 1e-6 * point:
+        raise AnalysisError(f"the grid has no point at {point:g} Hz")
+    return values[index]
+
+
+def summary(result_frequency, s, noise_frequency, nf_db, stability, point):
+    figures = {}
+    s11, s21, s22 = s[:, 0, 0], s[:, 1, 0], s[:, 1, 1]
+    inside, s21_band = band_values(result_frequency, db(s21), BAND)
+    figures["s21_min_db"], figures["s21_min_hz"] = least(s21_band, inside)
+    for label, values in (("s11", db(s11)), ("s22", db(s22))):
+        inside, band = band_values(result_frequency, values, BAND)
+        figures[f"{label}_max_db"], figures[f"{label}_max_hz"] = greatest(band, inside)
+    figures["s21_mid_db"] = float(np.mean(band_values(result_frequency, db(s21), MIDBAND)[1]))
+    figures["nf_avg_db"] = float(np.mean(nf_db))
+    figures["k_min"], figures["k_min_hz"] = stability.k_min, stability.k_min_frequency
+    figures["delta_max"], figures["delta_max_hz"] = stability.delta_max, stability.delta_max_frequency
+    figures["idd_ma"] = point.idd * 1e3
+    return figures
+
+
+def simulate(amplifier, table, conditions=Conditions(), sp_points=SP_POINTS, noise_points=NOISE_POINTS):
+    vdd = amplifier.vdd if conditions.vdd is None else conditions.vdd
+    supply = amplifier.supply_inductance if conditions.supply_inductance is None else conditions.supply_inductance
+    temperature = conditions.temperature
+    point = operating_point(amplifier, table, temperature, vdd)
+    parts = elements(amplifier, point, temperature, supply)
+
+    # s-parameters over the whole range, noise over the band
+    frequency = grid(SP_START, SP_STOP, sp_points)
+    built = network.circuit(parts, ["rfin", "rfout"], frequency)
+    s = built.s_external
+    noise_grid = grid(NOISE_START, NOISE_STOP, noise_points)
+    noisy = network.circuit(parts, ["rfin", "rfout"], noise_grid)
+    nf_db = network.noise_figure(noisy)
+    stability = factors({"frequency": frequency.f, "s11": s[:, 0, 0], "s12": s[:, 0, 1], "s21": s[:, 1, 0],
+                         "s22": s[:, 1, 1]})
+
+    # each column's transconductance, on the noise grid
+    vdd_node = GROUND
+    tier1 = np.array([column_transconductance(
+        cascaded_cell(amplifier, k, "in", "out", vdd_node, point, temperature), "in", "out", noise_grid)
+        for k in range(amplifier.columns)])
+    tier2 = np.array([column_transconductance(
+        cs_cell(amplifier, k, "in", "out", point, temperature), "in", "out", noise_grid)
+        for k in range(amplifier.columns)])
+
+    figures = summary(frequency.f, s, noise_grid.f, nf_db, stability, point)
+    delays = node_delays(amplifier, point, temperature)
+    return Result(conditions=Conditions(conditions.corner, temperature, vdd, supply), frequency=frequency.f, s=s,
+                  k=stability.k, delta=stability.delta, noise_frequency=noise_grid.f, nf_db=nf_db, tier1=tier1,
+                  tier2=tier2, delays=delays, bias=point, figures=figures)
+
+
+def write_touchstone(result, path):
+    frequency = skrf.Frequency.from_f(result.frequency, unit="Hz")
+    touchstone = skrf.Network(frequency=frequency, s=result.s, z0=network.Z0, name="matrix_da")
+    text = touchstone.write_touchstone(return_string=True, skrf_comment=False, form="ri")
+    path.write_text(f"! matrix model of {result.conditions}\n" + text)
+    return path
+
+
+# ideal structures of the paper, joined by the same code
+
+def ideal_amplifier(inputs):
+    """S21 of a DA of ideal transconductors on lines of ideal L and C sections.
+
+    The gate line holds z_gate at every node and a matched far end. The drain line's node k (from
+    the reverse end) holds z_drain[k], C = tau / z_drain[k] and half of z_drain[k] tau of series
+    inductance on each side; its reverse end is matched or open (no half section there), and its
+    forward end meets the 50 ohm output. gm is listed from the reverse end; an empty gm leaves only
+    the drain line between the two ports."""
+    z_gate = number(inputs, "z_gate", above=0)
+    tau = number(inputs, "tau", above=0)
+    z_drain = vector(inputs, "z_drain", above=0)
+    frequency = vector(inputs, "frequency", above=0)
+    reverse = inputs.get("reverse")
+    if reverse not in ("matched", "open"):
+        raise AnalysisError(f"input reverse = {reverse!r} must be matched or open")
+    gm = inputs.get("gm", [])
+    columns = z_drain.size
+    if len(gm):
+        gm = vector(inputs, "gm", length=columns, above=0)
+
+    parts = []
+    drain = [f"d{k}" for k in range(columns)]
+
+    # drain line, with the reverse end as port 1 where there are no transconductors
+    if reverse == "matched" or not len(gm):
+        parts.append(Branch("ld_rev", ("d_rev", drain[0]), l=z_drain[0] * tau / 2))
+    if reverse == "matched" and len(gm):
+        parts.append(Branch("reverse", ("d_rev", GROUND), r=z_drain[0]))
+    for k in range(columns - 1):
+        parts.append(Branch(f"ld{k}", (drain[k], drain[k + 1]), l=(z_drain[k] + z_drain[k + 1]) * tau / 2))
+    parts.append(Branch("ld_fwd", (drain[-1], "out"), l=z_drain[-1] * tau / 2))
+    parts += [Branch(f"cd{k}", (drain[k], GROUND), c=tau / z_drain[k]) for k in range(columns)]
+    source = "d_rev"
+
+    # gate line and transconductors
+    if len(gm):
+        source = "in"
+        gate = [f"g{k}" for k in range(columns)]
+        parts.append(Branch("lg_in", ("in", gate[0]), l=z_gate * tau / 2))
+        for k in range(columns - 1):
+            parts.append(Branch(f"lg{k}", (gate[k], gate[k + 1]), l=z_gate * tau))
+        parts.append(Branch("lg_end", (gate[-1], "g_end"), l=z_gate * tau / 2))
+        parts.append(Branch("gate_termination", ("g_end", GROUND), r=z_gate))
+        parts += [Branch(f"cg{k}", (gate[k], GROUND), c=tau / z_gate) for k in range(columns)]
+        parts += [Device(f"gm{k}", (gate[k], drain[k], GROUND), gm=gm[k], gmb=0.0, capacitances=(0.0,) * 9)
+                  for k in range(columns)]
+
+    built = network.circuit(parts, [source, "out"], skrf.Frequency.from_f(frequency, unit="Hz"))
+    s21 = built.s_external[:, 1, 0]
+    return {"s21_magnitude": np.abs(s21).tolist(), "s21_db": db(s21).tolist(),
+            "s21_phase_deg": np.degrees(np.unwrap(np.angle(s21))).tolist()}

@@ -1,0 +1,189 @@
+"""Commands around the matrix model: its figures at one corner, its agreement with the ngspice
+bench, and its run time against ngspice's."""
+
+import argparse
+import math
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from cartis import design, gmid, rf, spice
+from cartis.analysis import matrix
+from cartis.analysis.common import AnalysisError
+from cartis.views import deck
+
+TABLES = Path("build") / "gmid"
+SPOTS = (1e9, 2e9, 4e9, 6e9, 8e9)
+NOISE_SPOTS = (1e9, 8e9)
+# the three corners of the agreement: typical, slow hot at low supply, fast cold at high supply
+CORNERS = (("tt", 27.0, 1.2), ("ss", 85.0, 1.08), ("ff", -40.0, 1.32))
+LIMITS = {"s21": 1.5, "s11": 2.0, "s22": 2.0, "nf": 1.0, "level": 0.02}
+ERRORS = (design.DesignError, gmid.GmidError, AnalysisError, spice.SpiceError, deck.DeckError, ValueError)
+
+
+@dataclass(frozen=True)
+class Agreement:
+    design: str
+    corner: str
+    temperature: float
+    vdd: float
+    rows: tuple  # (figure, frequency or node, model, ngspice, limit)
+
+    @property
+    def misses(self):
+        return [row for row in self.rows if abs(row[2] - row[3]) > row[4]]
+
+    @property
+    def worst(self):
+        return max(self.rows, key=lambda row: abs(row[2] - row[3]) / row[4])
+
+
+def simulate(design_path, corner, temperature, vdd=None, supply_inductance=None, tables=TABLES):
+    amplifier = design.amplifier(design_path)
+    table = gmid.load(tables, "nmos", corner, temperature)
+    conditions = matrix.Conditions(corner, temperature, vdd, supply_inductance)
+    return matrix.simulate(amplifier, table, conditions)
+
+
+def spot(frequency, values, point):
+    index = int(np.argmin(np.abs(frequency - point)))
+    if abs(frequency[index] - point) > 1e-6 * point:
+        raise AnalysisError(f"no grid point at {point:g} Hz")
+    return values[index]
+
+
+def compare(design_path, corner, temperature, vdd, folder, tables=TABLES):
+    """The model against the ngspice bench of the same design at one corner."""
+    model = simulate(design_path, corner, temperature, vdd, tables=tables)
+    bench = rf.run(design_path, folder, corner, temperature, vdd)
+    rows = []
+    for name, (row, column) in (("s21", (1, 0)), ("s11", (0, 0)), ("s22", (1, 1))):
+        for point in SPOTS:
+            value = 20 * math.log10(abs(spot(model.frequency, model.s[:, row, column], point)))
+            rows.append((name, point, value, bench.figures[f"{name}_{deck.ghz(point)}_db"], LIMITS[name]))
+    for point in NOISE_SPOTS:
+        rows.append(("nf", point, float(spot(model.noise_frequency, model.nf_db, point)),
+                     bench.figures[f"nf_{deck.ghz(point)}_db"], LIMITS["nf"]))
+    for node, level in model.bias.levels.items():
+        if f"v_{node}" in bench.figures:
+            rows.append(("level", node, level, bench.figures[f"v_{node}"], LIMITS["level"]))
+    return Agreement(str(design_path), corner, temperature, vdd, tuple(rows))
+
+
+def compare_all(designs, folder, tables=TABLES, jobs=4):
+    cases = [(str(path), corner, temperature, vdd, Path(folder) / f"{Path(path).stem}_{corner}", tables)
+             for path in designs for corner, temperature, vdd in CORNERS]
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(compare, *zip(*cases)))
+
+
+def table_rows(agreements):
+    lines = ["| design | corner | S21 1/2/4/6/8 GHz, model - ngspice (dB) | S11 (dB) | S22 (dB) | NF 1/8 GHz (dB) "
+             "| largest level difference (mV) |",
+             "|---|---|---|---|---|---|---|"]
+    for agreement in agreements:
+        cells = []
+        for name in ("s21", "s11", "s22", "nf"):
+            cells.append(" / ".join(f"{row[2] - row[3]:+.2f}" for row in agreement.rows if row[0] == name))
+        levels = [abs(row[2] - row[3]) * 1e3 for row in agreement.rows if row[0] == "level"]
+        lines.append(f"| {Path(agreement.design).stem} | {agreement.corner}, {agreement.temperature:g} C, "
+                     f"{agreement.vdd:g} V | " + " | ".join(cells) + f" | {max(levels):.1f} |")
+    return lines
+
+
+def benchmark(design_path, folder, corner="tt", temperature=27.0, tables=TABLES):
+    """Seconds of the model's S-parameters from 0.1 to 30 GHz and of ngspice's .sp of the same DA."""
+    amplifier = design.amplifier(design_path)
+    table = gmid.load(tables, "nmos", corner, temperature)
+
+    start = time.perf_counter()
+    point = matrix.operating_point(amplifier, table, temperature, amplifier.vdd)
+    parts = matrix.elements(amplifier, point, temperature, amplifier.supply_inductance)
+    built = matrix.network.circuit(parts, ["rfin", "rfout"],
+                                   matrix.grid(matrix.SP_START, matrix.SP_STOP, matrix.SP_POINTS))
+    built.s_external
+    model = time.perf_counter() - start
+
+    text = deck.bench(amplifier, corner, temperature, amplifier.vdd, amplifier.supply_inductance, noise=False)
+    start = time.perf_counter()
+    spice.run(text, folder, name="sp")
+    ngspice = time.perf_counter() - start
+    return model, ngspice
+
+
+def print_figures(result):
+    for name, value in result.figures.items():
+        print(f"{name} = {value:.6g}")
+    for delay in result.delays:
+        print(f"delay_{delay.node}_ps = {delay.delay * 1e12:.2f}")
+        print(f"c_{delay.node}_ff = {delay.capacitance * 1e15:.1f}")
+        print(f"z_{delay.node}_ohm = {delay.impedance:.1f}")
+    # a tier-1 column inverts twice, so its current into the central line is -Y21
+    for tier, values in (("gmt1", -result.tier1), ("gm2", result.tier2)):
+        for column, row in enumerate(values):
+            for point in NOISE_SPOTS:
+                value = spot(result.noise_frequency, row, point)
+                print(f"{tier}_{column}_{deck.ghz(point)}_ms = {abs(value) * 1e3:.3f}")
+                print(f"{tier}_{column}_{deck.ghz(point)}_deg = {math.degrees(np.angle(value)):.2f}")
+    for node, level in result.bias.levels.items():
+        print(f"v_{node} = {level:.4f}")
+    for name, device in result.bias.devices.items():
+        print(f"id_{name.replace('.', '_')}_ma = {device.current * 1e3:.4f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="cartis model")
+    commands = parser.add_subparsers(dest="action", required=True)
+    run = commands.add_parser("run", help="the matrix model of a design at one corner")
+    run.add_argument("design")
+    run.add_argument("--corner", default="tt", choices=deck.CORNERS)
+    run.add_argument("--temperature", type=float, default=27.0)
+    run.add_argument("--vdd", type=float)
+    run.add_argument("--supply-inductance", type=float)
+    run.add_argument("--tables", default=str(TABLES))
+    run.add_argument("--touchstone", help="write the S-parameters here")
+    agree = commands.add_parser("compare", help="the model against the ngspice bench at the three corners")
+    agree.add_argument("designs", nargs="+")
+    agree.add_argument("--tables", default=str(TABLES))
+    agree.add_argument("--folder", default="build/compare")
+    agree.add_argument("--jobs", type=int, default=4)
+    timing = commands.add_parser("benchmark", help="the model's time over ngspice's .sp time")
+    timing.add_argument("design")
+    timing.add_argument("--corner", default="tt", choices=deck.CORNERS)
+    timing.add_argument("--temperature", type=float, default=27.0)
+    timing.add_argument("--tables", default=str(TABLES))
+    timing.add_argument("--folder", default="build/benchmark")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.action == "run":
+            result = simulate(args.design, args.corner, args.temperature, args.vdd, args.supply_inductance,
+                              args.tables)
+            print_figures(result)
+            if args.touchstone:
+                matrix.write_touchstone(result, Path(args.touchstone))
+        elif args.action == "compare":
+            agreements = compare_all(args.designs, args.folder, args.tables, args.jobs)
+            print("\n".join(table_rows(agreements)))
+            misses = [(agreement, row) for agreement in agreements for row in agreement.misses]
+            for agreement, row in misses:
+                print(f"miss: {Path(agreement.design).stem} {agreement.corner} {row[0]} at {row[1]}: "
+                      f"model {row[2]:.3f}, ngspice {row[3]:.3f}, limit {row[4]}")
+            return 1 if misses else 0
+        else:
+            model, ngspice = benchmark(args.design, args.folder, args.corner, args.temperature, args.tables)
+            print(f"model_s = {model:.3f}")
+            print(f"ngspice_sp_s = {ngspice:.3f}")
+            print(f"ratio_percent = {100 * model / ngspice:.1f}")
+    except ERRORS as error:
+        print(f"cartis model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

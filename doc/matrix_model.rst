@@ -1,0 +1,134 @@
+Matrix model
+============
+
+Equation (14) of A Low-Power Tapered Matrix Distributed Amplifier for Ultra-Wideband Applications (section 3-1) gives the gain of the matrix as one number. It can't size this block, because the gain falls across the band through line dispersion, unequal node delays and the internal poles of the columns. The matrix model (``cartis/analysis/matrix.py``) simulates the whole 3x2 DA of a design file over frequency, at one process corner, temperature and supply, and it is the judge that the sizing step will use.
+
+Parts
+-----
+
+Every part of the design file is kept, and scikit-rf joins them (``cartis/analysis/network.py`` builds each part as a network and hands the node list to ``skrf.circuit.Circuit``, which also propagates the noise waves).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Part
+     - Model
+   * - inductor2 spiral
+     - the project's pi model (series R and L, half the shunt capacitance at each end)
+   * - rppd, rhigh
+     - resistance at the circuit temperature and end capacitances from the kit's model card (``cartis/passives.py``), with 4kT/R noise
+   * - cap_cmim
+     - capacitance of the model card with its 55 mohm in series; a cap_cmim to vss is a bare capacitance
+   * - grounded-source transistor (M1, M2, M3)
+     - two-port of its admittance at the operating point: gm, gds, Cgg, Cgd, Cdg, Cdd from the gm/ID table, the table's gate resistance in front and the table's drain noise current
+   * - cascode transistor (MC)
+     - three-terminal admittance with gmb and all nine capacitances, gate resistance and drain noise
+   * - bias and supply
+     - every bias port at AC ground through its feed; vdd through the design's supply inductance (or the one given on the command line)
+
+Operating point
+---------------
+
+The bias is that of the bench. A diode-connected replica sets each gate at the current density of the device's design current, read from the table at VDS = VGS. M1 then settles at the VDS its load leaves, M2 at the central-line level that R6 and the spirals leave, and the cascode at the level where M3 and MC carry the same current, with MC's gate at vdd. The tables are swept with the source on the bulk, so MC's threshold is raised by gmb/gm times its source voltage. The line levels, each device's VGS, VDS and current, and the supply current are printed.
+
+Figures
+-------
+
+``cartis model run DESIGN --corner C --temperature T --vdd V`` prints:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Definition
+   * - s21_min_db, s11_max_db, s22_max_db
+     - least S21 and highest S11 and S22 from 1 to 8 GHz (300 points from 0.1 to 30 GHz), with the frequency of each
+   * - s21_mid_db
+     - mean S21 in dB from 3 to 5 GHz
+   * - nf_avg_db
+     - mean NF in dB over 15 points from 1 to 8 GHz, against a 50 ohm source at 290 K, with the circuit at the corner's temperature
+   * - k_min, delta_max
+     - least Stern K and greatest abs(delta) from 0.1 to 30 GHz, from the stability module
+   * - gmt1_k, gm2_k
+     - each column's current into its output line per volt at its input, output held at AC ground, in magnitude and phase at 1 and 8 GHz
+   * - delay, c, z of each tap
+     - the node's share of series inductance L (half of each spiral between taps, all of an end spiral), its capacitance C at 1 GHz, and sqrt(L C) and sqrt(L / C)
+   * - v_NODE, id_DEVICE
+     - line levels and drain currents
+
+``--touchstone FILE`` writes the S-parameters for the stability module.
+
+Agreement with ngspice
+----------------------
+
+The reference is the bench written from the same design file (``cartis/views/deck.py``): kit devices, the inductor2 model, replica bias, .sp from 0.1 to 30 GHz and .noise from 1 to 8 GHz (``python -m cartis.rf``). Two designs in ``tests/cases/designs`` are held to it. ``first_budget`` is the first-budget DA whose upper band collapses (S21 about 12 dB at 1 GHz and 4.9 dB at 8 GHz at tt). ``flat`` is the variant of the whole-DA study that holds 13 dB to 8 GHz at tt. The table gives model minus ngspice, from ``cartis model compare tests/cases/designs/first_budget.json tests/cases/designs/flat.json`` on the tables of ``cartis sweep``. ``test_agrees_with_ngspice`` holds S21 within 1.5 dB, S11 and S22 within 2 dB, NF within 1 dB and the line levels within 20 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 22 18 18 8 8
+
+   * - Design
+     - Corner
+     - S21 at 1, 2, 4, 6, 8 GHz (dB)
+     - S11 (dB)
+     - S22 (dB)
+     - NF at 1, 8 GHz (dB)
+     - Levels (mV)
+   * - first_budget
+     - tt, 27 C, 1.2 V
+     - -0.01 -0.01 +0.01 +0.01 +0.03
+     - -0.00 +0.01 +0.02 -0.05 +0.09
+     - +0.00 +0.10 -0.00 -0.01 +0.07
+     - +0.00 +0.04
+     - 0.9
+   * - first_budget
+     - ss, 85 C, 1.08 V
+     - -0.08 -0.08 -0.07 -0.07 -0.06
+     - -0.00 +0.00 +0.02 -0.01 +0.08
+     - -0.01 +0.06 -0.02 -0.00 +0.06
+     - +0.02 +0.08
+     - 0.7
+   * - first_budget
+     - ff, -40 C, 1.32 V
+     - +0.03 +0.04 +0.06 +0.07 +0.09
+     - +0.00 +0.01 +0.02 -0.16 +0.10
+     - +0.01 +0.10 -0.00 -0.01 +0.07
+     - -0.00 +0.02
+     - 1.0
+   * - flat
+     - tt, 27 C, 1.2 V
+     - -0.07 -0.06 -0.05 -0.05 -0.02
+     - +0.01 +0.04 +0.06 +0.04 +0.07
+     - +0.02 +0.02 +0.07 +0.02 +0.04
+     - -0.01 -0.00
+     - 1.8
+   * - flat
+     - ss, 85 C, 1.08 V
+     - -0.22 -0.22 -0.20 -0.22 -0.19
+     - -0.00 +0.01 -0.03 -0.29 +0.10
+     - +0.00 +0.01 +0.06 +0.03 +0.04
+     - +0.01 +0.02
+     - 1.0
+   * - flat
+     - ff, -40 C, 1.32 V
+     - +0.05 +0.05 +0.06 +0.07 +0.11
+     - +0.02 +0.06 +0.10 +0.33 +0.04
+     - +0.03 +0.03 +0.06 +0.01 +0.04
+     - -0.01 -0.01
+     - 2.2
+
+The largest S21 difference is -0.22 dB, on ``flat`` at ss, 85 C, 1.08 V. There the model's M3 currents lie 0.7 to 1.1% under ngspice's, because MC's threshold shift is linearised at zero source voltage, which overstates it and puts MC's source about 10 mV low (0.583 V against 0.592 V in one cell run at tt). That accounts for about half of the difference, and the rest was not traced. S11 parts by up to 0.33 dB only where it lies near -35 dB.
+
+Three choices of the tables matter at this level. The reference device of ``cartis sweep`` has 40 fingers of 3 um, because the kit adds a fixed share per device: a 4-finger reference read about 7% more gate capacitance per width than a 40-finger device, which put S21 of the model up to 1 dB under ngspice at 8 GHz. Between the three swept VDS the table interpolates a parabola, which holds id within 0.5% and gds within 3.3% at the amplifier's operating points. M1 has 4 um fingers against the table's 3 um, which reads its gm about 5% low at the same current.
+
+Hand-worked cases
+-----------------
+
+``ideal_amplifier`` joins lines of ideal L and C sections and ideal transconductors with the same code, and four cases in ``tests/cases/analysis/matrix`` hold it to the paper: a uniform line's phase equals its summed delay, a conventional DA gives N gm Z0 / 2, the tapered DA with an open reverse end gives S gm Z0 (equation (13)), and the same DA with a matched reverse end loses 3.2 dB to the reverse resistor.
+
+Run time
+--------
+
+``cartis model benchmark DESIGN`` times the model's S-parameters (operating point and 300 points from 0.1 to 30 GHz) against ngspice's .sp of the same bench, run one after the other in one process. On the first-budget design at tt the model took 0.49 to 0.61 s and ngspice 0.19 to 0.29 s, a ratio of 180 to 320% over three runs, against an aim of 1%. scikit-rf's circuit solves one matrix of every network port for each frequency, where ngspice factors a sparse matrix of 60 nodes.
