@@ -2,6 +2,10 @@ import os
 import subprocess
 from pathlib import Path
 
+# one BLAS thread a test process, set before numpy loads
+for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(name, "1")
+
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
