@@ -9,7 +9,7 @@ from scipy.optimize import brentq
 
 COLUMNS = ("l_um", "vds", "vgs", "id_w", "gm_id", "gm_w", "gds_w", "gmb_w", "ft",
            "cgg_w", "cgd_w", "cgs_w", "cdg_w", "cdd_w", "cds_w", "csg_w", "csd_w", "css_w",
-           "sid_w", "rg_wum")
+           "sid_w", "rg_wum", "vdsat")
 DEVICES = ("nmos", "pmos")
 VDS = (0.25, 0.8, 1.35)
 VGS_MAX = 1.35

@@ -23,7 +23,7 @@ WIDTH_UM = 120
 FINGERS = 40
 # PSP operating-point outputs saved at every sweep point
 OUTPUTS = ("gm", "gds", "gmb", "cgg", "cgd", "cgs", "cdg", "cdd", "cds", "csg", "csd", "css",
-           "cgsol", "cgdol", "cjs", "cjd", "sid", "rg", "lp_cgbov")
+           "cgsol", "cgdol", "cjs", "cjd", "sid", "rg", "lp_cgbov", "vdss")
 
 
 class SweepError(RuntimeError):
@@ -109,7 +109,8 @@ def columns(values, width_um, fingers):
            "gmb_w": values["gmb"] / width_um,
            "ft": values["gm"] / (2 * math.pi * cgg),
            "sid_w": values["sid"] / width_um,
-           "rg_wum": values["rg"] * width_um}
+           "rg_wum": values["rg"] * width_um,
+           "vdsat": values["vdss"]}
     row.update({name: value / width_um for name, value in totals.items()})
     return row
 

@@ -198,7 +198,7 @@ def test_short_row_fails(tmp_path):
     def cut(lines):
         lines[19] = lines[19].rsplit(",", 1)[0]
 
-    refused(edited(tmp_path, cut), match="line 20 has 19 fields, expected 20")
+    refused(edited(tmp_path, cut), match=f"line 20 has {len(gmid.COLUMNS) - 1} fields, expected {len(gmid.COLUMNS)}")
 
 
 @pytest.mark.parametrize("old, new, match", [("0.13,0.8,0.6,", "0.13,0.7,0.6,", "vds 0.7, the grid holds"),

@@ -197,7 +197,8 @@ def test_columns_add_overlaps_and_junctions():
               "cgg": 4.4798e-15, "cgd": 3.44313e-17, "cgs": 4.01651e-15, "cdg": 1.53019e-15,
               "cdd": 3.2864e-17, "cds": -1.67841e-15, "csg": 2.43671e-15, "csd": -7.99867e-18,
               "css": 2.71761e-15, "cgsol": 5.78995e-15, "cgdol": 5.46909e-15, "cjs": 3.75411e-15,
-              "cjd": 2.2014e-15, "sid": 3.6776e-23, "rg": 8.34936, "lp_cgbov": 5.16383e-29}
+              "cjd": 2.2014e-15, "sid": 3.6776e-23, "rg": 8.34936, "lp_cgbov": 5.16383e-29,
+              "vdss": 0.189401}
     row = sweep.columns(values, 12, 4)
     assert row["cgg_w"] * 12 == near(15.739e-15, 1e-4)
     assert row["cdd_w"] * 12 == near(7.703e-15, 1e-3)
@@ -207,6 +208,7 @@ def test_columns_add_overlaps_and_junctions():
     assert row["gm_id"] == near(2.73144e-3 / 2.76e-4, 1e-9)
     assert row["rg_wum"] == near(100.19, 1e-4)
     assert row["sid_w"] == near(3.6776e-23 / 12, 1e-9)
+    assert row["vdsat"] == near(0.189401, 1e-12)
 
 
 # saved vectors after v(g) and v(d): the ammeter current and PSP's outputs of both lengths
