@@ -2,9 +2,11 @@ PYTHON_BASE ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/matrix_da.toml
-CELLS := cascaded_cell cs_cell spiral_test
+# the column cells of the matrix, drawn by their base cell's script
+COLUMN_CELLS := cascaded_cell_0 cascaded_cell_1 cascaded_cell_2 cs_cell_0 cs_cell_1 cs_cell_2
+CELLS := cascaded_cell cs_cell spiral_test $(COLUMN_CELLS)
 # cells that signoff extracts; the others hold an inductor2 and get the project's own extraction
-MAGIC_CELLS := cascaded_cell cs_cell
+MAGIC_CELLS := cascaded_cell cs_cell $(COLUMN_CELLS)
 OWN_CELLS := spiral_test
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -16,9 +18,9 @@ VIEWS := $(CELLS:%=build/xschem/%.sch)
 EXTRACTED := $(MAGIC_CELLS:%=build/extracted/%.spice)
 OWN_EXTRACTED := $(OWN_CELLS:%=build/pex/%.spice)
 
-.PHONY: all venv sweep views netlists layout extract test clean
+.PHONY: all venv sweep size predict adopt views netlists layout extract test clean
 
-all: venv sweep views netlists layout extract
+all: venv sweep size predict views netlists layout extract
 
 venv: $(VENV)/.installed
 
@@ -34,6 +36,27 @@ sweep: build/gmid/.swept
 build/gmid/.swept: cartis/sweep.py $(VENV)/.installed
 	$(PYTHON) -m cartis.cli sweep --folder build/gmid
 	touch $@
+
+# the sizing and the figures of the design at every corner of the specification, from the matrix model;
+# both are written under build/, and the tests hold the committed design/ files equal to them
+MODEL := cartis/analysis/matrix.py cartis/analysis/network.py cartis/gmid.py cartis/passives.py cartis/spec.py
+size: build/size/matrix_da.json
+
+build/size/matrix_da.json: specs/matrix_da.yaml build/gmid/.swept cartis/size.py cartis/design.py $(MODEL)
+	$(PYTHON) -m cartis.cli size specs/matrix_da.yaml --design design/matrix_da.json --tables build/gmid \
+		--output $@ --jobs 4
+
+predict: build/predict/predicted.csv
+
+build/predict/predicted.csv: design/matrix_da.json specs/matrix_da.yaml build/gmid/.swept cartis/predict.py $(MODEL)
+	$(PYTHON) -m cartis.cli predict --design design/matrix_da.json --spec specs/matrix_da.yaml --tables build/gmid \
+		--output $@ --jobs 4
+
+# take a new sizing and its figures into design/
+adopt: size
+	cp build/size/matrix_da.json design/matrix_da.json
+	$(MAKE) predict
+	cp build/predict/predicted.csv design/predicted.csv
 
 # schematics are committed in xschem/; the build writes a second copy that the tests compare
 views: $(VIEWS)
@@ -55,6 +78,16 @@ build/gds/%.gds: layout/%.py layout/lib.py design/matrix_da.json
 	@mkdir -p build/gds
 	klayout -zz -r $<
 	@test -s $@ || { echo "klayout wrote no layout for $*"; exit 1; }
+
+build/gds/cascaded_cell_%.gds: layout/cascaded_cell.py layout/lib.py design/matrix_da.json
+	@mkdir -p build/gds
+	CARTIS_CELL=cascaded_cell_$* klayout -zz -r $<
+	@test -s $@ || { echo "klayout wrote no layout for cascaded_cell_$*"; exit 1; }
+
+build/gds/cs_cell_%.gds: layout/cs_cell.py layout/lib.py design/matrix_da.json
+	@mkdir -p build/gds
+	CARTIS_CELL=cs_cell_$* klayout -zz -r $<
+	@test -s $@ || { echo "klayout wrote no layout for cs_cell_$*"; exit 1; }
 
 extract: $(EXTRACTED) $(OWN_EXTRACTED)
 

@@ -48,3 +48,8 @@ CELLS = {
         ),
     },
 }
+
+# the column cells of the matrix take their base cell's topology and their own sizes
+COLUMNS = 3
+COLUMN_BASES = ("cascaded_cell", "cs_cell")
+CELLS.update({f"{base}_{index}": CELLS[base] for base in COLUMN_BASES for index in range(COLUMNS)})

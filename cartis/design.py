@@ -185,9 +185,15 @@ def output_ends(path, where, entry):
 
 def amplifier(path):
     """The whole amplifier of a design file, every entry checked."""
+    return amplifier_from(load(path), path)
+
+
+def amplifier_from(design, path):
+    """The whole amplifier of a design already read; path names it in messages."""
     from cartis.cells import CELLS
 
-    design = load(path)
+    if not isinstance(design, dict) or not isinstance(design.get("cells"), dict):
+        raise DesignError(f"{path}: no 'cells' table")
     matrix = table(path, "matrix", design.get("matrix"))
     shape = table(path, "matrix.shape", matrix.get("shape"))
     columns = shape.get("columns")

@@ -141,6 +141,7 @@ class Table:
         self.vgs = np.arange(vgs_count(self.step, path)) * self.step
         self.splines = {length: [CubicSpline(self.vgs, block[i]) for i in range(len(VDS))]
                         for length, block in blocks.items()}
+        self.id_column = COLUMNS.index("id_w")
 
     def length(self, l):
         for length in self.lengths:
@@ -176,7 +177,7 @@ class Table:
         if not id_w > 0:
             raise GmidError(f"{self.path}: id_w {id_w} A/um is not a positive current")
         points = np.concatenate(([low], self.vgs[(self.vgs > low) & (self.vgs < high)], [high]))
-        excess = np.array([function(v) for v in points]) - id_w
+        excess = np.asarray(function(points), dtype=float) - id_w
         if excess.max() < 0 or excess.min() > 0:
             raise GmidError(f"{self.path}: id_w {id_w:.4g} A/um is not reached {what}, "
                             f"the table spans {excess.min() + id_w:.4g} to {excess.max() + id_w:.4g} A/um")
@@ -189,14 +190,20 @@ class Table:
         i = crossings[0]
         return brentq(lambda v: function(v) - id_w, points[i], points[i + 1], xtol=1e-12, rtol=1e-12)
 
+    def current(self, length, vds, vgs):
+        """id_w at arrays of vds and vgs, for the searches below."""
+        vds, vgs = np.broadcast_arrays(np.asarray(vds, dtype=float), np.asarray(vgs, dtype=float))
+        rows = [spline(np.clip(vgs, 0.0, VGS_MAX))[..., self.id_column] for spline in self.splines[length]]
+        return sum(weight * row for weight, row in zip(self.weights(vds), rows))
+
     def vgs_for(self, l, vds, id_w):
         """Gate voltage (V) at which the device carries id_w (A/um) at this vds."""
         length = self.length(l)
         self.check(vds, 0.0)
-        return self.solve(lambda v: self.at(length, vds, v)["id_w"], 0.0, VGS_MAX, id_w, f"at vds {vds} V")
+        return self.solve(lambda v: self.current(length, vds, v), 0.0, VGS_MAX, id_w, f"at vds {vds} V")
 
     def diode_vgs(self, l, id_w):
         """Gate voltage (V) of a diode-connected device (vds = vgs) carrying id_w (A/um)."""
         length = self.length(l)
-        return self.solve(lambda v: self.at(length, v, v)["id_w"], VDS[0], VDS[-1], id_w,
+        return self.solve(lambda v: self.current(length, v, v), VDS[0], VDS[-1], id_w,
                           f"with vds = vgs in {VDS[0]} to {VDS[-1]} V")

@@ -133,6 +133,7 @@ def print_figures(result):
         print(f"v_{node} = {level:.4f}")
     for name, device in result.bias.devices.items():
         print(f"id_{name.replace('.', '_')}_ma = {device.current * 1e3:.4f}")
+        print(f"margin_{name.replace('.', '_')} = {device.margin:.4f}")
 
 
 def main(argv=None):

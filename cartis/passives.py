@@ -5,6 +5,7 @@ import json
 import math
 import numbers
 import operator
+import os
 import re
 from dataclasses import dataclass
 
@@ -472,14 +473,27 @@ def r3_cmc(device, w, l, temperature, corner_name, model, instance):
                     resistance=body + ends, body=body, ends=ends, end_capacitance=capacitance)
 
 
+def remembered(function, *arguments):
+    """function(*arguments), kept for plain numbers and names: the kit files are parsed on every call."""
+    if not all(isinstance(value, (int, float, str)) and not isinstance(value, bool) for value in arguments):
+        return function(*arguments)
+    key = (function.__name__, os.environ.get("PDK_ROOT"), *arguments)
+    if key not in MEMORY:
+        MEMORY[key] = function(*arguments)
+    return MEMORY[key]
+
+
+MEMORY = {}
+
+
 def rppd(w, l, temperature=27.0, corner="res_typ"):
     """The kit's rppd, b = 0 and m = 1, w and l in um."""
-    return resistor("rppd", w, l, temperature, corner)
+    return remembered(resistor, "rppd", w, l, temperature, corner)
 
 
 def rhigh(w, l, temperature=27.0, corner="res_typ"):
     """The kit's rhigh, b = 0 and m = 1, w and l in um."""
-    return resistor("rhigh", w, l, temperature, corner)
+    return remembered(resistor, "rhigh", w, l, temperature, corner)
 
 
 def rppd_length(resistance, w, temperature=27.0, corner="res_typ"):
@@ -506,6 +520,10 @@ def nearest(value_at, target, exact, smallest):
 
 def cap_cmim(w, l, corner="cap_typ", *, temperature=27.0):
     """The kit's cap_cmim, w and l in um: capacitance (F) and the series resistance of the subcircuit."""
+    return remembered(capacitor_values, w, l, corner, temperature)
+
+
+def capacitor_values(w, l, corner, temperature):
     corner_in("cap_cmim", corner, CAPACITOR_CORNERS)
     smallest = drawn_minimum("cmim_minLW")
     w = at_least("cap_cmim", "w", w, smallest)

@@ -89,7 +89,7 @@ The change puts a cap_cmim between M1's drain and M2's gate in the tier-1 cell, 
      - M1's Miller capacitance through RL loads the gate line: Cin is about 363 fF with RL = 80 ohm at 1 GHz against the 330 fF budget, and 517 fF with 200 ohm, which brings the section cutoff to 12.3 GHz. The three columns load the line unequally, and their input conductance costs 3 to 5 dB of drive at the last gate at 8 GHz.
      - high
      - Budget Cin = Cgs + Cgd (1 + gm1 RL_k) for each column and carry its conductance into the gate-line loss; shrink M1 or put a common-gate device under RL. Open until the sizing step.
-     - ``test_tier1_input_capacitance_within_budget``, a listed miss (xfail) at the first-budget sizes. Runs: ``doc/review/coupling_change/r04_*``, ``r13_*``.
+     - ``test_tier1_input_capacitance_within_budget`` in ``tests/test_cells.py``, a listed miss (xfail) at the first-budget sizes, and the test of the same name in ``tests/test_columns.py``, which holds each extracted column to tau / 50 ohm less the spiral ends at the sized design. It is a listed miss at about 620 fF against 532 to 555 fF, of which about 59 fF comes from M1 simulated finger by finger and about 33 fF from wiring. Runs: ``doc/review/coupling_change/r04_*``, ``r13_*``.
    * - C2
      - With the cascode gate tied straight to vdd, 0.2 to 1 nH of supply wiring gives the tier-2 output a negative conductance (down to -24 mS near 22 GHz with 0.5 nH), so the output line could oscillate although an ideal bench shows nothing.
      - medium
@@ -99,7 +99,7 @@ The change puts a cap_cmim between M1's drain and M2's gate in the tier-1 cell, 
      - A fixed 2 pF block against M3 widths scaled by a_k skews the taper by about 3%.
      - low
      - The block of cs_cell_k scales with a_k.
-     - A column-ratio check of the output currents at 1 GHz, built with the a_k columns (pending ``cartis:cell:cs_cell_k``). Run: ``doc/review/coupling_change/r10_*``.
+     - ``test_column_transconductance_follows_the_taper`` holds the extracted columns' tier-2 transconductance to a_k within 3% at 1 GHz (bench ``benches/columns.sp``). Run: ``doc/review/coupling_change/r10_*``.
    * - C4
      - The two coupling dividers cost 1.2 to 1.8 dB of S21, and the kit's cap_cmim model carries no bottom-plate capacitance.
      - low
@@ -133,3 +133,53 @@ Second review of the plan
      - high
      - Each M1 source returns to vss through 0.1 nH or less. The project's extraction adds series inductance from drawn length for RF wires and vss returns, the gate-line budget counts G = w^2 gm Ls Cgs a cell, and the rf bench states whether it uses rfmode=1.
      - Not built (pending ``cartis:review2:wire_inductance``). Runs: ``doc/review/second_review/c3_*``.
+
+Review of the architecture change after the whole-DA study
+-----------------------------------------------------------
+
+A whole-DA simulation of the first-budget cells showed the upper band collapsing, and the plan changed: the gate line is terminated in a match, the central line's reverse end is open, the columns are re-sized with equal loads, the lines are padded towards synchronism and vdd is fed through a stated 1 nH with a damped decoupler at R6's return. Rows A1 to A3 are the study runs that found the causes, and A4 to A7 came from the review of the changed plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A1
+     - The reference's RL termination mismatches the gate line and leaves a standing-wave notch near 5 GHz.
+     - high
+     - The sizing chooses the termination against S11 and NF; the reference's values stay as the termination module's case.
+     - ``test_agrees_with_ngspice`` holds the matrix model to the ngspice bench on the first-budget design, which keeps the reference's termination, at three corners. The sizing's termination lever and its figures are in ``doc/sizing.rst``. S11 and the gate-node levels of the rf bench at every corner come with the rf bench (pending ``matrix_da:spec:s11``).
+   * - A2
+     - A matched reverse end on the central line sends the backward waves of the taper into the forward sum, which cancels it near 5 GHz.
+     - high
+     - The central line's reverse end is open.
+     - The hand cases ``tapered_da_open`` and ``tapered_da_matched`` in ``tests/cases/analysis/matrix`` (S gm Z0 against 3.2 dB less), and ``test_node_budgets``, which holds the sized design's reverse end open. The flatness run of tier 1 into tier 2 is not built (pending ``cartis:test:tier_flatness``).
+   * - A3
+     - Columns tapered by RL differ in phase by 17 degrees at 8 GHz.
+     - medium
+     - RL is equal in every column and M2's width and current set a_k.
+     - ``test_columns_follow_the_taper`` holds the model's column transconductances of the sized design to a_k within 3% at 1 GHz and the tier-1 phases within 5 degrees at 8 GHz. ``test_column_transconductance_follows_the_taper`` and ``test_tier1_phases_agree_at_8ghz`` in ``tests/test_columns.py`` hold the extracted columns to the same limits.
+   * - A4
+     - NF misses after extraction, and S22 has no lever left.
+     - high
+     - NF and S22 are at-risk rows; the sizing records its attempts.
+     - ``doc/sizing.rst`` gives the sized design's figures and three recorded attempts (``cartis size --attempt balanced``, ``current`` and ``delta``). The rf bench with the real bias at tt and ss, 85 C, 1.08 V comes with the bias cell and the rf bench (pending ``cartis:cell:bias_cell``, ``matrix_da:spec:nf``, ``matrix_da:spec:s22``).
+   * - A5
+     - R6 returns to an undecoupled vdd, and 1 nH of supply inductance ruins S11 and K.
+     - high
+     - A decoupler of 150 pF in series with rppd (Q of 1 against 1 nH) sits at R6's return, and the model feeds vdd through the specification's 1 nH.
+     - ``test_decoupler_damps_the_supply_inductance`` holds Q under 2 from the kit's part values, and ``test_supply_inductance_reaches_the_model`` shows the model seeing it. The rf bench with 0.5 and 1 nH at every corner and the sweep of the vdd node impedance come with the rf bench (pending ``cartis:test:supply_inductance``).
+   * - A6
+     - The central line's reverse-end node can't hold its column at the gate line's delay.
+     - high
+     - Z0c is chosen from the tightest node, the reverse-end column runs at no more than 40 uA/um, and the other nodes are padded.
+     - ``test_node_budgets`` holds every node of the three lines to tau / Z_k within 3% and the reverse-end density to 40 uA/um; ``test_reverse_column_margins_in_ngspice`` runs an .op of the bench at ss, -40 C and 85 C, 1.08 V and holds M3 and MC of column 2 to 100 mV of margin and to the model within 20 mV.
+   * - A7
+     - The noise figure's reference temperature is not stated.
+     - medium
+     - NF is taken against a 50 ohm source at 290 K at every corner, in the model and in the bench.
+     - ``test_hot_or_cold_attenuator_against_a_290_k_source`` (the model) and ``test_noise_figure_at_85c_against_290k`` (the bench, from its printed output noise).

@@ -18,9 +18,12 @@ stack = Box(min(m3["bbox"].x1, mc["bbox"].x1), m3["bbox"].y1, max(m3["bbox"].x2,
 
 # cascode gate decoupling above the stack, top plate on the right
 decap = mim(drawing, stack.cx - size["cd"]["w"] / 2, stack.y2 + 3.0, size["cd"]["w"], size["cd"]["l"])
-riser_x = decap["top"].cx
+riser_x = max(decap["top"].cx, stack.x2 + 1.0)
 drawing.box("Metal1", mc["gate"].x2 - 0.1, mc["gate"].y1, riser_x + 0.15, mc["gate"].y2)
-drawing.box("Metal1", riser_x - 0.15, mc["gate"].y1, riser_x + 0.15, decap["top"].cy)
+drawing.box("Metal1", riser_x - 0.15, mc["gate"].y1, riser_x + 0.15, decap["top"].cy + 0.15)
+
+# a stack wider than the decap puts the riser right of the top plate's via, so it jogs back
+drawing.box("Metal1", decap["top"].cx, decap["top"].cy - 0.15, riser_x + 0.15, decap["top"].cy + 0.15)
 
 # cascode gate feed right of the riser, lower pad on the gate
 feed_c = resistor(drawing, "rppd", riser_x + 2.5, mc["gate"].cy + 0.28, size["rc"]["w"], size["rc"]["l"])

@@ -124,19 +124,20 @@ class Drawing:
         size, space, end = 0.19, 0.22, 0.06
         count = max(1, int((box.y2 - box.y1 - 2 * end + space) // (size + space)))
         used = count * size + (count - 1) * space
-        y = box.cy - used / 2
-        for _ in range(count):
-            self.box("Via1", box.cx - size / 2, y, box.cx + size / 2, y + size)
-            y += size + space
+        # cut edges start on the 5 nm grid, because a centre on a half step rounds the two edges of a cut apart
+        y = snap(box.cy - used / 2)
+        x = snap(box.cx - size / 2)
+        for n in range(count):
+            self.box("Via1", x, y + n * (size + space), x + size, y + n * (size + space) + size)
 
     def via1_row(self, box):
         size, space, end = 0.19, 0.22, 0.06
         count = max(1, int((box.x2 - box.x1 - 2 * end + space) // (size + space)))
         used = count * size + (count - 1) * space
-        x = box.cx - used / 2
-        for _ in range(count):
-            self.box("Via1", x, box.cy - size / 2, x + size, box.cy + size / 2)
-            x += size + space
+        x = snap(box.cx - used / 2)
+        y = snap(box.cy - size / 2)
+        for n in range(count):
+            self.box("Via1", x + n * (size + space), y, x + n * (size + space) + size, y + size)
 
     def write(self, path):
         os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
@@ -172,6 +173,8 @@ class Placed:
 
 def mos(drawing, x, y, model, width, length, fingers):
     """An nmos PCell with its gate strap above, its source bar below and its drain bar on Metal2 above the gate."""
+    if fingers < 2:
+        raise LayoutError(f"{model} with {fingers} finger: the gate strap and its contacts need at least 2 fingers")
     finger = width / fingers
     if abs(finger * 100 - round(finger * 100)) > 1e-6 or finger < 0.3:
         raise LayoutError(f"finger width {finger:.4f} um of {model} must be a multiple of 10 nm and at least 0.3 um")
@@ -187,7 +190,7 @@ def mos(drawing, x, y, model, width, length, fingers):
     strap = drawing.box("GatPoly", polys[0].x1, top + 0.18, polys[-1].x2, top + 0.54)
     pitch = 0.36
     count = max(1, int((strap.x2 - strap.x1 - 0.14 + 0.2) // pitch))
-    start = strap.cx - (count * pitch - 0.2) / 2
+    start = snap(strap.cx - (count * pitch - 0.2) / 2)
     for n in range(count):
         cx = start + n * pitch
         drawing.box("Cont", cx, top + 0.28, cx + 0.16, top + 0.44)

@@ -58,8 +58,9 @@ def test_cascaded_transconductance_against_hand_product(tmp_path):
     assert values["gm1"] * load > 1
 
 
-@pytest.mark.xfail(strict=True, reason="design review C1: M1's Miller capacitance through RL gives about 360 fF "
-                   "against the 330 fF budget; open until the sizing step")
+@pytest.mark.xfail(strict=True, reason="listed miss: design review C1 at the first-budget unit cell, where M1's Miller "
+                   "capacitance through RL gives about 360 fF against the 330 fF budget; the sized columns are held "
+                   "to their own budget in tests/test_columns.py")
 def test_tier1_input_capacitance_within_budget(tmp_path):
     found = spice.run(deck("cascaded_cell_input.sp", [netlist("cascaded_cell")]), tmp_path / "run")
     assert spice.require(found, ["cin_ff"], "cascaded_cell_input")["cin_ff"] <= 330

@@ -73,11 +73,13 @@ def test_both_test_designs_load(name):
     assert all(part.current > 0 for cell in amplifier.cells.values() for part in cell.values() if part.kind == "mos")
 
 
-def test_design_file_holds_the_first_budget():
-    committed = json.loads((DESIGNS.parents[2] / "design" / "matrix_da.json").read_text())
-    budget = json.loads((DESIGNS / "first_budget.json").read_text())
-    assert committed["matrix"] == budget["matrix"]
-    assert {name: committed["cells"][name] for name in budget["cells"]} == budget["cells"]
+def test_design_file_holds_the_whole_amplifier_and_the_drawn_cells():
+    path = DESIGNS.parents[2] / "design" / "matrix_da.json"
+    amplifier = design.amplifier(path)
+    cells = json.loads(path.read_text())["cells"]
+    assert amplifier.columns == 3
+    for name in ("cascaded_cell", "cs_cell", "spiral_test"):
+        assert name in cells
 
 
 def damaged(tmp_path, change):

@@ -47,3 +47,27 @@ def test_missing_cell_entry_is_refused(tmp_path):
     assert result.returncode != 0
     assert "cells.cascaded_cell" in result.stdout + result.stderr
     assert not gds.exists()
+
+
+@pytest.mark.parametrize("cell, script", [("cascaded_cell_1", "cascaded_cell"), ("cs_cell_2", "cs_cell")])
+def test_column_cell_is_drawn_by_its_base_script(tmp_path, cell, script):
+    gds = tmp_path / f"{cell}.gds"
+    result = klayout(ROOT / "layout" / f"{script}.py", {"CARTIS_CELL": cell, "CARTIS_GDS": str(gds)})
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert cell.encode() in gds.read_bytes()
+
+
+def test_single_finger_is_refused(tmp_path):
+    path = design_with(tmp_path, "cs_cell", "m3", {"w": 3.0, "l": 0.13, "ng": 1})
+    gds = tmp_path / "cs_cell.gds"
+    result = klayout(ROOT / "layout" / "cs_cell.py", {"CARTIS_DESIGN": str(path), "CARTIS_GDS": str(gds)})
+    assert result.returncode != 0
+    assert "at least 2 fingers" in result.stdout + result.stderr
+    assert not gds.exists()
+
+
+def test_two_fingers_are_drawn(tmp_path):
+    path = design_with(tmp_path, "cs_cell", "m3", {"w": 6.0, "l": 0.13, "ng": 2})
+    gds = tmp_path / "cs_cell.gds"
+    result = klayout(ROOT / "layout" / "cs_cell.py", {"CARTIS_DESIGN": str(path), "CARTIS_GDS": str(gds)})
+    assert result.returncode == 0, result.stdout + result.stderr

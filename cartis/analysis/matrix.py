@@ -13,6 +13,7 @@ import math
 from dataclasses import dataclass, field
 
 import numpy as np
+import scipy.optimize
 import skrf
 
 from cartis import gmid, inductor, passives
@@ -51,6 +52,11 @@ class Transistor:
     vds: float
     current: float
     small_signal: dict
+
+    @property
+    def margin(self):
+        """Saturation margin, VDS over PSP's saturation voltage."""
+        return self.vds - self.small_signal["vdsat"]
 
 
 @dataclass
@@ -165,7 +171,7 @@ def small_signal(table, l, vds, vgs, w):
     point = table.at(l, vds, vgs)
     values = {
         "id": point["id_w"] * w, "gm": point["gm_w"] * w, "gds": point["gds_w"] * w, "gmb": point["gmb_w"] * w,
-        "sid": point["sid_w"] * w, "rg": point["rg_wum"] / w,
+        "sid": point["sid_w"] * w, "rg": point["rg_wum"] / w, "vdsat": point["vdsat"],
     }
     for row in "gds":
         for column in "gds":
@@ -176,17 +182,15 @@ def small_signal(table, l, vds, vgs, w):
 # operating point
 
 def bisect(function, low, high, what):
-    """The root of a function that falls from low to high, with a fixed count of halvings."""
+    """The root of a function that falls from low to high, by Brent's method with a fixed count of steps."""
     at_low, at_high = function(low), function(high)
     if at_low < 0 or at_high > 0:
         raise AnalysisError(f"{what}: no operating point between {low:.3f} and {high:.3f} V")
-    for _ in range(DC_STEPS):
-        middle = (low + high) / 2
-        if function(middle) > 0:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
+    if at_low == 0:
+        return low
+    if at_high == 0:
+        return high
+    return scipy.optimize.brentq(function, low, high, xtol=1e-9, maxiter=DC_STEPS)
 
 
 def line_levels(top, spirals, taps, currents, temperature):
@@ -395,6 +399,36 @@ def column_transconductance(cell_elements, gate, out, frequency):
     return y[:, 1, 0]
 
 
+LINES = (("gate", "gate"), ("central", "central"), ("output", "out"))
+
+
+def line_of(amplifier, label):
+    return {"gate": amplifier.gate, "central": amplifier.central, "output": amplifier.output}[label]
+
+
+def tap_elements(amplifier, point, temperature, label, tap, node):
+    """The cells on one tap of a line, with their far sides at AC ground."""
+    if label == "gate":
+        return cascaded_cell(amplifier, tap, node, GROUND, GROUND, point, temperature)
+    if label == "central":
+        return (cascaded_cell(amplifier, tap, GROUND, node, GROUND, point, temperature)
+                + cs_cell(amplifier, tap, node, GROUND, point, temperature))
+    return cs_cell(amplifier, tap, GROUND, node, point, temperature)
+
+
+def node_capacitance(elements, node, frequency=1e9):
+    single = skrf.Frequency(frequency, frequency, 1, "Hz")
+    built = network.circuit(elements, [node], single)
+    admittance = skrf.network.s2y(built.s_external, network.Z0)[0, 0, 0]
+    return float(admittance.imag / (2 * math.pi * frequency))
+
+
+def tap_capacitance(amplifier, point, temperature, label, tap, frequency=1e9):
+    """Capacitance that the cells put on a tap at 1 GHz, without pads or spirals."""
+    node = f"{dict(LINES)[label]}_{tap}"
+    return node_capacitance(tap_elements(amplifier, point, temperature, label, tap, node), node, frequency)
+
+
 def node_delays(amplifier, point, temperature, frequency=1e9):
     """Delay sqrt(L C) and impedance sqrt(L / C) of every tap of the three lines.
 
@@ -402,22 +436,13 @@ def node_delays(amplifier, point, temperature, frequency=1e9):
     spirals' own ends), taken from the node's admittance at 1 GHz with the far sides grounded. L is
     the node's share of the series inductance: half of each spiral between two taps, and the whole
     of a spiral that runs from the tap to the line's end, as a half section does."""
-    single = skrf.Frequency(frequency, frequency, 1, "Hz")
     delays = []
-    lines = (("gate", "gate", amplifier.gate), ("central", "central", amplifier.central),
-             ("output", "out", amplifier.output))
-    for label, prefix, line_design in lines:
+    for label, prefix in LINES:
+        line_design = line_of(amplifier, label)
         last = len(line_design.spirals) - 1
         for index, tap in enumerate(line_design.taps):
             node = f"{prefix}_{tap}"
-            attached = []
-            if label == "gate":
-                attached += cascaded_cell(amplifier, tap, node, GROUND, GROUND, point, temperature)
-            elif label == "central":
-                attached += cascaded_cell(amplifier, tap, GROUND, node, GROUND, point, temperature)
-                attached += cs_cell(amplifier, tap, node, GROUND, point, temperature)
-            else:
-                attached += cs_cell(amplifier, tap, GROUND, node, point, temperature)
+            attached = tap_elements(amplifier, point, temperature, label, tap, node)
             if line_design.pads[index] is not None:
                 attached += passive("pad", node, GROUND, line_design.pads[index], temperature)
             inductance = 0.0
@@ -427,9 +452,7 @@ def node_delays(amplifier, point, temperature, frequency=1e9):
                     model = spiral_model(part)
                     inductance += model.inductance if side in (0, last) else model.inductance / 2
                     attached.append(Shunt(f"spiral{side}.c", (node,), model.capacitance / 2))
-            built = network.circuit(attached, [node], single)
-            admittance = skrf.network.s2y(built.s_external, network.Z0)[0, 0, 0]
-            capacitance = float(admittance.imag / (2 * math.pi * frequency))
+            capacitance = node_capacitance(attached, node, frequency)
             if capacitance <= 0 or inductance <= 0:
                 raise AnalysisError(f"{label} line node of column {tap}: L = {inductance:g} H, C = {capacitance:g} F")
             delays.append(NodeDelay(label, node, tap, inductance, capacitance, math.sqrt(inductance * capacitance),
@@ -477,7 +500,20 @@ def summary(result_frequency, s, noise_frequency, nf_db, stability, point):
     return figures
 
 
-def simulate(amplifier, table, conditions=Conditions(), sp_points=SP_POINTS, noise_points=NOISE_POINTS):
+def sparameters(parts, frequencies, chunk=50):
+    """S of the two ports, solved in blocks of frequencies: one block of all 300 points is twice as slow."""
+    blocks = []
+    for start in range(0, len(frequencies), chunk):
+        block = skrf.Frequency.from_f(frequencies[start:start + chunk], unit="Hz")
+        blocks.append(network.circuit(parts, ["rfin", "rfout"], block).s_external)
+    return np.concatenate(blocks)
+
+
+def simulate(amplifier, table, conditions=Conditions(), sp_points=SP_POINTS, noise_points=NOISE_POINTS, detail=True,
+             frequencies=None):
+    """The model at one corner; without detail the column transconductances and node delays are left out.
+
+    frequencies, where given, replaces the linear grid of the S-parameters."""
     vdd = amplifier.vdd if conditions.vdd is None else conditions.vdd
     supply = amplifier.supply_inductance if conditions.supply_inductance is None else conditions.supply_inductance
     temperature = conditions.temperature
@@ -485,25 +521,27 @@ def simulate(amplifier, table, conditions=Conditions(), sp_points=SP_POINTS, noi
     parts = elements(amplifier, point, temperature, supply)
 
     # s-parameters over the whole range, noise over the band
-    frequency = grid(SP_START, SP_STOP, sp_points)
-    built = network.circuit(parts, ["rfin", "rfout"], frequency)
-    s = built.s_external
+    frequency = grid(SP_START, SP_STOP, sp_points) if frequencies is None else skrf.Frequency.from_f(
+        np.asarray(frequencies, dtype=float), unit="Hz")
+    s = sparameters(parts, frequency.f)
     noise_grid = grid(NOISE_START, NOISE_STOP, noise_points)
-    noisy = network.circuit(parts, ["rfin", "rfout"], noise_grid)
-    nf_db = network.noise_figure(noisy)
+    nf_db = network.noise_figure(network.circuit(parts, ["rfin", "rfout"], noise_grid))
     stability = factors({"frequency": frequency.f, "s11": s[:, 0, 0], "s12": s[:, 0, 1], "s21": s[:, 1, 0],
                          "s22": s[:, 1, 1]})
 
+    figures = summary(frequency.f, s, noise_grid.f, nf_db, stability, point)
+    if not detail:
+        return Result(conditions=Conditions(conditions.corner, temperature, vdd, supply), frequency=frequency.f, s=s,
+                      k=stability.k, delta=stability.delta, noise_frequency=noise_grid.f, nf_db=nf_db, tier1=None,
+                      tier2=None, delays=(), bias=point, figures=figures)
+
     # each column's transconductance, on the noise grid
-    vdd_node = GROUND
     tier1 = np.array([column_transconductance(
-        cascaded_cell(amplifier, k, "in", "out", vdd_node, point, temperature), "in", "out", noise_grid)
+        cascaded_cell(amplifier, k, "in", "out", GROUND, point, temperature), "in", "out", noise_grid)
         for k in range(amplifier.columns)])
     tier2 = np.array([column_transconductance(
         cs_cell(amplifier, k, "in", "out", point, temperature), "in", "out", noise_grid)
         for k in range(amplifier.columns)])
-
-    figures = summary(frequency.f, s, noise_grid.f, nf_db, stability, point)
     delays = node_delays(amplifier, point, temperature)
     return Result(conditions=Conditions(conditions.corner, temperature, vdd, supply), frequency=frequency.f, s=s,
                   k=stability.k, delta=stability.delta, noise_frequency=noise_grid.f, nf_db=nf_db, tier1=tier1,

@@ -274,6 +274,8 @@ def level_figures(amplifier):
     for device in ("m1", "m2", "m3"):
         names += [f"id_{device}_{index}" for index in range(amplifier.columns)]
     names += [f"v_x_{index}" for index in range(amplifier.columns)]
+    names += [f"v_mid_{index}" for index in range(amplifier.columns)]
+    names += [f"margin_{device}_{index}" for device in MARGINS for index in range(amplifier.columns)]
     return names
 
 
@@ -286,10 +288,20 @@ def drain(cell, device):
     return f"@n.xda.{cell}.{device}.nsg13_lv_nmos[ide]"
 
 
+def saturation(cell, device):
+    return f"@n.xda.{cell}.{device}.nsg13_lv_nmos[vdss]"
+
+
+# every device's VDS over PSP's saturation voltage: (cell, device, drain node, source node)
+MARGINS = {"m1": ("xcascaded", "xm1", "x", None), "m2": ("xcascaded", "xm2", None, None),
+           "m3": ("xcs", "xm3", "mid", None), "mc": ("xcs", "xmc", None, "mid")}
+
+
 def operating_point(amplifier):
     columns = range(amplifier.columns)
     devices = {"m1": "xcascaded", "m2": "xcascaded", "m3": "xcs"}
     saved = [drain(f"{cell}_{index}", f"x{device}") for device, cell in devices.items() for index in columns]
+    saved += [saturation(f"{cell}_{index}", name) for cell, name, _, _ in MARGINS.values() for index in columns]
     lines = ["save all " + " ".join(saved), "op", "let idd_ma = i(vidd)*1e3"]
     for line in ("gate", "central", "out"):
         lines += [f"let v_{line}_{index} = v(xda.{line}_{index})" for index in columns]
@@ -298,6 +310,12 @@ def operating_point(amplifier):
     for device, cell in devices.items():
         lines += [f"let id_{device}_{index} = {drain(f'{cell}_{index}', f'x{device}')}*1e3" for index in columns]
     lines += [f"let v_x_{index} = v(xda.xcascaded_{index}.x)" for index in columns]
+    lines += [f"let v_mid_{index} = v(xda.xcs_{index}.mid)" for index in columns]
+    for device, (cell, name, node, source) in MARGINS.items():
+        for index in columns:
+            top = f"v(xda.{cell}_{index}.{node})" if node else f"v(xda.{'central' if device == 'm2' else 'out'}_{index})"
+            bottom = f" - v(xda.{cell}_{index}.{source})" if source else ""
+            lines.append(f"let margin_{device}_{index} = {top}{bottom} - {saturation(f'{cell}_{index}', name)}")
     lines.append("print idd_ma " + " ".join(level_figures(amplifier)))
     return lines
 

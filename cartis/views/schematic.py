@@ -16,6 +16,7 @@ PIN_OFFSETS = {
     "ind": ((0, -30), (0, 30), (30, 30)),
 }
 SPACING = 200
+TOPOLOGIES = CELLS
 
 
 def um(value):
@@ -34,7 +35,7 @@ def attributes(device, size):
 
 
 def schematic(cell, entry, design_path):
-    topology = CELLS[cell]
+    topology = TOPOLOGIES[cell]
     lines = [
         "v {xschem version=3.4.6 file_version=1.2}",
         "G {}",
@@ -57,10 +58,12 @@ def schematic(cell, entry, design_path):
     return "\n".join(lines) + "\n"
 
 
-def write(design_path, folder):
+def write(design_path, folder, cells=None):
     design = designs.load(design_path)
     texts = {}
-    for cell in CELLS:
+    for cell in cells or CELLS:
+        if cell not in TOPOLOGIES:
+            raise designs.DesignError(f"no cell {cell} in cartis.cells")
         if cell not in design["cells"]:
             raise designs.DesignError(f"{design_path}: no entry cells.{cell}")
         texts[cell] = schematic(cell, design["cells"][cell], design_path)
@@ -77,9 +80,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="cartis views")
     parser.add_argument("design", nargs="?", default="design/matrix_da.json")
     parser.add_argument("--folder", default="xschem")
+    parser.add_argument("--cells", nargs="+", help="these cells only (default: every cell of cartis.cells.CELLS)")
     args = parser.parse_args(argv)
     try:
-        for cell in write(args.design, args.folder):
+        for cell in write(args.design, args.folder, args.cells):
             print(f"wrote {args.folder}/{cell}.sch")
     except designs.DesignError as error:
         print(f"cartis views: {error}", file=sys.stderr)

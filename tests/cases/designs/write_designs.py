@@ -2,8 +2,7 @@
 
 first_budget.json: the first-budget gain cells (columns tapered by RL, tier 2 by width), lines built
 for the taper at the gate line's 25 ps a node, the reference's RL termination and a matched central
-reverse end. Its upper band collapses. design/matrix_da.json holds the same design until the sizing
-step replaces it.
+reverse end. Its upper band collapses.
 flat.json: the variant of the whole-DA study that closed the band at tt (gate line matched, central
 reverse end open, cells re-sized, lines padded).
 
@@ -14,8 +13,7 @@ import json
 import sys
 from pathlib import Path
 
-from cartis.inductor import InductorError, diameter_for
-from cartis.passives import PassiveError, cmim_side, rppd_length
+from cartis.size import capacitor, resistor, spiral
 
 ROOT = Path(__file__).resolve().parents[3]
 HERE = Path(__file__).resolve().parent
@@ -27,39 +25,8 @@ def mos(w, ng, current):
     return {"w": w, "l": 0.13, "ng": ng, "id": current}
 
 
-def res(ohm, w):
-    """rppd of at least the given width, widened in 2 um steps until the body is 1 um long or more."""
-    while True:
-        try:
-            length = rppd_length(ohm, w)
-        except PassiveError:
-            length = 0.0
-        if length >= 1.0:
-            return {"w": w, "l": length}
-        w += 2.0
-
-
-def cap(farad):
-    side = cmim_side(farad)
-    return {"w": side, "l": side}
-
-
-def spiral(henry, w):
-    """The most compact spiral (least outer size) of one to five turns that reaches the inductance."""
-    found = []
-    for turns in range(1, 6):
-        try:
-            d = diameter_for(henry, w, 2.1, turns)
-        except InductorError:
-            continue
-        found.append((d + 2 * turns * (w + 2.1), {"w": w, "s": 2.1, "d": d, "nr_r": turns}))
-    if not found:
-        raise InductorError(f"no spiral of w = {w} um reaches {henry:g} H")
-    return min(found, key=lambda item: item[0])[1]
-
-
 def pads(values):
-    return [None if value == 0 else cap(value) for value in values]
+    return [None if value == 0 else capacitor(value) for value in values]
 
 
 def tapered(z, tau):
@@ -72,7 +39,7 @@ def cells(tier1, tier2, rl_ohms, cb):
     entries = {}
     for k, (m2, rl) in enumerate(zip(tier1, rl_ohms)):
         entries[f"cascaded_cell_{k}"] = {
-            "m1": m2[0], "m2": m2[1], "rl": res(rl, 4.0), "rb": {"w": 0.5, "l": 7.0}, "cc": {"w": 26.0, "l": 26.0}}
+            "m1": m2[0], "m2": m2[1], "rl": resistor(rl, 4.0), "rb": {"w": 0.5, "l": 7.0}, "cc": {"w": 26.0, "l": 26.0}}
     for k, (m3, block) in enumerate(zip(tier2, cb)):
         entries[f"cs_cell_{k}"] = {
             "m3": m3, "mc": dict(m3), "rb": {"w": 0.5, "l": 7.0}, "cb": {"w": block, "l": block},
@@ -93,22 +60,22 @@ def first_budget():
             "shape": {"columns": 3, "s": 3},
             "supply": {"vdd": 1.2, "inductance": 0.0},
             "gate_line": {
-                "input_block": cap(20e-12),
+                "input_block": capacitor(20e-12),
                 "spirals": [spiral(0.61e-9, 8.0), spiral(1.25e-9, 8.0), spiral(1.25e-9, 8.0), spiral(0.61e-9, 8.0)],
                 "taps": TAPS, "pads": [None] * 3,
-                "termination": {"r1": res(250.0, 2.0), "l1": spiral(0.37e-9, 8.0), "r2": res(88.0, 4.0),
-                                "block": cap(20e-12)},
+                "termination": {"r1": resistor(250.0, 2.0), "l1": spiral(0.37e-9, 8.0), "r2": resistor(88.0, 4.0),
+                                "block": capacitor(20e-12)},
                 "feed": {"w": 0.5, "l": 7.35}},
             "central_line": {
-                "reverse": {"r": res(112.5, 2.0), "block": cap(5e-12)},
+                "reverse": {"r": resistor(112.5, 2.0), "block": capacitor(5e-12)},
                 "spirals": [spiral(start, 4.0)] + [spiral(value, 4.0) for value in inner] + [spiral(end, 4.0)],
                 "taps": TAPS, "pads": [None] * 3,
-                "r6": res(50.0, 4.0), "decoupler": None},
+                "r6": resistor(50.0, 4.0), "decoupler": None},
             "output_line": {
-                "reverse": {"r": res(112.5, 2.0), "block": cap(5e-12)},
+                "reverse": {"r": resistor(112.5, 2.0), "block": capacitor(5e-12)},
                 "spirals": [spiral(start, 8.0)] + [spiral(value, 8.0) for value in inner] + [spiral(end, 8.0)],
                 "taps": TAPS, "pads": [None] * 3,
-                "choke": spiral(8e-9, 8.0), "output_block": cap(4.48e-12)},
+                "choke": spiral(8e-9, 8.0), "output_block": capacitor(4.48e-12)},
         },
     }
 
@@ -123,29 +90,23 @@ def flat():
             "shape": {"columns": 3, "s": 3},
             "supply": {"vdd": 1.2, "inductance": 0.0},
             "gate_line": {
-                "input_block": cap(20e-12),
+                "input_block": capacitor(20e-12),
                 "spirals": [spiral(0.61e-9, 8.0), spiral(1.25e-9, 8.0), spiral(1.25e-9, 8.0), spiral(0.61e-9, 8.0)],
                 "taps": TAPS, "pads": [None] * 3,
-                "termination": {"r1": None, "l1": None, "r2": res(50.0, 4.0), "block": cap(20e-12)},
+                "termination": {"r1": None, "l1": None, "r2": resistor(50.0, 4.0), "block": capacitor(20e-12)},
                 "feed": {"w": 0.5, "l": 7.35}},
             "central_line": {
                 "reverse": None,
                 "spirals": [None, spiral(2.36e-9, 4.0), spiral(1.29e-9, 4.0), spiral(0.52e-9, 4.0)],
                 "taps": TAPS, "pads": pads([0.0, 117e-15, 222e-15]),
-                "r6": res(45.0, 4.0), "decoupler": None},
+                "r6": resistor(45.0, 4.0), "decoupler": None},
             "output_line": {
-                "reverse": {"r": res(112.5, 2.0), "block": cap(5e-12)},
+                "reverse": {"r": resistor(112.5, 2.0), "block": capacitor(5e-12)},
                 "spirals": [spiral(1.29e-9, 8.0), spiral(2.16e-9, 8.0), spiral(1.44e-9, 8.0), spiral(0.58e-9, 8.0)],
                 "taps": TAPS, "pads": pads([57e-15, 167e-15, 312e-15]),
-                "choke": spiral(8e-9, 8.0), "output_block": cap(4.48e-12)},
+                "choke": spiral(8e-9, 8.0), "output_block": capacitor(4.48e-12)},
         },
     }
-
-
-def unit_cells():
-    """The drawn unit cells of design/matrix_da.json, which that file keeps."""
-    current = json.loads((ROOT / "design" / "matrix_da.json").read_text())
-    return {name: current["cells"][name] for name in ("cascaded_cell", "cs_cell", "spiral_test")}
 
 
 def write(path, design, about):
@@ -156,13 +117,8 @@ def write(path, design, about):
 
 def main():
     note = "written by tests/cases/designs/write_designs.py; lengths and widths in um, currents in A"
-    units = unit_cells()
-    budget = first_budget()
-    write(HERE / "first_budget.json", budget, f"first-budget DA whose upper band collapses, {note}")
+    write(HERE / "first_budget.json", first_budget(), f"first-budget DA whose upper band collapses, {note}")
     write(HERE / "flat.json", flat(), f"whole-DA study variant flat to 8 GHz at tt, {note}")
-    budget["cells"] = {**units, **budget["cells"]}
-    write(ROOT / "design" / "matrix_da.json", budget,
-          f"first-budget sizes until the sizing step replaces this file, {note}")
     return 0
 
 

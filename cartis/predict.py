@@ -1,0 +1,262 @@
+"""Figures of a design at every corner of its specification, from the matrix model."""
+
+import argparse
+import csv
+import math
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from cartis import design, gmid, spec
+from cartis.analysis import matrix, network
+from cartis.analysis.common import AnalysisError
+from cartis.spec import Bound, SpecError
+
+DESIGN = Path("design") / "matrix_da.json"
+SPEC = Path("specs") / "matrix_da.yaml"
+TABLES = Path("build") / "gmid"
+OUTPUT = Path("design") / "predicted.csv"
+# least VDS - VDSAT of any device at the low supply
+MARGIN = 0.1
+# the bias cell is not built yet, and the budget counts it at 1 mA
+BIAS_CELL_MA = 1.0
+# rows of the specification judged on a figure of another name, and figures not in SI
+FIGURES = {"idd_typical_ma": "idd_with_bias_ma", "idd_worst_ma": "idd_with_bias_ma"}
+UNITS = {"idd_ma": (1e-3, "mA"), "idd_with_bias_ma": (1e-3, "mA")}
+ERRORS = (design.DesignError, gmid.GmidError, AnalysisError, SpecError, OSError)
+
+
+class PredictError(ValueError):
+    pass
+
+
+# model runs
+
+def row(corner, hot, result):
+    values = {"process": corner.process, "temperature": corner.temperature, "vdd": corner.vdd, "hot": int(hot)}
+    columns = list(result.figures.items())
+    columns.append(("idd_with_bias_ma", result.figures["idd_ma"] + BIAS_CELL_MA))
+    columns += [(f"v_{node}", level) for node, level in result.bias.levels.items()]
+    devices = [(name.replace(".", "_"), device) for name, device in result.bias.devices.items()]
+    columns += [(f"margin_{name}", device.margin) for name, device in devices]
+    columns += [(f"id_{name}_ma", device.current * 1e3) for name, device in devices]
+    columns += [(f"delay_{delay.node}_ps", delay.delay * 1e12) for delay in result.delays]
+    for name, value in columns:
+        if name in values:
+            raise PredictError(f"column {name} appears twice")
+        values[name] = float(value)
+    return values
+
+
+def run_corner(design_path, tables, corner, hot, inductance):
+    amplifier = design.amplifier(design_path)
+    table = gmid.load(tables, "nmos", corner.process, corner.temperature)
+    conditions = matrix.Conditions(corner.process, corner.temperature, corner.vdd, inductance)
+    return row(corner, hot, matrix.simulate(amplifier, table, conditions))
+
+
+def corner_name(corner, hot):
+    return f"corner {corner.label}{' (hot)' if hot else ''}"
+
+
+def check(amplifier, design_path, specification):
+    if amplifier.columns != specification.columns or amplifier.s != specification.s:
+        raise PredictError(f"{design_path}: {amplifier.columns} columns with S = {amplifier.s:g}, but "
+                           f"{specification.path} gives {specification.columns} columns with S = "
+                           f"{specification.s:g}")
+    if tuple(specification.band) != matrix.BAND:
+        raise PredictError(f"{specification.path}: band {specification.band[0]:g} to {specification.band[1]:g} Hz, "
+                           f"but the matrix model takes its figures from {matrix.BAND[0]:g} to "
+                           f"{matrix.BAND[1]:g} Hz")
+    if specification.z0 != network.Z0:
+        raise PredictError(f"{specification.path}: z0 = {specification.z0:g} ohm, but the matrix model's ports "
+                           f"are {network.Z0:g} ohm")
+
+
+def predict(design_path, specification, tables=TABLES, jobs=4):
+    """One row of figures, levels, margins, currents and delays for every corner and hot corner."""
+    amplifier = design.amplifier(design_path)
+    check(amplifier, design_path, specification)
+    cases = [(corner, False) for corner in spec.corners(specification)]
+    cases += [(corner, True) for corner in spec.hot_corners(specification)]
+    for corner, hot in cases:
+        path = Path(tables) / gmid.table_name("nmos", corner.process, corner.temperature)
+        if not path.is_file():
+            raise PredictError(f"{path}: no gm/ID table for {corner_name(corner, hot)}; run cartis sweep")
+
+    rows = []
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(run_corner, str(design_path), str(tables), corner, hot,
+                               specification.supply_inductance) for corner, hot in cases]
+        for (corner, hot), future in zip(cases, futures):
+            try:
+                rows.append(future.result())
+            except Exception as error:
+                pool.shutdown(wait=False, cancel_futures=True)
+                raise PredictError(f"{corner_name(corner, hot)}: {error}") from error
+
+    columns = list(rows[0])
+    for (corner, hot), values in zip(cases, rows):
+        if list(values) != columns:
+            raise PredictError(f"{corner_name(corner, hot)}: the model gave columns {list(values)}, "
+                               f"the first corner {columns}")
+        for name, value in values.items():
+            if isinstance(value, float) and not math.isfinite(value):
+                raise PredictError(f"{corner_name(corner, hot)}: {name} = {value}")
+    return rows
+
+
+def write(rows, output, design_path, spec_path, tables, inductance):
+    """The rows as CSV, through a temporary file that replaces the output only when it is complete."""
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    temporary = output.with_name(f".{output.name}.tmp")
+    columns = list(rows[0])
+    try:
+        with temporary.open("w", newline="") as stream:
+            stream.write(f"# generated by cartis predict from {design_path} and {spec_path}; do not edit\n"
+                         f"# matrix model on the tables of {tables}, vdd fed through {inductance * 1e9:g} nH\n"
+                         "# temperature in C; vdd, v_ and margin_ (VDS - VDSAT) in V; id_ in mA; delay_ in ps; "
+                         "_hz in Hz\n")
+            writer = csv.writer(stream, lineterminator="\n")
+            writer.writerow(columns)
+            for values in rows:
+                writer.writerow([repr(value) if isinstance(value, float) else value for value in values.values()])
+        temporary.replace(output)
+    except BaseException:
+        temporary.unlink(missing_ok=True)
+        raise
+    return output
+
+
+# worst values against the specification
+
+def worst(rows, column, least):
+    """(value, row) of the worst row: the least value or the greatest; the first row wins a tie."""
+    if not rows:
+        raise PredictError(f"no rows to pick the worst {column} from")
+    choose = min if least else max
+    found = choose(rows, key=lambda values: values[column])
+    return found[column], found
+
+
+@dataclass(frozen=True)
+class Verdict:
+    name: str
+    value: float
+    unit: str
+    where: str
+    target: Bound | None
+    limit: Bound | None
+    scale: float = 1.0
+
+    def met(self, bound):
+        return bound.met(self.value * self.scale)
+
+    def judged(self, bound):
+        if bound is None:
+            return "-"
+        return f"{bound.text(self.scale, self.unit)} {'met' if self.met(bound) else 'missed'}"
+
+
+def unit_of(figure):
+    return UNITS.get(figure, (1.0, "dB" if figure.endswith("_db") else ""))
+
+
+def at(values, corner):
+    return (values["process"] == corner.process and spec.same(values["temperature"], corner.temperature)
+            and spec.same(values["vdd"], corner.vdd))
+
+
+def place(values, figure=None):
+    where = spec.Corner(values["process"], values["temperature"], values["vdd"]).label
+    frequency = values.get(f"{figure.removesuffix('_db')}_hz") if figure else None
+    if frequency is not None:
+        where += f", {frequency / 1e9:g} GHz"
+    return where
+
+
+def verdicts(rows, specification, hot=False):
+    """Worst value of every row of the specification over the corners (or the hot corners)."""
+    chosen = [values for values in rows if bool(values["hot"]) == hot]
+    found = []
+    for name, limit in specification.limits.items():
+        if hot and limit.at is not None:
+            continue
+        figure = FIGURES.get(name, name)
+        scale, unit = unit_of(figure)
+        candidates = chosen if limit.at is None else [values for values in chosen if at(values, limit.at)]
+        if not candidates:
+            raise PredictError(f"no row at {limit.at.label} for {name}")
+        value, values = worst(candidates, figure, limit.least_is_worst)
+        judged = not hot or name == "s21_min_db"
+        found.append(Verdict(name, value, unit, place(values, figure),
+                             specification.targets.get(name) if judged else None, limit if judged else None, scale))
+    if hot:
+        return found
+
+    low = [values for values in chosen if spec.same(values["vdd"], specification.vdd_low)]
+    margins = [{**values, "margin": value, "device": column.removeprefix("margin_")}
+               for values in low for column, value in values.items() if column.startswith("margin_")]
+    if not margins:
+        raise PredictError(f"no saturation margin at {specification.vdd_low:g} V")
+    value, values = worst(margins, "margin", least=True)
+    found.append(Verdict("margin_min_v", value, "V", f"{place(values)}, {values['device']}",
+                         Bound("margin_min_v", MARGIN, None), None))
+    return found
+
+
+def report(rows, specification):
+    lines = [f"{'row':<16} {'worst':>10}     {'corner':<36} {'target':<22} limit"]
+
+    def add(verdict):
+        lines.append(f"{verdict.name:<16} {verdict.value:>10.4g} {verdict.unit:<3} {verdict.where:<36} "
+                     f"{verdict.judged(verdict.target):<22} {verdict.judged(verdict.limit)}")
+
+    for verdict in verdicts(rows, specification):
+        add(verdict)
+    lines.append(f"at {specification.hot_temperature:g} C (only S21 has a row there, the stretch row s21_hot):")
+    for verdict in verdicts(rows, specification, hot=True):
+        add(verdict)
+    lines.append("iip3 not predicted: the linearity module codes the reference's gain cell, whose feedback "
+                 "resistor and linear M2 don't match cascaded_cell")
+    lines.append("area_mm2 not predicted: the model holds no layout")
+    return lines
+
+
+# command
+
+def arguments(parser):
+    parser.add_argument("--design", default=str(DESIGN))
+    parser.add_argument("--spec", default=str(SPEC))
+    parser.add_argument("--tables", default=str(TABLES))
+    parser.add_argument("--output", default=str(OUTPUT))
+    parser.add_argument("--jobs", type=int, default=4)
+    return parser
+
+
+def run(args):
+    if args.jobs < 1:
+        print(f"cartis predict: --jobs {args.jobs} is not a positive count", file=sys.stderr)
+        return 2
+    try:
+        specification = spec.load(args.spec)
+        rows = predict(args.design, specification, args.tables, args.jobs)
+        lines = report(rows, specification)
+        write(rows, args.output, args.design, args.spec, args.tables, specification.supply_inductance)
+    except (PredictError,) + ERRORS as error:
+        print(f"cartis predict: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {args.output}: {len(rows)} corners")
+    print("\n".join(lines))
+    return 0
+
+
+def main(argv=None):
+    parser = arguments(argparse.ArgumentParser(prog="cartis predict"))
+    return run(parser.parse_args(argv))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

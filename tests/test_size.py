@@ -1,0 +1,230 @@
+import csv
+import json
+import math
+
+import numpy as np
+import pytest
+
+from cartis import design, gmid, model, passives, rf, size, spec
+from cartis.analysis import matrix, taper
+from cartis.spec import Bound
+
+from conftest import BUILD, ROOT
+
+DESIGN = ROOT / "design" / "matrix_da.json"
+PREDICTED = ROOT / "design" / "predicted.csv"
+SPEC = ROOT / "specs" / "matrix_da.yaml"
+TABLES = BUILD / "gmid"
+
+
+def built(path):
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; run make first")
+    return path
+
+
+def tables(corner="tt", temperature=27.0):
+    built(TABLES / gmid.table_name("nmos", corner, temperature))
+    return gmid.load(TABLES, "nmos", corner, temperature)
+
+
+@pytest.fixture(scope="module")
+def sized():
+    return design.amplifier(DESIGN), json.loads(DESIGN.read_text())["sizing"]
+
+
+@pytest.fixture(scope="module")
+def typical(sized):
+    return matrix.simulate(sized[0], tables())
+
+
+def predicted_rows(path):
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    return list(csv.DictReader(lines))
+
+
+# the committed files are the sizing's and the prediction's own
+
+def test_committed_design_is_what_the_sizing_writes():
+    fresh = json.loads(built(BUILD / "size" / "matrix_da.json").read_text())
+    assert fresh == json.loads(DESIGN.read_text())
+
+
+def test_committed_predictions_are_current():
+    fresh = predicted_rows(built(BUILD / "predict" / "predicted.csv"))
+    committed = predicted_rows(PREDICTED)
+    assert len(fresh) == len(committed) == 60
+    for new, old in zip(fresh, committed):
+        assert new.keys() == old.keys()
+        for key in new:
+            if key == "process":
+                assert new[key] == old[key]
+            else:
+                assert float(new[key]) == pytest.approx(float(old[key]), rel=1e-6, abs=1e-9), key
+
+
+def test_sizing_is_repeatable(tmp_path):
+    outputs = []
+    for run in ("first", "second"):
+        output = tmp_path / f"{run}.json"
+        assert size.main([str(SPEC), "--design", str(DESIGN), "--output", str(output), "--tables", str(TABLES),
+                          "--rounds", "1", "--jobs", "4"]) == 0
+        outputs.append(output.read_bytes())
+    assert outputs[0] == outputs[1]
+
+
+# the rules of the block in the sized design
+
+def test_columns_follow_the_taper(sized, typical):
+    amplifier, _ = sized
+    ratios = taper.coefficients({"columns": 3, "s": 3}).a
+    tier1 = [abs(model.spot(typical.noise_frequency, -typical.tier1[k], 1e9)) for k in range(3)]
+    tier2 = [abs(model.spot(typical.noise_frequency, typical.tier2[k], 1e9)) for k in range(3)]
+    for k in range(3):
+        assert tier1[k] / tier1[0] == pytest.approx(ratios[k], rel=0.03), f"tier 1, column {k}"
+        assert tier2[k] / tier2[0] == pytest.approx(ratios[k], rel=0.03), f"tier 2, column {k}"
+    # every tier-1 column has the same load, so their phases meet at 8 GHz (design review A3)
+    phases = [math.degrees(np.angle(-model.spot(typical.noise_frequency, typical.tier1[k], 8e9))) for k in range(3)]
+    assert max(phases) - min(phases) < 5
+    assert len({cell["rl"].size["l"] for name, cell in amplifier.cells.items() if name.startswith("cascaded")}) == 1
+
+
+def test_node_budgets(sized, typical):
+    # design review A6: every node holds tau / Z_k, Z0c taken from the tightest central node
+    amplifier, record = sized
+    tau, z0c = record["tau_s"], record["z0c_ohm"]
+    speed = record["levers"]["line_speed"]
+    ratios = {2: 9 / 4, 1: 3 / 2, 0: 1.0}
+    for delay in typical.delays:
+        if delay.line == "gate":
+            expected = tau / size.GATE_Z0
+        elif delay.line == "central":
+            expected = tau * speed / (ratios[delay.column] * z0c)
+        else:
+            expected = tau * speed / (ratios[delay.column] * size.OUTPUT_Z0)
+        assert delay.capacitance == pytest.approx(expected, rel=0.03), delay.node
+    assert amplifier.central.ends["reverse"] is None
+    reverse = amplifier.column("cs_cell", 2)["m3"]
+    assert reverse.current / reverse.size["w"] <= 40e-6 * (1 + 1e-9)
+
+
+def test_decoupler_damps_the_supply_inductance(sized):
+    # design review A5: Q = sqrt(L / C) / R under 2 against the specification's supply inductance
+    amplifier, _ = sized
+    inductance = spec.load(SPEC).supply_inductance
+    decoupler = amplifier.central.ends["decoupler"]
+    capacitance = passives.cap_cmim(decoupler["c"].size["w"], decoupler["c"].size["l"]).capacitance
+    resistance = passives.rppd(decoupler["r"].size["w"], decoupler["r"].size["l"]).resistance
+    assert 100e-12 <= capacitance <= 200e-12
+    assert math.sqrt(inductance / capacitance) / resistance < 2
+    assert amplifier.supply_inductance == inductance
+
+
+@pytest.mark.parametrize("temperature", [-40.0, 85.0])
+def test_reverse_column_margins_in_ngspice(sized, temperature, tmp_path):
+    # design review A6: the reverse-end tier-2 column at ss, 1.08 V, from an .op of the bench
+    amplifier, _ = sized
+    found = rf.run(DESIGN, tmp_path / "run", "ss", temperature, 1.08).figures
+    result = matrix.operating_point(amplifier, tables("ss", temperature), temperature, 1.08)
+    for device in ("m3", "mc"):
+        assert found[f"margin_{device}_2"] >= size.MARGIN_V, device
+        assert result.devices[f"cs_cell_2.{device}"].margin == pytest.approx(found[f"margin_{device}_2"], abs=0.02)
+
+
+# the prediction against the bench at tt and at the worst corner of each row
+
+ROWS = {"s21_min_db": (1.5, min), "s11_max_db": (2.0, max), "s22_max_db": (2.0, max), "nf_avg_db": (1.0, max)}
+
+
+def worst_corners():
+    rows = [row for row in predicted_rows(PREDICTED) if row["hot"] == "0"]
+    corners = {("tt", 27.0, 1.2)}
+    for name, (_, pick) in ROWS.items():
+        row = pick(rows, key=lambda entry: float(entry[name]))
+        corners.add((row["process"], float(row["temperature"]), float(row["vdd"])))
+    return sorted(corners)
+
+
+@pytest.mark.parametrize("corner, temperature, vdd", worst_corners())
+def test_prediction_holds_against_the_bench(corner, temperature, vdd, tmp_path):
+    row = next(row for row in predicted_rows(PREDICTED)
+               if (row["process"], float(row["temperature"]), float(row["vdd"]), row["hot"]) ==
+               (corner, temperature, vdd, "0"))
+    found = rf.run(DESIGN, tmp_path / "run", corner, temperature, vdd).figures
+    for name, (limit, _) in ROWS.items():
+        assert float(row[name]) == pytest.approx(found[name], abs=limit), name
+
+
+# the judge
+
+@pytest.mark.parametrize("bound, value, expected", [
+    (Bound("s21_min_db", 10.5, None), 10.5, 0.0),
+    (Bound("s21_min_db", 10.5, None), 10.49, 0.01),
+    (Bound("s21_min_db", 10.5, None), 11.0, 0.0),
+    (Bound("nf_avg_db", None, 7.0), 7.0, 0.0),
+    (Bound("nf_avg_db", None, 7.0), 7.01, 0.01),
+    (Bound("nf_avg_db", None, 7.0), 6.0, 0.0),
+])
+def test_shortfall_just_past_each_bound(bound, value, expected):
+    assert size.shortfall(bound, value, 1.0) == pytest.approx(expected, abs=1e-12)
+
+
+def test_current_bounds_are_judged_in_ma():
+    limits, targets = size.bounds_of(spec.load(SPEC))
+    assert limits["idd_typical_ma"].maximum == pytest.approx(25.0)
+    assert targets["idd_worst_ma"].maximum == pytest.approx(30.0)
+    assert targets["margin_v"].minimum == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2], [2, 1, 0], [1, 2, 0]])
+def test_search_keeps_the_first_of_equal_candidates(order, monkeypatch):
+    # three levers whose up steps cost 3, 1 and 1 in some order: the first lever of cost 1 wins
+    costs = [3.0, 1.0, 1.0]
+    costs = [costs[index] for index in order]
+    names = ["m1_fingers", "m1_density", "rl"]
+    start = size.Levers()
+
+    def fake(levers, *arguments):
+        for name, cost in zip(names, costs):
+            if getattr(levers, name) > getattr(start, name) * 1.0001:
+                return cost, {"figure": cost}, {}
+        return 5.0, {}, {}
+
+    monkeypatch.setattr(size, "judge", fake)
+    monkeypatch.setattr(size, "ProcessPoolExecutor", SerialPool)
+    ranges = {name: size.RANGES[name] for name in names}
+    best, cost, *_ = size.search(start, None, None, None, 0.0, rounds=1, jobs=1, log=lambda text: None,
+                                 ranges=ranges)
+    first = names[costs.index(1.0)]
+    assert cost == 1.0
+    assert getattr(best, first) > getattr(start, first)
+    assert all(getattr(best, name) == getattr(start, name) for name in names if name != first)
+
+
+class SerialPool:
+    def __init__(self, max_workers):
+        pass
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        return False
+
+    def map(self, function, arguments):
+        return [function(argument) for argument in arguments]
+
+
+def test_refuses_a_shape_it_does_not_know(tmp_path):
+    text = SPEC.read_text().replace("columns: 3", "columns: 4")
+    path = tmp_path / "four.yaml"
+    path.write_text(text)
+    assert size.main([str(path), "--output", str(tmp_path / "out.json"), "--tables", str(TABLES)]) == 1
+    assert not (tmp_path / "out.json").exists()
+
+
+def test_missing_tables_are_named(tmp_path, capsys):
+    assert size.main([str(SPEC), "--output", str(tmp_path / "out.json"), "--tables", str(tmp_path),
+                      "--rounds", "0", "--jobs", "1"]) == 1
+    assert "nmos_tt_27.csv" in capsys.readouterr().err
+    assert not (tmp_path / "out.json").exists()

@@ -2,13 +2,13 @@
 
 Cartis sizes tapered matrix distributed amplifiers on the IHP SG13G2 kit. It is proved on one block, the 3x2 broadband front end (1 to 8 GHz, 50 ohm) that a wake-up or RFID receiver places ahead of its detector, built from sg13_lv_nmos and sg13_lv_pmos at 1.2 V. The tool reads a YAML specification, ngspice gm/ID sweeps at each corner of cornerMOSlv and a matrix shape, and writes the sized schematic, benches, layout scripts and the other views of the block.
 
-The first release is being built. Today the two gain cells of the matrix (the tier-1 cascaded cell and the tier-2 cascode cell) are drawn from a design file, netlisted by xschem, laid out by KLayout scripts and checked by the sign-off. The gm/ID tables of the kit's lv devices, a model of the whole matrix over frequency and an ngspice bench of the whole DA written from the same design file are built, and the model is held to the bench (`doc/matrix_model.rst`). The sizing step is not built yet. Everything still missing is listed in `signoff/pending`.
+The first release is being built. Today the two gain cells of the matrix (the tier-1 cascaded cell and the tier-2 cascode cell) are drawn from a design file, netlisted by xschem, laid out by KLayout scripts and checked by the sign-off. The gm/ID tables of the kit's lv devices, a model of the whole matrix over frequency and an ngspice bench of the whole DA written from the same design file are built, and the model is held to the bench (`doc/matrix_model.rst`). The sizing step writes the design file of the whole DA from the specification (`specs/matrix_da.yaml`), and `design/predicted.csv` holds its figures at every corner. Everything still missing is listed in `signoff/pending`.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | creates `.venv`, installs the package, sweeps the gm/ID tables into `build/gmid`, writes the cell schematics from `design/matrix_da.json` into `build/xschem`, netlists `xschem/*.sch` into `build/netlist`, draws `build/gds/*.gds` and extracts the gain cells with `signoff extract` |
+| `make` | creates `.venv`, installs the package, sweeps the gm/ID tables into `build/gmid`, sizes the DA into `build/size/matrix_da.json`, predicts the committed design at every corner into `build/predict/predicted.csv`, writes the cell schematics from `design/matrix_da.json` into `build/xschem`, netlists `xschem/*.sch` into `build/netlist`, draws `build/gds/*.gds` and extracts the gain cells with `signoff extract` |
 | `make test` | runs pytest, then `signoff run signoff/matrix_da.toml`, and prints `signoff/pending` |
 
 CI runs both with an empty HOME (`.ci/run`).
@@ -18,6 +18,9 @@ The package's own commands, run from the repository's root with `.venv/bin/pytho
 | Command | What it does |
 |---|---|
 | `cartis sweep [--folder build/gmid]` | ngspice DC sweeps of sg13_lv_nmos and sg13_lv_pmos at 5 corners and -40, 27, 85 and 125 C, one table each |
+| `cartis size [specs/matrix_da.yaml] [--attempt NAME]` | sizes every part of the DA against the specification's budget with the matrix model as judge (`doc/sizing.rst`) |
+| `cartis predict` | the matrix model of `design/matrix_da.json` at the 45 corners of the specification and at 125 C, with the worst corner of every row |
+| `make adopt` | copies a new sizing and its predictions into `design/`, where the tests hold them equal to the build |
 | `cartis model run DESIGN [--corner C --temperature T --vdd V]` | the matrix model of a design file: S-parameters, NF, stability, column transconductances, node delays, line levels |
 | `cartis model compare DESIGN ...` | the model against the ngspice bench at tt 27 C 1.2 V, ss 85 C 1.08 V and ff -40 C 1.32 V |
 | `cartis model benchmark DESIGN` | the model's run time over ngspice's .sp time on the same DA |
@@ -47,7 +50,8 @@ Every ngspice run gets a folder of its own with a `.spiceinit` copied at run tim
 | Folder | Content |
 |---|---|
 | `cartis/` | the package |
-| `design/` | the design file with every device size and current of the whole DA (the first budget until the sizing step writes it) |
+| `design/` | the design file with every device size and current of the whole DA, written by `cartis size`, and its predicted figures |
+| `specs/` | the specification that the sizing reads |
 | `xschem/` | cell schematics, written by `cartis views` from the design file |
 | `layout/` | KLayout scripts of the cells |
 | `benches/` | ngspice benches run by `signoff` |
