@@ -80,6 +80,7 @@ class Amplifier:
     gate: Line
     central: Line
     output: Line
+    bias: dict | None = None
 
     def column(self, cell, index):
         return self.cells[f"{cell}_{index}"]
@@ -221,4 +222,5 @@ def amplifier_from(design, path):
         gate=line(path, "gate_line", matrix.get("gate_line"), columns, gate_ends),
         central=line(path, "central_line", matrix.get("central_line"), columns, central_ends),
         output=line(path, "output_line", matrix.get("output_line"), columns, output_ends),
+        bias=design["cells"].get("bias_cell"),
     )

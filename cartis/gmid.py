@@ -141,6 +141,9 @@ class Table:
         self.vgs = np.arange(vgs_count(self.step, path)) * self.step
         self.splines = {length: [CubicSpline(self.vgs, block[i]) for i in range(len(VDS))]
                         for length, block in blocks.items()}
+        # the spline pieces of the three vds rows side by side, for single points
+        self.pieces = {length: np.stack([spline.c for spline in splines], axis=2)
+                       for length, splines in self.splines.items()}
         self.id_column = COLUMNS.index("id_w")
 
     def length(self, l):
@@ -166,9 +169,12 @@ class Table:
         length = self.length(l)
         self.check(vds, vgs)
         vgs = min(max(vgs, 0.0), VGS_MAX)
-        rows = [spline(vgs) for spline in self.splines[length]]
-        values = sum(weight * row for weight, row in zip(self.weights(vds), rows))
-        point = dict(zip(COLUMNS, (float(value) for value in values)))
+        piece = min(max(int(vgs / self.step), 0), len(self.vgs) - 2)
+        offset = vgs - self.vgs[piece]
+        c = self.pieces[length][:, piece]
+        rows = ((c[0] * offset + c[1]) * offset + c[2]) * offset + c[3]
+        values = np.asarray(self.weights(vds)) @ rows
+        point = dict(zip(COLUMNS, values.tolist()))
         point.update(l_um=length, vds=float(vds), vgs=float(vgs))
         return point
 

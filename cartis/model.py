@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cartis import design, gmid, rf, spice
+from cartis import bias, design, gmid, rf, spice
 from cartis.analysis import matrix
 from cartis.analysis.common import AnalysisError
 from cartis.views import deck
@@ -22,7 +22,8 @@ NOISE_SPOTS = (1e9, 8e9)
 # the three corners of the agreement: typical, slow hot at low supply, fast cold at high supply
 CORNERS = (("tt", 27.0, 1.2), ("ss", 85.0, 1.08), ("ff", -40.0, 1.32))
 LIMITS = {"s21": 1.5, "s11": 2.0, "s22": 2.0, "nf": 1.0, "level": 0.02}
-ERRORS = (design.DesignError, gmid.GmidError, AnalysisError, spice.SpiceError, deck.DeckError, ValueError)
+ERRORS = (design.DesignError, gmid.GmidError, AnalysisError, spice.SpiceError, deck.DeckError, bias.BiasError,
+          ValueError)
 
 
 @dataclass(frozen=True)
@@ -46,7 +47,9 @@ def simulate(design_path, corner, temperature, vdd=None, supply_inductance=None,
     amplifier = design.amplifier(design_path)
     table = gmid.load(tables, "nmos", corner, temperature)
     conditions = matrix.Conditions(corner, temperature, vdd, supply_inductance)
-    return matrix.simulate(amplifier, table, conditions)
+    supply = amplifier.vdd if vdd is None else vdd
+    return matrix.simulate(amplifier, table, conditions,
+                           bias=bias.at_corner(amplifier, bias.Tables(tables), corner, temperature, supply))
 
 
 def spot(frequency, values, point):

@@ -8,7 +8,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from cartis import design, gmid, spec
+from cartis import bias, design, gmid, spec
 from cartis.analysis import matrix, network
 from cartis.analysis.common import AnalysisError
 from cartis.spec import Bound, SpecError
@@ -19,12 +19,12 @@ TABLES = Path("build") / "gmid"
 OUTPUT = Path("design") / "predicted.csv"
 # least VDS - VDSAT of any device at the low supply
 MARGIN = 0.1
-# the bias cell is not built yet, and the budget counts it at 1 mA
+# a design without a bias cell counts it at 1 mA, as the budget does
 BIAS_CELL_MA = 1.0
 # rows of the specification judged on a figure of another name, and figures not in SI
 FIGURES = {"idd_typical_ma": "idd_with_bias_ma", "idd_worst_ma": "idd_with_bias_ma"}
 UNITS = {"idd_ma": (1e-3, "mA"), "idd_with_bias_ma": (1e-3, "mA")}
-ERRORS = (design.DesignError, gmid.GmidError, AnalysisError, SpecError, OSError)
+ERRORS = (design.DesignError, gmid.GmidError, AnalysisError, SpecError, bias.BiasError, OSError)
 
 
 class PredictError(ValueError):
@@ -33,10 +33,10 @@ class PredictError(ValueError):
 
 # model runs
 
-def row(corner, hot, result):
+def row(corner, hot, result, allowance=True):
     values = {"process": corner.process, "temperature": corner.temperature, "vdd": corner.vdd, "hot": int(hot)}
     columns = list(result.figures.items())
-    columns.append(("idd_with_bias_ma", result.figures["idd_ma"] + BIAS_CELL_MA))
+    columns.append(("idd_with_bias_ma", result.figures["idd_ma"] + (BIAS_CELL_MA if allowance else 0.0)))
     columns += [(f"v_{node}", level) for node, level in result.bias.levels.items()]
     devices = [(name.replace(".", "_"), device) for name, device in result.bias.devices.items()]
     columns += [(f"margin_{name}", device.margin) for name, device in devices]
@@ -53,7 +53,8 @@ def run_corner(design_path, tables, corner, hot, inductance):
     amplifier = design.amplifier(design_path)
     table = gmid.load(tables, "nmos", corner.process, corner.temperature)
     conditions = matrix.Conditions(corner.process, corner.temperature, corner.vdd, inductance)
-    return row(corner, hot, matrix.simulate(amplifier, table, conditions))
+    found = bias.at_corner(amplifier, bias.Tables(tables), corner.process, corner.temperature, corner.vdd)
+    return row(corner, hot, matrix.simulate(amplifier, table, conditions, bias=found), amplifier.bias is None)
 
 
 def corner_name(corner, hot):

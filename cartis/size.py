@@ -21,7 +21,7 @@ from pathlib import Path
 import numpy as np
 import scipy.optimize
 
-from cartis import design, gmid
+from cartis import bias, design, gmid
 from cartis.analysis import matrix, taper
 from cartis.analysis.common import AnalysisError
 from cartis.inductor import InductorError, diameter_for
@@ -46,6 +46,12 @@ GATE_BLOCK = 20e-12
 DECOUPLER = 150e-12
 CONSTRUCTION_PASSES = 3
 REFERENCE = ("tt", 27.0)
+
+
+@lru_cache(maxsize=None)
+def bias_tables(folder):
+    """One table cache a process for the bias cell's solutions."""
+    return bias.Tables(folder)
 
 
 @dataclass(frozen=True)
@@ -214,8 +220,9 @@ def line(taps, impedances, tau, cell_capacitance, width, reverse_half, forward_h
     return spirals, needed, scale, held
 
 
-def construct(levers, table, temperature=27.0, vdd=1.2, supply_inductance=1e-9, columns=3, s=3.0):
-    """A whole design from the levers; the lines are built on the nominal operating point."""
+def construct(levers, table, temperature=27.0, vdd=1.2, supply_inductance=1e-9, columns=3, s=3.0, tables=None):
+    """A whole design from the levers; the lines are built on the nominal operating point, and the
+    bias cell, where the tables' folder is given, is sized for the columns' densities."""
     shape = taper.coefficients({"columns": columns, "s": s})
     ratios = shape.a
     taps = list(range(columns - 1, -1, -1))
@@ -285,6 +292,8 @@ def construct(levers, table, temperature=27.0, vdd=1.2, supply_inductance=1e-9, 
         matrix_entry["central_line"].update(spirals=central_spirals, pads=pads(central_needed),
                                             r6=resistor(z0c * levers.r6_factor))
         matrix_entry["output_line"].update(spirals=output_spirals, pads=pads(output_needed))
+    if tables is not None:
+        entry["cells"]["bias_cell"] = bias.size(entry, tables, "sizing")
     return entry, {"tau": tau, "z0c": z0c}
 
 
@@ -308,10 +317,12 @@ NOISE_POINTS = matrix.NOISE_POINTS
 
 def figures_at(amplifier, tables, corner, temperature, vdd, supply_inductance):
     table = gmid.load(tables, "nmos", corner, temperature)
+    solution = bias.at_corner(amplifier, bias_tables(tables), corner, temperature, vdd)
     result = matrix.simulate(amplifier, table, matrix.Conditions(corner, temperature, vdd, supply_inductance),
-                             noise_points=NOISE_POINTS, detail=False, frequencies=JUDGE_GRID)
+                             noise_points=NOISE_POINTS, detail=False, frequencies=JUDGE_GRID, bias=solution)
     found = dict(result.figures)
-    found["idd_ma"] += BIAS_CELL_MA
+    if solution is None:
+        found["idd_ma"] += BIAS_CELL_MA
     found["idd_typical_ma"] = found["idd_worst_ma"] = found["idd_ma"]
     found["margin_v"] = min(device.margin for device in result.bias.devices.values())
     return found
@@ -358,7 +369,7 @@ def judge(levers, tables, limits, targets, supply_inductance, scales=None):
     scales = SCALES if scales is None else scales
     nominal = gmid.load(tables, "nmos", *REFERENCE)
     try:
-        entry, built = construct(levers, nominal, supply_inductance=supply_inductance)
+        entry, built = construct(levers, nominal, supply_inductance=supply_inductance, tables=bias_tables(tables))
         amplifier = design.amplifier_from(entry, "candidate")
         report = {}
         cost = 0.0
@@ -374,7 +385,7 @@ def judge(levers, tables, limits, targets, supply_inductance, scales=None):
         cost += 1e-3 * report["tt 27 C 1.2 V"]["idd_ma"]
         # six significant digits, so that rounding noise between machines can't change a decision
         return float(f"{cost:.6g}"), report, built
-    except (AnalysisError, InductorError, PassiveError, gmid.GmidError, design.DesignError) as error:
+    except (AnalysisError, InductorError, PassiveError, gmid.GmidError, design.DesignError, bias.BiasError) as error:
         return math.inf, {"error": str(error)}, {}
 
 
@@ -501,7 +512,8 @@ def attempt_setup(name, limits, targets):
 # the command
 
 UNIT_CELLS = ("cascaded_cell", "cs_cell", "spiral_test")
-ERRORS = (AnalysisError, InductorError, PassiveError, gmid.GmidError, design.DesignError, OSError, ValueError)
+ERRORS = (AnalysisError, InductorError, PassiveError, gmid.GmidError, design.DesignError, bias.BiasError, OSError,
+          ValueError)
 
 
 def write(path, text):
@@ -524,6 +536,7 @@ def sized(specification, tables, rounds, jobs, keep, log=print, attempt=None):
                                                 rounds=rounds, jobs=jobs, log=log, scales=scales, ranges=ranges)
     nominal = gmid.load(tables, "nmos", *REFERENCE)
     entry, built = construct(best, nominal, vdd=specification.vdd, supply_inductance=specification.supply_inductance,
+                             tables=bias_tables(tables),
                              columns=specification.columns, s=specification.s)
     cells = dict(keep)
     cells.update(entry["cells"])

@@ -10,6 +10,7 @@ KIT = "ihp-sg13g2"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # print gives 'name = value'; meas adds ' at= x' for min, max and find
 FIGURE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})(?:\s+at=\s*{NUMBER})?\s*$")
+ONE_THREAD = "set num_threads=1"
 
 
 class SpiceError(RuntimeError):
@@ -37,7 +38,11 @@ def prepare(folder):
     """Make a run folder and copy the kit's .spiceinit into it, since ngspice reads it from the deck's folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(spiceinit_source(), folder / ".spiceinit")
+    text = spiceinit_source().read_text()
+    # the kit's file leaves ngspice at two threads
+    if not text.endswith("\n"):
+        text += "\n"
+    (folder / ".spiceinit").write_text(text + ONE_THREAD + "\n")
     return folder
 
 

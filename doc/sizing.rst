@@ -37,20 +37,21 @@ The construction follows from the levers:
 4. The output line's nodes hold tau' / (b_k x 50 ohm), padded, with half sections at both ends and spirals 8 um wide.
 5. The supply feeds vdd through the specification's 1 nH, and a decoupler of 150 pF in series with an rppd of sqrt(L / C) (Q of 1) sits at R6's return (design review A5).
 6. Every rppd keeps a body of 1 um or more, widened in 2 um steps; every spiral is the most compact one of one to five turns.
+7. The bias cell is sized from the columns' densities (see Bias cell), and at every corner the model takes the gate levels and the cell's own current from its loop, solved on the gm/ID tables of both devices.
 
 The tier-1 and tier-2 node capacitances are taken from the model at the typical operating point, and the lines are built twice so that the operating point sees the spirals' resistance.
 
 Judging and search
 ------------------
 
-Every candidate runs in the model at tt, 27 C, 1.2 V, at ss, 85 C, 1.08 V (which binds S21 and NF), at ss, -40 C, 1.08 V (M1's and M3's headroom) and at ff, -40 C, 1.32 V (stability and current), on 53 points from 0.1 to 30 GHz that hold both band edges and 0.25 GHz steps inside the band, with NF on the specification's 15 points. Its cost is the sum over these corners of the squared shortfalls past every target of the budget and, ten times heavier, past every limit of the specification, each in its own unit: 1 dB of S21, 0.05 dB of NF, 2 dB of S11, 0.5 dB of S22, 0.05 of abs(delta), 0.05 of K, 1 mA of supply current (the bias cell counted at 1 mA) and 20 mV of saturation margin against 100 mV. NF is the row most at risk, so it weighs most. abs(delta) sits near 0.95 above the lines' cutoff whatever the levers do, so its unit is wide.
+Every candidate runs in the model at tt, 27 C, 1.2 V, at ss, 85 C, 1.08 V (which binds S21 and NF), at ss, -40 C, 1.08 V (M1's and M3's headroom) and at ff, -40 C, 1.32 V (stability and current), on 53 points from 0.1 to 30 GHz that hold both band edges and 0.25 GHz steps inside the band, with NF on the specification's 15 points. Its cost is the sum over these corners of the squared shortfalls past every target of the budget and, ten times heavier, past every limit of the specification, each in its own unit: 1 dB of S21, 0.05 dB of NF, 2 dB of S11, 0.5 dB of S22, 0.05 of abs(delta), 0.05 of K, 1 mA of supply current (the bias cell's own included) and 20 mV of saturation margin against 100 mV. NF is the row most at risk, so it weighs most. abs(delta) sits near 0.95 above the lines' cutoff whatever the levers do, so its unit is wide.
 
 The search is a compass search in the logarithm of the levers, starting from the variant of the whole-DA study. Each round tries one step up and one down on every lever and then all the levers that helped moved together, keeps the best of them, and halves every step when nothing helps. It runs 24 rounds, and costs are rounded to six digits before they are compared, so two runs give the same file.
 
 The sized design
 ----------------
 
-``cartis size specs/matrix_da.yaml`` (24 rounds, about 7 minutes with 6 workers) chose the levers below. The gate line runs at tau = 33.0 ps a node, and the central line's tightest node set Z0c = 61.9 ohm.
+``cartis size specs/matrix_da.yaml`` (24 rounds, 6 minutes with 6 workers) chose the levers below. The gate line runs at tau = 30.9 ps a node, and the central line's tightest node set Z0c = 57.6 ohm.
 
 .. list-table::
    :header-rows: 1
@@ -61,19 +62,19 @@ The sized design
    * - M1
      - 67 fingers of 3 um, 16.5 uA/um in its replica
    * - RL
-     - 116.8 ohm in every column
+     - 97.3 ohm in every column
    * - M2
-     - 63 um (21 fingers) in every column, 33.5 uA/um in column 0, each column's current trimmed until its transconductance follows a_k within 0.2% at 1 GHz
+     - 54 um (18 fingers) in every column, 35.1 uA/um in column 0, each column's current trimmed until its transconductance follows a_k within 0.2% at 1 GHz
    * - M3 and MC
-     - column 0 98 um at 6.3 uA/um, column 2 at 28.2 uA/um, columns 1 and 2 trimmed as tier 1
+     - column 0 105 um at 7.8 uA/um, column 2 at 25.0 uA/um, columns 1 and 2 trimmed as tier 1
    * - gate-line termination
-     - 40.2 ohm and 20 pF
+     - 68.5 ohm and 20 pF
    * - R6
-     - 0.735 x Z0c
+     - 0.679 x Z0c
    * - central and output line delay
-     - equal to the gate line's
+     - 0.975 of the gate line's
    * - output end
-     - reverse termination 96.5 ohm with 6.0 pF, rfout block 13.2 pF, choke 6.3 nH
+     - reverse termination 92.1 ohm with 10.3 pF, rfout block 12.6 pF, choke 6.55 nH
 
 ``cartis predict`` ran the model at the 45 corners of the specification (``design/predicted.csv``). The worst corner of every row:
 
@@ -88,66 +89,66 @@ The sized design
      - Limit
      - Target met
    * - least S21, 1 to 8 GHz
-     - 10.64 dB
+     - 12.41 dB
      - ss, 85 C, 1.08 V, 8 GHz
      - 10.5 dB
      - 7 dB
      - yes
    * - highest S11
-     - -16.2 dB
-     - ff, -40 C, 1.32 V, 8 GHz
+     - -11.82 dB
+     - ff, -40 C, 1.08 V, 1 GHz
      - -12 dB
      - -10 dB
-     - yes
+     - no
    * - highest S22
-     - -10.03 dB
-     - ss, 85 C, 1.08 V, 1 GHz
+     - -9.95 dB
+     - ss, 85 C, 1.08 V, 5.5 GHz
      - -10 dB
      - -8 dB
-     - yes
+     - no
    * - average NF
-     - 6.995 dB
-     - ss, 85 C, 1.08 V
+     - 7.07 dB
+     - ss, 85 C, 1.32 V
      - 7.0 dB
      - 8 dB
-     - yes
+     - no
    * - least K, 0.1 to 30 GHz
-     - 33.2
+     - 28.2
      - ff, -40 C, 1.32 V
      - 1
      - 1
      - yes
    * - greatest abs(delta)
-     - 0.969
+     - 0.963
      - ff, -40 C, 1.08 V, 30 GHz
      - 0.9
      - 1
      - no
-   * - supply current, tt (1 mA of bias counted)
-     - 22.02 mA
+   * - supply current, tt, bias cell included
+     - 22.00 mA
      - tt, 27 C, 1.2 V
      - 22 mA
      - 25 mA
-     - no
+     - yes
    * - supply current, worst
-     - 24.28 mA
-     - ff, 85 C, 1.32 V
+     - 23.97 mA
+     - tt, 85 C, 1.32 V
      - 30 mA
      - 35 mA
      - yes
    * - least saturation margin at 1.08 V
-     - 148 mV
-     - ss, -40 C, 1.08 V, M3 of column 2
+     - 174 mV
+     - ss, 85 C, 1.08 V, M3 of column 2
      - 100 mV
      - 
      - yes
 
-Every limit of the specification holds at every corner in the model. NF and S22 reach their targets at tt and at ss, 85 C, 1.08 V with almost nothing to spare, so they stay at risk: the budget leaves 0.9 dB of NF and 2 dB of S22 for the extraction, and the extracted M1 already shows about 90 fF more input capacitance than the schematic (design review C1). At 125 C, the stretch row's corner, S21 falls to 9.3 dB and NF rises to 7.6 dB at ss, 1.08 V.
+Every limit of the specification holds at every corner in the model. The bias cell holds M1's gm within a few percent over corners, so S21 spreads far less than it did with the diode replicas at fixed density that judged the first sizing (10.64 dB at worst then). NF, S11 and S22 miss their targets by under 0.2 dB at their worst corners and are listed (``cartis:budget:*``); the budget leaves 0.9 dB of NF and 2 dB of S22 for the extraction, and the extracted M1 already shows more input capacitance than the schematic (design review C1). At 125 C, the stretch row's corner, S21 falls to 11.74 dB and NF rises to 7.52 dB at ss, 1.08 and 1.32 V.
 
 Rows at risk and attempts
 -------------------------
 
-The noise at ss, 85 C, 1.08 V comes from the gate line's termination (13 to 42% of F - 1 across the band, most at the low end), the M1s (33 to 43%), M2 (6 to 19%) and the loads (8 to 11%), taken by switching each group's noise off in the sized design's model (NF flat within 6.75 to 7.08 dB over 8 points). Raising RL or M1's width lowers the later shares but adds Miller capacitance to the gate line, which slows every line and costs S22 and S21 at 8 GHz. abs(delta) near 30 GHz is the product of the two ports' reflections far above the lines' cutoff, where each spiral half section reflects nearly all; only a faster gate line lowers it.
+The analysis and the attempts below were run on the first sizing, which judged every candidate with diode replicas at fixed density in place of the bias cell. The noise at ss, 85 C, 1.08 V comes from the gate line's termination (13 to 42% of F - 1 across the band, most at the low end), the M1s (33 to 43%), M2 (6 to 19%) and the loads (8 to 11%), taken by switching each group's noise off in the sized design's model (NF flat within 6.75 to 7.08 dB over 8 points). Raising RL or M1's width lowers the later shares but adds Miller capacitance to the gate line, which slows every line and costs S22 and S21 at 8 GHz. abs(delta) near 30 GHz is the product of the two ports' reflections far above the lines' cutoff, where each spiral half section reflects nearly all; only a faster gate line lowers it.
 
 Three attempts were run with ``cartis size --attempt NAME`` (24 rounds each, written to ``build/size/attempt_NAME.json``). Each weighs NF as it weighs S21 (a unit of 0.25 dB), so that no row is put first.
 
@@ -168,4 +169,4 @@ Three attempts were run with ``cartis size --attempt NAME`` (24 rounds each, wri
      - abs(delta) weighed five times more, M1 free down to 10 fingers
      - S21 13.65 / 10.13 dB, NF 6.45 / 7.48 dB, S22 -10.09 / -9.90 dB, abs(delta) 0.935, 22.6 mA at tt
 
-More current buys S21 but not NF, because the termination and M1 shares do not fall with the later stages' current. The least abs(delta) any run reached is 0.935, with M1 smaller and NF 0.5 dB worse, so the 0.9 target is out of reach with these levers, and it stays listed with its best figure (``cartis:budget:delta_max``). The typical current misses its 22 mA target by 0.02 mA and is listed too (``cartis:budget:idd_typical``). A lever that would reach abs(delta) is a lossy element at the ports that acts only above the band, which the block does not have.
+More current buys S21 but not NF, because the termination and M1 shares do not fall with the later stages' current. The least abs(delta) any run reached is 0.935, with M1 smaller and NF 0.5 dB worse, so the 0.9 target is out of reach with these levers, and it stays listed with its best figure (``cartis:budget:delta_max``). A lever that would reach abs(delta) is a lossy element at the ports that acts only above the band, which the block does not have.

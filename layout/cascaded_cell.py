@@ -28,7 +28,7 @@ drawing.box("Metal2", load["minus"].x2 - 0.1, coupling["top"].cy - 0.3, coupling
 gate_end = m2["bbox"].x2 + 2.0
 drawing.box("Metal1", m2["gate"].x2 - 0.1, m2["gate"].y1, gate_end + 0.3, m2["gate"].y2)
 drawing.box("Metal1", gate_end, m2["gate"].y1, gate_end + 0.3, coupling["bottom"].cy + 0.15)
-drawing.box("Metal1", coupling["bottom"].x1 + 0.1, coupling["bottom"].cy - 0.15, gate_end + 0.3, coupling["bottom"].cy + 0.15)
+drawing.box("Metal1", coupling["bottom"].x1 + 0.1, coupling["bottom"].y1, gate_end + 0.3, coupling["bottom"].y2)
 
 # bias feed right of the gate riser
 feed = resistor(drawing, "rhigh", gate_end + 3.0, m2["gate"].cy - 0.3 - size["rb"]["l"], size["rb"]["w"], size["rb"]["l"])

@@ -23,6 +23,13 @@ def test_operating_point_with_empty_home(empty_home, tmp_path):
     assert 60 < found["id_ua"] < 300
 
 
+def test_copied_spiceinit_ends_on_one_thread(tmp_path):
+    folder = spice.prepare(tmp_path / "run")
+    text = (folder / ".spiceinit").read_text()
+    assert text.startswith(spice.spiceinit_source().read_text())
+    assert text.splitlines()[-1] == "set num_threads=1"
+
+
 def test_missing_model_fails(empty_home, tmp_path):
     with pytest.raises(spice.SpiceError, match="ngspice"):
         spice.run(OP_DECK.replace("sg13_lv_nmos", "nokit_nmos"), tmp_path / "run")

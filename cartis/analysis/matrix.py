@@ -64,10 +64,13 @@ class OperatingPoint:
     vdd: float
     devices: dict = field(default_factory=dict)
     levels: dict = field(default_factory=dict)
+    bias_current: float = 0.0
 
     @property
     def idd(self):
-        return sum(device.current for name, device in self.devices.items() if not name.endswith(".mc"))
+        """The block's supply current: every column, and the bias cell where the design holds one."""
+        return self.bias_current + sum(device.current for name, device in self.devices.items()
+                                       if not name.endswith(".mc"))
 
 
 @dataclass(frozen=True)
@@ -208,8 +211,10 @@ def line_levels(top, spirals, taps, currents, temperature):
     return levels
 
 
-def operating_point(amplifier, table, temperature, vdd):
-    point = OperatingPoint(vdd=vdd)
+def operating_point(amplifier, table, temperature, vdd, bias_levels=None, bias_current=0.0):
+    """DC levels and every device's point; bias_levels, where given, are the bias cell's outputs (V) by port,
+    and otherwise every gate sits where a diode replica at the device's design density puts it."""
+    point = OperatingPoint(vdd=vdd, bias_current=bias_current)
     columns = range(amplifier.columns)
     tier1 = [amplifier.column("cascaded_cell", k) for k in columns]
     tier2 = [amplifier.column("cs_cell", k) for k in columns]
@@ -221,7 +226,7 @@ def operating_point(amplifier, table, temperature, vdd):
     if any(cell["m1"] != m1 for cell in tier1):
         raise AnalysisError(f"{amplifier.path}: the M1 devices differ between columns, so one gate-line level "
                             f"can't bias them")
-    vg1 = table.diode_vgs(m1.size["l"], m1.current / m1.size["w"])
+    vg1 = bias_levels["vg1"] if bias_levels else table.diode_vgs(m1.size["l"], m1.current / m1.size["w"])
     point.levels["gate"] = vg1
 
     for k, cell in enumerate(tier1):
@@ -238,7 +243,8 @@ def operating_point(amplifier, table, temperature, vdd):
 
     # central line: R6 and the spirals feed the M2 drains
     central = amplifier.central
-    vg2 = [table.diode_vgs(cell["m2"].size["l"], cell["m2"].current / cell["m2"].size["w"]) for cell in tier1]
+    vg2 = [bias_levels[f"vb2_{k}"] if bias_levels else
+           table.diode_vgs(cell["m2"].size["l"], cell["m2"].current / cell["m2"].size["w"]) for k, cell in enumerate(tier1)]
     r6 = resistance(central.ends["r6"], temperature)
     currents = {k: tier1[k]["m2"].current for k in columns}
     for _ in range(DC_PASSES):
@@ -257,7 +263,8 @@ def operating_point(amplifier, table, temperature, vdd):
 
     # output line and the cascodes, with the cascode gates at vdd
     output = amplifier.output
-    vg3 = [table.diode_vgs(cell["m3"].size["l"], cell["m3"].current / cell["m3"].size["w"]) for cell in tier2]
+    vg3 = [bias_levels[f"vb3_{k}"] if bias_levels else
+           table.diode_vgs(cell["m3"].size["l"], cell["m3"].current / cell["m3"].size["w"]) for k, cell in enumerate(tier2)]
     choke = spiral_model(output.ends["choke"]).resistance
     currents = {k: tier2[k]["m3"].current for k in columns}
     middles = {}
@@ -510,14 +517,17 @@ def sparameters(parts, frequencies, chunk=50):
 
 
 def simulate(amplifier, table, conditions=Conditions(), sp_points=SP_POINTS, noise_points=NOISE_POINTS, detail=True,
-             frequencies=None):
+             frequencies=None, bias=None):
     """The model at one corner; without detail the column transconductances and node delays are left out.
 
-    frequencies, where given, replaces the linear grid of the S-parameters."""
+    frequencies, where given, replaces the linear grid of the S-parameters. bias, where given, is the
+    bias cell's solution at this corner (cartis.bias.solve): its output levels set the gates and its
+    current joins the supply current."""
     vdd = amplifier.vdd if conditions.vdd is None else conditions.vdd
     supply = amplifier.supply_inductance if conditions.supply_inductance is None else conditions.supply_inductance
     temperature = conditions.temperature
-    point = operating_point(amplifier, table, temperature, vdd)
+    point = operating_point(amplifier, table, temperature, vdd, bias.levels if bias else None,
+                            bias.supply if bias else 0.0)
     parts = elements(amplifier, point, temperature, supply)
 
     # s-parameters over the whole range, noise over the band
