@@ -2,11 +2,13 @@ PYTHON_BASE ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/matrix_da.toml
+# model runs of the sizing and the prediction, one process each; the result does not depend on the count
+JOBS ?= $(shell nproc)
 # the column cells of the matrix, drawn by their base cell's script
 COLUMN_CELLS := cascaded_cell_0 cascaded_cell_1 cascaded_cell_2 cs_cell_0 cs_cell_1 cs_cell_2
-CELLS := cascaded_cell cs_cell spiral_test $(COLUMN_CELLS)
+CELLS := cascaded_cell cs_cell spiral_test $(COLUMN_CELLS) bias_cell
 # cells that signoff extracts; the others hold an inductor2 and get the project's own extraction
-MAGIC_CELLS := cascaded_cell cs_cell $(COLUMN_CELLS)
+MAGIC_CELLS := cascaded_cell cs_cell $(COLUMN_CELLS) bias_cell
 OWN_CELLS := spiral_test
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -17,6 +19,11 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VIEWS := $(CELLS:%=build/xschem/%.sch)
 EXTRACTED := $(MAGIC_CELLS:%=build/extracted/%.spice)
 OWN_EXTRACTED := $(OWN_CELLS:%=build/pex/%.spice)
+# the whole DA; xschem finds the project's own symbols through the kit's XSCHEM_USER_LIBRARY_PATH
+TOP_VIEWS := matrix_da gate_line central_line output_line
+TOP_SYMBOLS := $(TOP_VIEWS) $(COLUMN_CELLS) bias_cell
+VIEWS += $(TOP_VIEWS:%=build/xschem/%.sch) $(TOP_SYMBOLS:%=build/xschem/%.sym)
+export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
 
 .PHONY: all venv sweep size predict adopt views netlists layout extract test clean
 
@@ -44,13 +51,13 @@ size: build/size/matrix_da.json
 
 build/size/matrix_da.json: specs/matrix_da.yaml build/gmid/.swept cartis/size.py cartis/design.py $(MODEL)
 	$(PYTHON) -m cartis.cli size specs/matrix_da.yaml --design design/matrix_da.json --tables build/gmid \
-		--output $@ --jobs 4
+		--output $@ --jobs $(JOBS)
 
 predict: build/predict/predicted.csv
 
 build/predict/predicted.csv: design/matrix_da.json specs/matrix_da.yaml build/gmid/.swept cartis/predict.py $(MODEL)
 	$(PYTHON) -m cartis.cli predict --design design/matrix_da.json --spec specs/matrix_da.yaml --tables build/gmid \
-		--output $@ --jobs 4
+		--output $@ --jobs $(JOBS)
 
 # take a new sizing and its figures into design/
 adopt: size
@@ -64,7 +71,13 @@ views: $(VIEWS)
 $(VIEWS) &: design/matrix_da.json $(VENV)/.installed cartis/views/schematic.py cartis/cells.py cartis/design.py
 	$(PYTHON) -m cartis.cli views design/matrix_da.json --folder build/xschem
 
+$(VIEWS): cartis/views/top.py
+
 netlists: $(NETLISTS)
+netlists: build/netlist/matrix_da.spice
+
+build/netlist/matrix_da.spice: $(TOP_SYMBOLS:%=xschem/%.sym) $(TOP_VIEWS:%=xschem/%.sch) $(COLUMN_CELLS:%=xschem/%.sch) \
+	xschem/bias_cell.sch
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem

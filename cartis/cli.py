@@ -8,10 +8,12 @@ from cartis.views import schematic
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="cartis")
     commands = parser.add_subparsers(dest="command", required=True)
-    views = commands.add_parser("views", help="write the xschem schematics of the cells from the design file")
+    views = commands.add_parser("views", help="write the xschem schematics and symbols of the cells and the top "
+                                              "from the design file")
     views.add_argument("design", nargs="?", default="design/matrix_da.json")
     views.add_argument("--folder", default="xschem")
-    views.add_argument("--cells", nargs="+", help="these cells only (default: every cell of cartis.cells.CELLS)")
+    views.add_argument("--cells", nargs="+",
+                       help="these cells only (default: every cell of cartis.cells.CELLS and the top)")
     sweep.arguments(commands.add_parser("sweep", help="write the gm/ID tables of the kit's lv MOSFETs with ngspice"))
     commands.add_parser("model", help="the matrix model: run, compare with ngspice, benchmark", add_help=False)
     predict.arguments(commands.add_parser("predict", help="the matrix model of the design at every corner of the "

@@ -1,14 +1,18 @@
 """The rf bench of the whole DA: one ngspice run of a design at one corner."""
 
 import argparse
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from cartis import design, spice
+from cartis import design, passives, spice
 from cartis.views import deck
+
+NETLIST = deck.ROOT / "build" / "netlist" / "matrix_da.spice"
+SUPPLY = re.compile(r"^(lsupply\s+\S+\s+\S+\s+)\S+", re.MULTILINE)
 
 
 @dataclass(frozen=True)
@@ -34,6 +38,42 @@ def run(design_path, folder, corner="tt", temperature=27.0, vdd=None, supply_ind
     if not touchstone.is_file():
         raise spice.SpiceError(f"{folder / 'da.sp'}: ngspice wrote no {touchstone.name}")
     nf_db = np.array([figures[name] for name in deck.nf_names()])
+    return Result(figures=figures, touchstone=touchstone, frequency=deck.noise_frequencies(), nf_db=nf_db)
+
+
+def printed(text):
+    return [name for line in text.splitlines() if line.startswith("print ") for name in line.split()[1:]]
+
+
+def run_bench(folder, corner="tt", temperature=27.0, vdd=1.2, resistor_corner="res_typ", supply_inductance=None,
+              netlist=NETLIST, bench=deck.RF_BENCH):
+    """The committed rf bench on a matrix_da netlist at one corner, as signoff runs it: kit header, .temp,
+    inductor2, the netlist and {vdd}. supply_inductance, where given, replaces the bench's own."""
+    deck.check(corner, temperature, vdd, 0.0 if supply_inductance is None else supply_inductance)
+    if resistor_corner not in passives.RESISTOR_CORNERS:
+        raise deck.DeckError(f"resistor corner {resistor_corner!r} is not one of "
+                             f"{', '.join(passives.RESISTOR_CORNERS)}")
+    bench, netlist = Path(bench), Path(netlist)
+    for path in (bench, netlist):
+        if not path.is_file():
+            raise spice.SpiceError(f"{path}: no such file")
+    text = bench.read_text()
+    if supply_inductance is not None:
+        text, count = SUPPLY.subn(rf"\g<1>{supply_inductance:.10g}", text)
+        if count != 1:
+            raise spice.SpiceError(f"{bench}: {count} lsupply lines, where exactly one is replaced")
+
+    header = spice.header(corner=corner, res=resistor_corner, vdd=vdd, includes=[deck.INDUCTOR_LIBRARY, netlist],
+                          temperature=temperature)
+    folder = Path(folder)
+    where = folder / "rf.sp"
+    touchstone = folder / "da.s2p"
+    touchstone.unlink(missing_ok=True)
+    found = spice.run(header + ".option seed=1\n" + text, folder, name="rf")
+    figures = spice.require(found, printed(text), where)
+    if not touchstone.is_file():
+        raise spice.SpiceError(f"{where}: ngspice wrote no {touchstone.name}")
+    nf_db = np.array(list(spice.require(figures, deck.nf_names(), where).values()))
     return Result(figures=figures, touchstone=touchstone, frequency=deck.noise_frequencies(), nf_db=nf_db)
 
 

@@ -19,24 +19,33 @@ Parts
    * - cs_cell
      - drawn
      - The cascode of M3 and MC. CB (cap_cmim) blocks the central line from M3's gate, which RB (rhigh) feeds from the port vb. MC's gate is fed from the port vcas through RC (rppd, 1 kohm) and decoupled to vss by CD (cap_cmim, 1 pF), because inductance in a direct supply connection gives the output a negative conductance above 10 GHz.
+   * - cascaded_cell_0, _1, _2
+     - drawn
+     - The three tier-1 columns, the topology of cascaded_cell with the sizes that ``cartis size`` gives each column. M1 and RL are equal in every column, and so is M2's width, so that every column has the same internal pole; M2's current sets a_k. Each M2 gate has its own bias level.
+   * - cs_cell_0, _1, _2
+     - drawn
+     - The three tier-2 columns, the topology of cs_cell. Column 2, on the central line's highest-impedance node, runs at a higher density, and the currents of columns 1 and 2 are trimmed so that their transconductances follow a_k.
    * - spiral_test
      - drawn
      - One inductor2 of about 1.0 nH (w = 8 um, s = 2.1 um, d = 112 um, 2 turns, as in ``design/matrix_da.json``) between the ports p and m, inside a ground ring. It is the trial of the project's own extraction.
    * - gate line
-     - not built
+     - schematic
      - Three LC sections at 50 ohm with half sections at the ends. Each M1 source must return to vss through 0.1 nH or less of drawn wiring.
    * - RL termination
-     - not built
+     - schematic
      - R1 parallel L1, in series with R2, returned to vss through a cap_cmim of 20 pF or more.
    * - central line
-     - not built
+     - schematic
      - Section impedance following b_k. R6 terminates the forward end to vdd and feeds the M2 drains. The reverse end is open, because the current-ratio taper sends every column's current forward only into an open end.
    * - output line
-     - not built
+     - schematic
      - Section impedance falling towards rfout. The reverse termination, the choke, the rfout block and the termination's block are sized together as one matching network for S22 from 1 GHz, with the termination at plus and minus 20% for the resistor corners. The reverse termination takes a share of the signal at the low band edge (about 37% of the power at 1 GHz), and the S21 budget counts it.
    * - bias_cell
-     - not built
-     - Constant-gm reference with a start-up path, its gm-setting resistor in rppd. It feeds the gate line, the vb ports of both cell types and vcas.
+     - drawn
+     - Constant-gm reference (a beta multiplier with its gm-setting resistor in rppd) with a start-up path. PMOS mirror branches feed one diode-connected replica for each biased device group, at that group's design density: vg1 for the gate line, vb2_0 to vb2_2 and vb3_0 to vb3_2 for the columns. vcas is vdd through rppd, decoupled in the cell. It draws 1 mA or less.
+   * - matrix_da
+     - schematic
+     - The top: the three lines, the six columns, the decoupler and bias_cell, written by ``cartis views`` as xschem schematics and a symbol. Not laid out yet.
 
 Ports of the cells
 ------------------

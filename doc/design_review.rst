@@ -19,22 +19,22 @@ First review of the plan
      - The RL termination returns the gate line to vss, so the 20 kohm bias feeds cannot lift it and every M1 is off.
      - high
      - The termination returns to vss through a cap_cmim of 20 pF or more, and the termination module codes equation (37) with that block.
-     - An .op run of the whole DA at every corner printing the gate-line level, within 20 mV of the tool's value. Built with the whole DA (pending ``cartis:test:line_bias``).
+     - ``test_line_levels_against_the_bench`` (``tests/test_rf_bench.py``) holds the gate, central and output line levels of the model within 20 mV of the .op of the rf bench on the xschem schematic of the DA, with its bias cell, at all 45 corners.
    * - R2
      - The central line has no DC feed and no termination, so M3 is off or, fed from vdd, draws about 55 mA a cell.
      - high
      - R6 returns the forward end to vdd, the reverse end is terminated through a cap_cmim, and each M3 gate is DC blocked and fed on its own. cs_cell now holds its block CB and feed RB.
-     - ``test_saturation_margin_at_low_supply`` holds M3 and its cascode in saturation with their own feed at every process corner. The DA-level .op and the tier-1 to tier-2 flatness run come with the whole DA (pending ``cartis:test:line_bias``, ``cartis:cell:central_line``).
+     - ``test_saturation_margin_at_low_supply`` holds M3 and its cascode in saturation with their own feed at every process corner, and ``test_line_levels_against_the_bench`` holds the central line's levels to the .op of the whole DA at 45 corners. The tier-1 to tier-2 flatness run is not built (pending ``cartis:test:tier_flatness``).
    * - R3
      - The central line's node capacitance, with the Miller term of a common-source tier 2, leaves S21 near 6 dB.
      - high
      - cs_cell is a cascode, and the budget gains a central-line row.
-     - cs_cell is drawn as a cascode and passes LVS. The prediction against ngspice .sp at every corner is built with the sizing and rf steps (pending ``cartis:test:s21_vs_sp``).
+     - cs_cell is drawn as a cascode and passes LVS. ``test_predicted_midband_s21_against_the_bench`` holds the predicted mean S21 from 3 to 5 GHz within 1.5 dB of the rf bench's .sp on the schematic at all 45 corners.
    * - R4
      - The output line has no back termination, so S22 is about -2 dB.
      - high
      - The far end of the output line is terminated through a cap_cmim. See also S2.
-     - S22 of the rf bench on the schematic at every corner. Not built (pending ``cartis:cell:output_line``).
+     - S22 of the rf bench on the schematic at every corner, in ``signoff run`` (row s22 on the schematic). The output line is not laid out (pending ``cartis:cell:output_line``).
    * - R5
      - With R2 = 88 ohm and the DC blocks, S11 misses at 1 GHz.
      - high
@@ -44,7 +44,7 @@ First review of the plan
      - The average noise figure comes out near 9.5 dB.
      - high
      - M1 may take up to 330 fF of the gate-line section, gm1 times the cascaded cell's load exceeds 1, and a shunt-peaking inductor2 is allowed in that load.
-     - ``test_cascaded_transconductance_against_hand_product`` holds gm1 times the load above 1 and the cell's gmT to the product of its small-signal parameters within 15%. The tool's NF against .noise comes with the noise module (pending ``cartis:test:noise``).
+     - ``test_cascaded_transconductance_against_hand_product`` holds gm1 times the load above 1 and the cell's gmT to the product of its small-signal parameters within 15%. ``test_model_noise_figure_against_the_bench`` holds the tool's NF at 1 and 8 GHz within 1 dB of .noise on the schematic of the DA at tt.
    * - R7
      - The project's extraction of an inductor-bearing cell would hold under half of Magic's capacitance.
      - high
@@ -59,7 +59,7 @@ First review of the plan
      - With a constant-gm bias, resistor corners move S21 by up to 5 dB and the current to 46 mA if R_B is rhigh.
      - medium
      - R_B is rppd, the body of the gain-cell loads.
-     - The corner crossings, run once outside CI. Not built (pending ``cartis:cell:bias_cell``, ``cartis:test:corner_crossings``).
+     - bias_cell is drawn with R_B in rppd and passes drc, lvs and pex. ``test_gm_spread_over_corners_and_temperature`` holds the gm of M1's replica within 2.5% over five corners and -40 to 125 C on the extracted cell (see Bias cell). The corner crossings with the resistor corners are not run (pending ``cartis:test:corner_crossings``).
    * - R10
      - With an empty HOME ngspice cannot find the kit's models.
      - medium
@@ -89,7 +89,7 @@ The change puts a cap_cmim between M1's drain and M2's gate in the tier-1 cell, 
      - M1's Miller capacitance through RL loads the gate line: Cin is about 363 fF with RL = 80 ohm at 1 GHz against the 330 fF budget, and 517 fF with 200 ohm, which brings the section cutoff to 12.3 GHz. The three columns load the line unequally, and their input conductance costs 3 to 5 dB of drive at the last gate at 8 GHz.
      - high
      - Budget Cin = Cgs + Cgd (1 + gm1 RL_k) for each column and carry its conductance into the gate-line loss; shrink M1 or put a common-gate device under RL. Open until the sizing step.
-     - ``test_tier1_input_capacitance_within_budget`` in ``tests/test_cells.py``, a listed miss (xfail) at the first-budget sizes, and the test of the same name in ``tests/test_columns.py``, which holds each extracted column to tau / 50 ohm less the spiral ends at the sized design. It is a listed miss at about 620 fF against 532 to 555 fF, of which about 59 fF comes from M1 simulated finger by finger and about 33 fF from wiring. Runs: ``doc/review/coupling_change/r04_*``, ``r13_*``.
+     - ``test_tier1_input_capacitance_within_budget`` in ``tests/test_cells.py``, a listed miss (xfail) at the first-budget sizes, and the test of the same name in ``tests/test_columns.py``, which holds each extracted column to tau / 50 ohm less the spiral ends at the sized design. It is a listed miss at 577 fF against 494.5 to 516.1 fF at the sizes of the bias-aware sizing (``signoff sim signoff/matrix_da.toml columns --corner tt``). Runs: ``doc/review/coupling_change/r04_*``, ``r13_*``.
    * - C2
      - With the cascode gate tied straight to vdd, 0.2 to 1 nH of supply wiring gives the tier-2 output a negative conductance (down to -24 mS near 22 GHz with 0.5 nH), so the output line could oscillate although an ideal bench shows nothing.
      - medium
@@ -104,7 +104,7 @@ The change puts a cap_cmim between M1's drain and M2's gate in the tier-1 cell, 
      - The two coupling dividers cost 1.2 to 1.8 dB of S21, and the kit's cap_cmim model carries no bottom-plate capacitance.
      - low
      - The sizing budget carries both dividers. The extraction counts the bottom plate's Metal5 capacitance as wiring.
-     - The prediction against .sp on the schematic and extraction (pending ``cartis:test:s21_vs_sp``).
+     - ``test_predicted_midband_s21_against_the_bench`` holds the prediction to .sp on the schematic at 45 corners. The extracted DA does not exist yet (pending ``cartis:cell:matrix_da``).
 
 Second review of the plan
 -------------------------
@@ -127,7 +127,7 @@ Second review of the plan
      - Held. The line alone gives -8.4 dB at 1 GHz in either taper direction, and a 10 nH choke with large blocks gives -5.5 to -7.0 dB. With the termination at 0.8 and 1.2 times its value and the choke, rfout block and termination block searched together, the best worst case from 1 to 8 GHz is about -10.1 dB (112.5 ohm, 8 nH, 4.48 pF rfout block, 1.99 pF termination block). The reverse termination takes 37% (impedance falling forward) or 73% (rising) of the output power at 1 GHz, which costs about 2 dB or 5.7 dB of S21.
      - high
      - The output line's impedance falls towards rfout. Its reverse termination, choke, rfout block and termination block are sized together as one matching network against the termination at plus and minus 20%, and the S21 budget counts the termination's share of the signal. With those parts alone about -10 dB is reachable, so a matching element is added or the -11 dB budget row is replaced by -10 dB in the sizing step.
-     - S22 of the rf bench. The output line is not built (pending ``cartis:review2:output_match``). Runs: ``doc/review/second_review/c2_*``.
+     - S22 of the rf bench on the schematic at 45 corners (row s22 of ``signoff run``), and ``test_s22_at_resistor_corners``, which runs the rf bench with every resistor at its bcs and then its wcs corner and holds S22 under the specification's -8 dB. The output line is not laid out (pending ``cartis:review2:output_match``). Runs: ``doc/review/second_review/c2_*``.
    * - S3
      - Held in kind, half in size. With 0.2 nH in the source return of a 2 mA M1 the input conductance at 8 GHz is 1.8 mS (207 fF device) to 3.1 mS (311 fF device), against the 5.3 mS of the case, because only the gate-to-source part of the input capacitance is degenerated. That is 0.4 to 0.6 dB a cell, 1.1 to 1.9 dB for three. The kit's RF mode (rfmode=1) adds about 35 ohm of gate resistance, which gives more loss at 8 GHz than 0.2 nH does.
      - high
@@ -152,7 +152,7 @@ A whole-DA simulation of the first-budget cells showed the upper band collapsing
      - The reference's RL termination mismatches the gate line and leaves a standing-wave notch near 5 GHz.
      - high
      - The sizing chooses the termination against S11 and NF; the reference's values stay as the termination module's case.
-     - ``test_agrees_with_ngspice`` holds the matrix model to the ngspice bench on the first-budget design, which keeps the reference's termination, at three corners. The sizing's termination lever and its figures are in ``doc/sizing.rst``. S11 and the gate-node levels of the rf bench at every corner come with the rf bench (pending ``matrix_da:spec:s11``).
+     - ``test_agrees_with_ngspice`` holds the matrix model to the ngspice bench on the first-budget design, which keeps the reference's termination, at three corners. The sizing's termination lever and its figures are in ``doc/sizing.rst``. S11 of the rf bench on the schematic at 45 corners is the row s11 of ``signoff run``, and ``test_line_levels_against_the_bench`` holds the gate-node levels.
    * - A2
      - A matched reverse end on the central line sends the backward waves of the taper into the forward sum, which cancels it near 5 GHz.
      - high
@@ -167,12 +167,12 @@ A whole-DA simulation of the first-budget cells showed the upper band collapsing
      - NF misses after extraction, and S22 has no lever left.
      - high
      - NF and S22 are at-risk rows; the sizing records its attempts.
-     - ``doc/sizing.rst`` gives the sized design's figures and three recorded attempts (``cartis size --attempt balanced``, ``current`` and ``delta``). The rf bench with the real bias at tt and ss, 85 C, 1.08 V comes with the bias cell and the rf bench (pending ``cartis:cell:bias_cell``, ``matrix_da:spec:nf``, ``matrix_da:spec:s22``).
+     - ``doc/sizing.rst`` gives the sized design's figures and three recorded attempts (``cartis size --attempt balanced``, ``current`` and ``delta``). The rf bench with bias_cell on the schematic at 45 corners holds NF and S22 under their limits (rows nf and s22 of ``signoff run``); the extracted DA does not exist yet (pending ``matrix_da:spec:nf``, ``matrix_da:spec:s22``).
    * - A5
      - R6 returns to an undecoupled vdd, and 1 nH of supply inductance ruins S11 and K.
      - high
      - A decoupler of 150 pF in series with rppd (Q of 1 against 1 nH) sits at R6's return, and the model feeds vdd through the specification's 1 nH.
-     - ``test_decoupler_damps_the_supply_inductance`` holds Q under 2 from the kit's part values, and ``test_supply_inductance_reaches_the_model`` shows the model seeing it. The rf bench with 0.5 and 1 nH at every corner and the sweep of the vdd node impedance come with the rf bench (pending ``cartis:test:supply_inductance``).
+     - ``test_decoupler_damps_the_supply_inductance`` holds Q under 2 from the kit's part values, and ``test_supply_inductance_reaches_the_model`` shows the model seeing it. ``test_every_row_holds_with_the_supply_inductance`` runs the rf bench with 0.5 and 1 nH in series with vdd at 45 corners and holds every binding row, and ``test_vdd_node_impedance_peak`` sweeps the vdd node's impedance at R6 from 0.1 to 30 GHz by .ac and holds its peak under the damped tank's bound.
    * - A6
      - The central line's reverse-end node can't hold its column at the gate line's delay.
      - high

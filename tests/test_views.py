@@ -26,11 +26,11 @@ def xschem_netlist(sch, folder, home):
 
 def test_committed_schematics_match_the_design(tmp_path):
     written = schematic.write(ROOT / "design" / "matrix_da.json", tmp_path)
-    assert written == sorted(CELLS)
-    for cell in written:
-        committed = (ROOT / "xschem" / f"{cell}.sch").read_text()
-        built = (tmp_path / f"{cell}.sch").read_text().replace(str(ROOT / "design" / "matrix_da.json"), "design/matrix_da.json")
-        assert committed == built, f"xschem/{cell}.sch is stale; run cartis views"
+    assert {f"{cell}.sch" for cell in CELLS} <= set(written)
+    for name in written:
+        committed = (ROOT / "xschem" / name).read_text()
+        built = (tmp_path / name).read_text().replace(str(ROOT / "design" / "matrix_da.json"), "design/matrix_da.json")
+        assert committed == built, f"xschem/{name} is stale; run cartis views"
 
 
 def test_netlist_carries_design_sizes(tmp_path):

@@ -7,7 +7,7 @@ import numpy as np
 
 from cartis import spice
 from cartis.cells import CELLS
-from cartis.design import DesignError
+from cartis.design import DesignError, Part
 
 ROOT = Path(__file__).resolve().parents[2]
 INDUCTOR_LIBRARY = ROOT / "models" / "inductor2.lib"
@@ -181,6 +181,17 @@ def replica(name, node, part, supply):
             f"ng={copied} m=1"]
 
 
+def bias_cell(entry):
+    """The bias cell's subcircuit, written from its topology and the design's sizes."""
+    topology = CELLS["bias_cell"]
+    lines = [f".subckt bias_cell {' '.join(topology['ports'])}"]
+    for unit in topology["devices"]:
+        part = Part(unit.kind, unit.model, entry[unit.size])
+        lines.append(instance(unit.name.lower(), unit.pins, part))
+    lines.append(".ends bias_cell")
+    return lines
+
+
 def shared_m1(amplifier):
     first = amplifier.column("cascaded_cell", 0)["m1"]
     for index in range(1, amplifier.columns):
@@ -350,15 +361,21 @@ def bench(amplifier, corner, temperature, vdd, supply_inductance, noise=True):
     else:
         lines.append("vidd supply vdd 0")
 
-    lines += ["", "* block",
-              "xda rfin rfout vdd 0 vg1 " + " ".join(f"vb2_{index}" for index in columns) + " "
-              + " ".join(f"vb3_{index}" for index in columns) + " supply matrix_da",
-              "", "* bias replicas"]
-    lines += replica("g1", "vg1", m1, "supply")
-    for index in columns:
-        lines += replica(f"b2_{index}", f"vb2_{index}", amplifier.column("cascaded_cell", index)["m2"], "supply")
-    for index in columns:
-        lines += replica(f"b3_{index}", f"vb3_{index}", amplifier.column("cs_cell", index)["m3"], "supply")
+    outputs = ["vg1", *(f"vb2_{index}" for index in columns), *(f"vb3_{index}" for index in columns)]
+    if amplifier.bias is not None:
+        # the design's own bias cell, on the block's supply, so that vidd carries its current too
+        lines += ["", "* block and its bias cell", *bias_cell(amplifier.bias),
+                  f"xda rfin rfout vdd 0 {' '.join(outputs)} vcas matrix_da",
+                  f"xbias vdd 0 {' '.join(outputs)} vcas bias_cell"]
+    else:
+        lines += ["", "* block",
+                  f"xda rfin rfout vdd 0 {' '.join(outputs)} supply matrix_da",
+                  "", "* bias replicas"]
+        lines += replica("g1", "vg1", m1, "supply")
+        for index in columns:
+            lines += replica(f"b2_{index}", f"vb2_{index}", amplifier.column("cascaded_cell", index)["m2"], "supply")
+        for index in columns:
+            lines += replica(f"b3_{index}", f"vb3_{index}", amplifier.column("cs_cell", index)["m3"], "supply")
 
     lines += ["", "* ports",
               f"v1 rfin 0 dc 0 ac 1 portnum 1 z0 {number(Z0)}",
@@ -369,3 +386,49 @@ def bench(amplifier, corner, temperature, vdd, supply_inductance, noise=True):
     lines += analyses(noise)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+# the sign-off bench
+
+RF_BENCH = ROOT / "benches" / "rf.sp"
+SUPPLY_INDUCTANCE = 1e-9
+LINE_NODES = ("gate", "central", "out")
+
+
+def rf_bench(columns=3):
+    """benches/rf.sp: matrix_da as signoff supplies it, fed through 1 nH, with its ports at 50 ohm."""
+    lines = ["* matrix_da rf bench: S-parameters, noise figure against a 290 K source, supply current",
+             "* written by cartis.views.deck.rf_bench; do not edit, write it again with",
+             "* .venv/bin/python -m cartis.views.deck rf",
+             "vsupply supply 0 {vdd}",
+             f"lsupply supply vdd {SUPPLY_INDUCTANCE:g}",
+             "xdut rfin rfout vdd 0 matrix_da",
+             f"v1 rfin 0 dc 0 ac 1 portnum 1 z0 {number(Z0)}",
+             f"v2 rfout 0 dc 0 ac 1 portnum 2 z0 {number(Z0)}",
+             ".control",
+             "set num_threads = 1",
+             "set numdgt = 10",
+             "op",
+             "let idd_ma = -i(vsupply)*1e3"]
+    levels = [f"v_{line}_{index}" for line in LINE_NODES for index in range(columns)]
+    lines += [f"let v_{line}_{index} = v(xdut.{line}_{index})" for line in LINE_NODES for index in range(columns)]
+    lines.append("print idd_ma " + " ".join(levels))
+    lines += analyses()
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    import sys
+
+    argv = sys.argv[1:] if argv is None else argv
+    if argv != ["rf"]:
+        print("usage: python -m cartis.views.deck rf", file=sys.stderr)
+        return 2
+    RF_BENCH.write_text(rf_bench())
+    print(f"wrote {RF_BENCH.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

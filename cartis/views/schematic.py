@@ -6,7 +6,8 @@ import sys
 from pathlib import Path
 
 from cartis import design as designs
-from cartis.cells import CELLS
+from cartis.cells import CELLS, PMOS
+from cartis.views import top
 
 # pin positions of the kit's symbols, in the symbol's pin order
 PIN_OFFSETS = {
@@ -15,6 +16,8 @@ PIN_OFFSETS = {
     "cap": ((0, -30), (0, 30)),
     "ind": ((0, -30), (0, 30), (30, 30)),
 }
+# the pmos symbol has its drain below and its source above
+PMOS_OFFSETS = ((20, 30), (-20, 0), (20, -30), (20, 0))
 SPACING = 200
 TOPOLOGIES = CELLS
 
@@ -52,7 +55,8 @@ def schematic(cell, entry, design_path):
         size = designs.device(design_path, cell, device.size, device.kind, entry.get(device.size))
         x = column * SPACING
         lines.append(f"C {{{device.symbol}}} {x} 0 0 0 {{name={device.name} {attributes(device, size)}}}")
-        for (dx, dy), net in zip(PIN_OFFSETS[device.kind], device.pins):
+        offsets = PMOS_OFFSETS if device.symbol == PMOS else PIN_OFFSETS[device.kind]
+        for (dx, dy), net in zip(offsets, device.pins):
             lines.append(f"C {{lab_pin.sym}} {x + dx} {dy} 0 0 {{name=l{label} lab={net}}}")
             label += 1
     return "\n".join(lines) + "\n"
@@ -66,11 +70,13 @@ def write(design_path, folder, cells=None):
             raise designs.DesignError(f"no cell {cell} in cartis.cells")
         if cell not in design["cells"]:
             raise designs.DesignError(f"{design_path}: no entry cells.{cell}")
-        texts[cell] = schematic(cell, design["cells"][cell], design_path)
+        texts[f"{cell}.sch"] = schematic(cell, design["cells"][cell], design_path)
+    if cells is None:
+        texts.update(top.views(design_path))
     os.makedirs(folder, exist_ok=True)
-    for cell, text in texts.items():
-        path = Path(folder) / f"{cell}.sch"
-        temporary = path.with_suffix(".sch.part")
+    for name, text in texts.items():
+        path = Path(folder) / name
+        temporary = path.with_name(f"{name}.part")
         temporary.write_text(text)
         os.replace(temporary, path)
     return sorted(texts)
@@ -80,11 +86,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="cartis views")
     parser.add_argument("design", nargs="?", default="design/matrix_da.json")
     parser.add_argument("--folder", default="xschem")
-    parser.add_argument("--cells", nargs="+", help="these cells only (default: every cell of cartis.cells.CELLS)")
+    parser.add_argument("--cells", nargs="+",
+                        help="these cells only (default: every cell of cartis.cells.CELLS and the top)")
     args = parser.parse_args(argv)
     try:
-        for cell in write(args.design, args.folder, args.cells):
-            print(f"wrote {args.folder}/{cell}.sch")
+        for name in write(args.design, args.folder, args.cells):
+            print(f"wrote {args.folder}/{name}")
     except designs.DesignError as error:
         print(f"cartis views: {error}", file=sys.stderr)
         return 1

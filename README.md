@@ -2,13 +2,13 @@
 
 Cartis sizes tapered matrix distributed amplifiers on the IHP SG13G2 kit. It is proved on one block, the 3x2 broadband front end (1 to 8 GHz, 50 ohm) that a wake-up or RFID receiver places ahead of its detector, built from sg13_lv_nmos and sg13_lv_pmos at 1.2 V. The tool reads a YAML specification, ngspice gm/ID sweeps at each corner of cornerMOSlv and a matrix shape, and writes the sized schematic, benches, layout scripts and the other views of the block.
 
-The first release is being built. Today the two gain cells of the matrix (the tier-1 cascaded cell and the tier-2 cascode cell) are drawn from a design file, netlisted by xschem, laid out by KLayout scripts and checked by the sign-off. The gm/ID tables of the kit's lv devices, a model of the whole matrix over frequency and an ngspice bench of the whole DA written from the same design file are built, and the model is held to the bench (`doc/matrix_model.rst`). The sizing step writes the design file of the whole DA from the specification (`specs/matrix_da.yaml`), and `design/predicted.csv` holds its figures at every corner. Everything still missing is listed in `signoff/pending`.
+The first release is being built. Today the two gain cells, the six sized columns and the constant-gm bias cell are drawn from the design file, netlisted by xschem, laid out by KLayout scripts and pass drc, lvs and pex in the sign-off (`doc/block.rst`, `doc/bias.rst`). The gm/ID tables of the kit's lv devices, a model of the whole matrix over frequency and an ngspice bench of the whole DA written from the same design file are built, and the model is held to the bench (`doc/matrix_model.rst`). The sizing step writes the design file of the whole DA, bias cell included, from the specification (`specs/matrix_da.yaml`), and `design/predicted.csv` holds its figures at every corner (`doc/sizing.rst`). The whole DA exists as an xschem schematic with its symbol, and the sign-off runs its rf bench (`benches/rf.sp`) at every corner of the specification and its two-tone bench (`benches/twotone.sp`) at tt, on the schematic until the layout exists. Everything still missing is listed in `signoff/pending`.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | creates `.venv`, installs the package, sweeps the gm/ID tables into `build/gmid`, sizes the DA into `build/size/matrix_da.json`, predicts the committed design at every corner into `build/predict/predicted.csv`, writes the cell schematics from `design/matrix_da.json` into `build/xschem`, netlists `xschem/*.sch` into `build/netlist`, draws `build/gds/*.gds` and extracts the gain cells with `signoff extract` |
+| `make` | creates `.venv`, installs the package, sweeps the gm/ID tables into `build/gmid`, sizes the DA into `build/size/matrix_da.json`, predicts the committed design at every corner into `build/predict/predicted.csv`, writes the schematics from `design/matrix_da.json` into `build/xschem`, netlists `xschem/*.sch` into `build/netlist`, draws `build/gds/*.gds` and extracts the cells with `signoff extract` |
 | `make test` | runs pytest, then `signoff run signoff/matrix_da.toml`, and prints `signoff/pending` |
 
 CI runs both with an empty HOME (`.ci/run`).
@@ -25,6 +25,9 @@ The package's own commands, run from the repository's root with `.venv/bin/pytho
 | `cartis model compare DESIGN ...` | the model against the ngspice bench at tt 27 C 1.2 V, ss 85 C 1.08 V and ff -40 C 1.32 V |
 | `cartis model benchmark DESIGN` | the model's run time over ngspice's .sp time on the same DA |
 | `python -m cartis.rf DESIGN [--corner C --temperature T --vdd V]` | the ngspice bench of the whole DA written from a design file |
+| `cartis views [DESIGN] [--folder xschem]` | xschem schematics of every cell, the three lines and matrix_da, with their symbols |
+| `python -m cartis.views.deck rf` | writes `benches/rf.sp`, the sign-off bench of the whole DA |
+| `python -m cartis.bias bench` / `solve` / `sweep` | the bias cell's bench, its loop solved on the gm/ID tables at one corner, and the bench over 5 corners, 4 temperatures and 3 supplies on the extracted cell |
 
 ## Sign-off
 
@@ -52,7 +55,7 @@ Every ngspice run gets a folder of its own with a `.spiceinit` copied at run tim
 | `cartis/` | the package |
 | `design/` | the design file with every device size and current of the whole DA, written by `cartis size`, and its predicted figures |
 | `specs/` | the specification that the sizing reads |
-| `xschem/` | cell schematics, written by `cartis views` from the design file |
+| `xschem/` | schematics and symbols of the cells, the lines and the whole DA, written by `cartis views` from the design file |
 | `layout/` | KLayout scripts of the cells |
 | `benches/` | ngspice benches run by `signoff` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
