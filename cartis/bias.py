@@ -16,6 +16,7 @@ from scipy.optimize import brentq
 from cartis import design as designs
 from cartis import gmid, passives, spice
 from cartis.cells import BIAS_OUTPUTS, CELLS, COLUMNS
+from cartis.sweep import CORNERS, TEMPERATURES
 
 CELL = "bias_cell"
 OUTPUTS = BIAS_OUTPUTS
@@ -511,8 +512,6 @@ def run(netlist, body, corner, temperature, vdd, folder, names, name="deck"):
     return spice.require(spice.run(deck, folder, name), names, where)
 
 
-CORNERS = ("tt", "ss", "ff", "sf", "fs")
-TEMPERATURES = (-40.0, 27.0, 85.0, 125.0)
 SUPPLIES = (1.08, 1.2, 1.32)
 
 

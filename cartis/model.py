@@ -45,11 +45,11 @@ class Agreement:
 
 def simulate(design_path, corner, temperature, vdd=None, supply_inductance=None, tables=TABLES):
     amplifier = design.amplifier(design_path)
-    table = gmid.load(tables, "nmos", corner, temperature)
+    loaded = bias.Tables(tables)
     conditions = matrix.Conditions(corner, temperature, vdd, supply_inductance)
     supply = amplifier.vdd if vdd is None else vdd
-    return matrix.simulate(amplifier, table, conditions,
-                           bias=bias.at_corner(amplifier, bias.Tables(tables), corner, temperature, supply))
+    return matrix.simulate(amplifier, loaded("nmos", corner, temperature), conditions,
+                           bias=bias.at_corner(amplifier, loaded, corner, temperature, supply))
 
 
 def spot(frequency, values, point):

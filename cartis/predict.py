@@ -51,9 +51,10 @@ def row(corner, hot, result, allowance=True):
 
 def run_corner(design_path, tables, corner, hot, inductance):
     amplifier = design.amplifier(design_path)
-    table = gmid.load(tables, "nmos", corner.process, corner.temperature)
+    loaded = bias.Tables(tables)
+    table = loaded("nmos", corner.process, corner.temperature)
     conditions = matrix.Conditions(corner.process, corner.temperature, corner.vdd, inductance)
-    found = bias.at_corner(amplifier, bias.Tables(tables), corner.process, corner.temperature, corner.vdd)
+    found = bias.at_corner(amplifier, loaded, corner.process, corner.temperature, corner.vdd)
     return row(corner, hot, matrix.simulate(amplifier, table, conditions, bias=found), amplifier.bias is None)
 
 

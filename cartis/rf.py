@@ -30,14 +30,19 @@ def run(design_path, folder, corner="tt", temperature=27.0, vdd=None, supply_ind
     supply_inductance = amplifier.supply_inductance if supply_inductance is None else supply_inductance
     text = deck.bench(amplifier, corner, temperature, vdd, supply_inductance)
 
+    return result(text, folder, "da", deck.figures(amplifier))
+
+
+def result(text, folder, name, names):
+    """Run a deck that writes da.s2p, and take its figures, the Touchstone file and the NF points."""
     folder = Path(folder)
+    where = folder / f"{name}.sp"
     touchstone = folder / "da.s2p"
     touchstone.unlink(missing_ok=True)
-    found = spice.run(text, folder, name="da")
-    figures = spice.require(found, deck.figures(amplifier), f"{folder / 'da.sp'}")
+    figures = spice.require(spice.run(text, folder, name=name), names, where)
     if not touchstone.is_file():
-        raise spice.SpiceError(f"{folder / 'da.sp'}: ngspice wrote no {touchstone.name}")
-    nf_db = np.array([figures[name] for name in deck.nf_names()])
+        raise spice.SpiceError(f"{where}: ngspice wrote no {touchstone.name}")
+    nf_db = np.array(list(spice.require(figures, deck.nf_names(), where).values()))
     return Result(figures=figures, touchstone=touchstone, frequency=deck.noise_frequencies(), nf_db=nf_db)
 
 
@@ -65,16 +70,7 @@ def run_bench(folder, corner="tt", temperature=27.0, vdd=1.2, resistor_corner="r
 
     header = spice.header(corner=corner, res=resistor_corner, vdd=vdd, includes=[deck.INDUCTOR_LIBRARY, netlist],
                           temperature=temperature)
-    folder = Path(folder)
-    where = folder / "rf.sp"
-    touchstone = folder / "da.s2p"
-    touchstone.unlink(missing_ok=True)
-    found = spice.run(header + ".option seed=1\n" + text, folder, name="rf")
-    figures = spice.require(found, printed(text), where)
-    if not touchstone.is_file():
-        raise spice.SpiceError(f"{where}: ngspice wrote no {touchstone.name}")
-    nf_db = np.array(list(spice.require(figures, deck.nf_names(), where).values()))
-    return Result(figures=figures, touchstone=touchstone, frequency=deck.noise_frequencies(), nf_db=nf_db)
+    return result(header + ".option seed=1\n" + text, folder, "rf", printed(text))
 
 
 def main(argv=None):

@@ -49,8 +49,8 @@ REFERENCE = ("tt", 27.0)
 
 
 @lru_cache(maxsize=None)
-def bias_tables(folder):
-    """One table cache a process for the bias cell's solutions."""
+def cached_tables(folder):
+    """One cache of gm/ID tables a process, for the model and the bias cell alike."""
     return bias.Tables(folder)
 
 
@@ -316,8 +316,9 @@ NOISE_POINTS = matrix.NOISE_POINTS
 
 
 def figures_at(amplifier, tables, corner, temperature, vdd, supply_inductance):
-    table = gmid.load(tables, "nmos", corner, temperature)
-    solution = bias.at_corner(amplifier, bias_tables(tables), corner, temperature, vdd)
+    loaded = cached_tables(tables)
+    table = loaded("nmos", corner, temperature)
+    solution = bias.at_corner(amplifier, loaded, corner, temperature, vdd)
     result = matrix.simulate(amplifier, table, matrix.Conditions(corner, temperature, vdd, supply_inductance),
                              noise_points=NOISE_POINTS, detail=False, frequencies=JUDGE_GRID, bias=solution)
     found = dict(result.figures)
@@ -367,9 +368,9 @@ def applies(bound, corner, temperature, vdd):
 def judge(levers, tables, limits, targets, supply_inductance, scales=None):
     """Cost of a candidate: the squared shortfalls of targets and limits over the judging corners."""
     scales = SCALES if scales is None else scales
-    nominal = gmid.load(tables, "nmos", *REFERENCE)
+    nominal = cached_tables(tables)("nmos", *REFERENCE)
     try:
-        entry, built = construct(levers, nominal, supply_inductance=supply_inductance, tables=bias_tables(tables))
+        entry, built = construct(levers, nominal, supply_inductance=supply_inductance, tables=cached_tables(tables))
         amplifier = design.amplifier_from(entry, "candidate")
         report = {}
         cost = 0.0
@@ -536,7 +537,7 @@ def sized(specification, tables, rounds, jobs, keep, log=print, attempt=None):
                                                 rounds=rounds, jobs=jobs, log=log, scales=scales, ranges=ranges)
     nominal = gmid.load(tables, "nmos", *REFERENCE)
     entry, built = construct(best, nominal, vdd=specification.vdd, supply_inductance=specification.supply_inductance,
-                             tables=bias_tables(tables),
+                             tables=cached_tables(tables),
                              columns=specification.columns, s=specification.s)
     cells = dict(keep)
     cells.update(entry["cells"])

@@ -1,6 +1,7 @@
 """ngspice netlist of the whole matrix DA and its rf bench, written from the design file."""
 
 import math
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -58,18 +59,29 @@ def instance(name, nodes, part):
     return f"x{name} {' '.join(nodes)} {part.model} {sizes(part)}"
 
 
-# column cells
+# cells
 
-def column_cell(base, index, parts):
-    topology = CELLS[base]
-    lines = [f".subckt {base}_{index} {' '.join(topology['ports'])}"]
+def subcircuit(name, topology, parts):
+    """A cell of cartis.cells as a subcircuit, each device sized by its part."""
+    lines = [f".subckt {name} {' '.join(topology['ports'])}"]
     for unit in topology["devices"]:
         lines.append(instance(unit.name.lower(), unit.pins, parts[unit.size]))
-    lines.append(f".ends {base}_{index}")
+    lines.append(f".ends {name}")
     return lines
 
 
-# lines
+def column_cell(base, index, parts):
+    return subcircuit(f"{base}_{index}", CELLS[base], parts)
+
+
+# lines, as elements that the deck and the xschem views both write
+
+@dataclass(frozen=True)
+class Element:
+    name: str
+    part: Part
+    nets: tuple  # without the substrate pin, which every resistor and spiral takes on vss
+
 
 def chain(prefix, line, start, end):
     """Spirals and pads of one line from its start node to its end node.
@@ -82,57 +94,59 @@ def chain(prefix, line, start, end):
         nodes[0] = taps[0]
     if line.spirals[-1] is None:
         nodes[-1] = taps[-1]
-    lines = []
-    for index, spiral in enumerate(line.spirals):
-        if spiral is not None:
-            lines.append(instance(f"{prefix}_l{index}", (nodes[index], nodes[index + 1]), spiral))
-    for index, pad in enumerate(line.pads):
-        if pad is not None:
-            lines.append(instance(f"{prefix}_pad{index}", (taps[index], "vss"), pad))
-    return lines, nodes[0], nodes[-1]
+    elements = [Element(f"{prefix}_l{index}", spiral, (nodes[index], nodes[index + 1]))
+                for index, spiral in enumerate(line.spirals) if spiral is not None]
+    elements += [Element(f"{prefix}_pad{index}", pad, (taps[index], "vss"))
+                 for index, pad in enumerate(line.pads) if pad is not None]
+    return elements, nodes[0], nodes[-1]
 
 
 def gate_line(line):
     ends = line.ends
-    lines, start, end = chain("gate", line, "gate_in", "gate_end")
-    lines.insert(0, instance("input_block", ("rfin", start), ends["input_block"]))
+    chained, start, end = chain("gate", line, "gate_in", "gate_end")
+    elements = [Element("input_block", ends["input_block"], ("rfin", start)), *chained]
 
-    # termination
+    # termination and bias feed
     middle = end
     if ends["r1"] is not None:
         middle = "term_a"
-        lines.append(instance("term_r1", (end, middle), ends["r1"]))
-        lines.append(instance("term_l1", (end, middle), ends["l1"]))
-    lines.append(instance("term_r2", (middle, "term_b"), ends["r2"]))
-    lines.append(instance("term_block", ("term_b", "vss"), ends["block"]))
-    lines.append(instance("feed", ("vg1", end), ends["feed"]))
-    return lines, end
+        elements.append(Element("term_r1", ends["r1"], (end, middle)))
+        elements.append(Element("term_l1", ends["l1"], (end, middle)))
+    elements.append(Element("term_r2", ends["r2"], (middle, "term_b")))
+    elements.append(Element("term_block", ends["block"], ("term_b", "vss")))
+    elements.append(Element("feed", ends["feed"], ("vg1", end)))
+    return elements, end
 
 
 def reverse(prefix, start, termination):
-    return [instance(f"{prefix}_rev_r", (start, f"{prefix}_rev_mid"), termination["r"]),
-            instance(f"{prefix}_rev_block", (f"{prefix}_rev_mid", "vss"), termination["block"])]
+    middle = f"{prefix}_rev_mid"
+    return [Element(f"{prefix}_rev_r", termination["r"], (start, middle)),
+            Element(f"{prefix}_rev_block", termination["block"], (middle, "vss"))]
 
 
 def central_line(line):
     ends = line.ends
-    lines, start, end = chain("central", line, "central_rev", "central_fwd")
+    elements, start, end = chain("central", line, "central_rev", "central_fwd")
     if ends["reverse"] is not None:
-        lines += reverse("central", start, ends["reverse"])
-    lines.append(instance("r6", (end, "vdd"), ends["r6"]))
+        elements += reverse("central", start, ends["reverse"])
+    elements.append(Element("r6", ends["r6"], (end, "vdd")))
     if ends["decoupler"] is not None:
-        lines.append(instance("decoupler_c", ("vdd", "decoupler"), ends["decoupler"]["c"]))
-        lines.append(instance("decoupler_r", ("decoupler", "vss"), ends["decoupler"]["r"]))
-    return lines, end
+        elements.append(Element("decoupler_c", ends["decoupler"]["c"], ("vdd", "decoupler")))
+        elements.append(Element("decoupler_r", ends["decoupler"]["r"], ("decoupler", "vss")))
+    return elements, end
 
 
 def output_line(line):
     ends = line.ends
-    lines, start, end = chain("out", line, "out_rev", "out_fwd")
-    lines += reverse("out", start, ends["reverse"])
-    lines.append(instance("choke", ("vdd", end), ends["choke"]))
-    lines.append(instance("output_block", (end, "rfout"), ends["output_block"]))
-    return lines, end
+    elements, start, end = chain("out", line, "out_rev", "out_fwd")
+    elements += reverse("out", start, ends["reverse"])
+    elements.append(Element("choke", ends["choke"], ("vdd", end)))
+    elements.append(Element("output_block", ends["output_block"], (end, "rfout")))
+    return elements, end
+
+
+def instances(elements):
+    return [instance(element.name, element.nets, element.part) for element in elements]
 
 
 def ends(amplifier):
@@ -151,11 +165,11 @@ def netlist(amplifier):
 
     lines.append(f".subckt matrix_da {' '.join(PORTS)}")
     lines.append("* gate line")
-    lines += gate_line(amplifier.gate)[0]
+    lines += instances(gate_line(amplifier.gate)[0])
     lines.append("* central line")
-    lines += central_line(amplifier.central)[0]
+    lines += instances(central_line(amplifier.central)[0])
     lines.append("* output line")
-    lines += output_line(amplifier.output)[0]
+    lines += instances(output_line(amplifier.output)[0])
     lines.append("* columns")
     for index in range(amplifier.columns):
         lines.append(f"xcascaded_{index} gate_{index} central_{index} vb2_{index} vdd vss cascaded_cell_{index}")
@@ -184,12 +198,8 @@ def replica(name, node, part, supply):
 def bias_cell(entry):
     """The bias cell's subcircuit, written from its topology and the design's sizes."""
     topology = CELLS["bias_cell"]
-    lines = [f".subckt bias_cell {' '.join(topology['ports'])}"]
-    for unit in topology["devices"]:
-        part = Part(unit.kind, unit.model, entry[unit.size])
-        lines.append(instance(unit.name.lower(), unit.pins, part))
-    lines.append(".ends bias_cell")
-    return lines
+    return subcircuit("bias_cell", topology, {unit.size: Part(unit.kind, unit.model, entry[unit.size])
+                                              for unit in topology["devices"]})
 
 
 def shared_m1(amplifier):

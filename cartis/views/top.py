@@ -1,16 +1,22 @@
 """xschem views of the whole DA: the three lines, the top matrix_da and the symbol of every cell it places."""
 
-from dataclasses import dataclass
-
 from cartis import design as designs
-from cartis.cells import CELLS, CMIM, COLUMN_BASES, INDUCTOR, RHIGH, RPPD
+from cartis.cells import CELLS, CMIM, COLUMN_BASES, INDUCTOR, NMOS, PMOS, RHIGH, RPPD
+from cartis.views import deck
 from cartis.views.deck import number
 
 TOP_PORTS = ("rfin", "rfout", "vdd", "vss")
-BIAS_PORTS = ("vdd", "vss", "vg1", "vb2_0", "vb2_1", "vb2_2", "vb3_0", "vb3_1", "vb3_2", "vcas")
+BIAS_PORTS = CELLS["bias_cell"]["ports"]
 SYMBOLS = {("res", "rppd"): RPPD, ("res", "rhigh"): RHIGH, ("cap", "cap_cmim"): CMIM, ("ind", "inductor2"): INDUCTOR}
-# pin positions of the kit's symbols, in the symbol's pin order
-PIN_OFFSETS = {"res": ((0, -30), (0, 30)), "cap": ((0, -30), (0, 30)), "ind": ((0, -30), (0, 30), (30, 30))}
+# pin positions of the kit's symbols, in the symbol's pin order; the pmos symbol has its drain below
+PIN_OFFSETS = {
+    NMOS: ((20, -30), (-20, 0), (20, 30), (20, 0)),
+    PMOS: ((20, 30), (-20, 0), (20, -30), (20, 0)),
+    RPPD: ((0, -30), (0, 30)),
+    RHIGH: ((0, -30), (0, 30)),
+    CMIM: ((0, -30), (0, 30)),
+    INDUCTOR: ((0, -30), (0, 30), (30, 30)),
+}
 SPACING = 200
 
 # the project's own symbols: pins on both sides of a box, the first half on the left
@@ -19,80 +25,14 @@ BODY = 80
 LEAD = 20
 
 
-@dataclass(frozen=True)
-class Element:
-    name: str
-    part: designs.Part
-    nets: tuple  # in the kit symbol's pin order; a resistor's body goes to vss
-
-
-# line topology, with the node names of cartis.views.deck
-
-def chain(prefix, line, start, end):
-    taps = [f"{prefix}_{column}" for column in line.taps]
-    nodes = [start, *taps, end]
-    if line.spirals[0] is None:
-        nodes[0] = taps[0]
-    if line.spirals[-1] is None:
-        nodes[-1] = taps[-1]
-    elements = [Element(f"{prefix}_l{index}", spiral, (nodes[index], nodes[index + 1], "vss"))
-                for index, spiral in enumerate(line.spirals) if spiral is not None]
-    elements += [Element(f"{prefix}_pad{index}", pad, (taps[index], "vss"))
-                 for index, pad in enumerate(line.pads) if pad is not None]
-    return elements, nodes[0], nodes[-1]
-
-
-def reverse(prefix, start, termination):
-    middle = f"{prefix}_rev_mid"
-    return [Element(f"{prefix}_rev_r", termination["r"], (start, middle)),
-            Element(f"{prefix}_rev_block", termination["block"], (middle, "vss"))]
-
-
-def gate_line(amplifier):
-    ends = amplifier.gate.ends
-    chained, start, end = chain("gate", amplifier.gate, "gate_in", "gate_end")
-    elements = [Element("input_block", ends["input_block"], ("rfin", start)), *chained]
-
-    # termination and bias feed
-    middle = end
-    if ends["r1"] is not None:
-        middle = "term_a"
-        elements.append(Element("term_r1", ends["r1"], (end, middle)))
-        elements.append(Element("term_l1", ends["l1"], (end, middle, "vss")))
-    elements.append(Element("term_r2", ends["r2"], (middle, "term_b")))
-    elements.append(Element("term_block", ends["block"], ("term_b", "vss")))
-    elements.append(Element("feed", ends["feed"], ("vg1", end)))
-    return elements
-
-
-def central_line(amplifier):
-    ends = amplifier.central.ends
-    elements, start, end = chain("central", amplifier.central, "central_rev", "central_fwd")
-    if ends["reverse"] is not None:
-        elements += reverse("central", start, ends["reverse"])
-    elements.append(Element("r6", ends["r6"], (end, "vdd")))
-    if ends["decoupler"] is not None:
-        elements.append(Element("decoupler_c", ends["decoupler"]["c"], ("vdd", "decoupler")))
-        elements.append(Element("decoupler_r", ends["decoupler"]["r"], ("decoupler", "vss")))
-    return elements
-
-
-def output_line(amplifier):
-    ends = amplifier.output.ends
-    elements, start, end = chain("out", amplifier.output, "out_rev", "out_fwd")
-    elements += reverse("out", start, ends["reverse"])
-    elements.append(Element("choke", ends["choke"], ("vdd", end, "vss")))
-    elements.append(Element("output_block", ends["output_block"], (end, "rfout")))
-    return elements
-
-
 def lines(amplifier):
     """Ports and elements of each line subcircuit."""
     columns = range(amplifier.columns)
     return {
-        "gate_line": (("rfin", *(f"gate_{k}" for k in columns), "vg1", "vss"), gate_line(amplifier)),
-        "central_line": ((*(f"central_{k}" for k in columns), "vdd", "vss"), central_line(amplifier)),
-        "output_line": ((*(f"out_{k}" for k in columns), "rfout", "vdd", "vss"), output_line(amplifier)),
+        "gate_line": (("rfin", *(f"gate_{k}" for k in columns), "vg1", "vss"), deck.gate_line(amplifier.gate)[0]),
+        "central_line": ((*(f"central_{k}" for k in columns), "vdd", "vss"),
+                         deck.central_line(amplifier.central)[0]),
+        "output_line": ((*(f"out_{k}" for k in columns), "rfout", "vdd", "vss"), deck.output_line(amplifier.output)[0]),
     }
 
 
@@ -109,7 +49,10 @@ def ports_column(ports):
 
 
 def attributes(part):
+    """The xschem attributes of a kit part; a resistor's body is an attribute, not a pin."""
     size = {key: number(value) for key, value in part.size.items()}
+    if part.kind == "mos":
+        return f"l={size['l']}u w={size['w']}u ng={int(part.size['ng'])} m=1 model={part.model} spiceprefix=X"
     if part.kind == "res":
         return f"w={size['w']}e-6 l={size['l']}e-6 model={part.model} body=vss spiceprefix=X b=0 m=1"
     if part.kind == "ind":
@@ -118,18 +61,24 @@ def attributes(part):
     return f"model={part.model} w={size['w']}e-6 l={size['l']}e-6 m=1 spiceprefix=X"
 
 
-def line_schematic(ports, elements, note):
-    text = header(note) + ports_column(ports)
+def placed_parts(parts):
+    """Kit symbols in a row, each given as (name, symbol, part, nets in the symbol's pin order)."""
+    text = []
     label = 0
-    for column, element in enumerate(elements):
-        part = element.part
+    for column, (name, symbol_name, part, nets) in enumerate(parts):
         x = column * SPACING
-        text.append(f"C {{{SYMBOLS[part.kind, part.model]}}} {x} 0 0 0 {{name={element.name} {attributes(part)}}}")
-        # the resistor's body is an attribute, not a pin
-        for (dx, dy), net in zip(PIN_OFFSETS[part.kind], element.nets):
+        text.append(f"C {{{symbol_name}}} {x} 0 0 0 {{name={name} {attributes(part)}}}")
+        for (dx, dy), net in zip(PIN_OFFSETS[symbol_name], nets):
             text.append(f"C {{lab_pin.sym}} {x + dx} {dy} 0 0 {{name=l{label} lab={net}}}")
             label += 1
-    return "\n".join(text) + "\n"
+    return text
+
+
+def line_schematic(ports, elements, note):
+    # the spiral's symbol has the substrate as its third pin
+    parts = [(element.name, SYMBOLS[element.part.kind, element.part.model], element.part,
+              (*element.nets, "vss") if element.part.kind == "ind" else element.nets) for element in elements]
+    return "\n".join(header(note) + ports_column(ports) + placed_parts(parts)) + "\n"
 
 
 def pin_points(ports):
