@@ -11,7 +11,7 @@ import pytest
 from cartis import bias, design, gmid, passives, spice
 from cartis.views import deck, schematic
 
-from conftest import BUILD, ROOT, klayout
+from conftest import BUILD, ROOT
 from test_views import xschem_netlist
 
 DESIGN = ROOT / "design" / "matrix_da.json"
@@ -76,25 +76,6 @@ def test_committed_schematic_and_bench_match_the_design(tmp_path):
     assert (ROOT / "xschem" / "bias_cell.sch").read_text() == built_text, "xschem/bias_cell.sch is stale"
     assert (ROOT / "benches" / "bias.sp").read_text() == bias.bench(str(DESIGN)).replace(
         str(DESIGN), "design/matrix_da.json"), "benches/bias.sp is stale; run python -m cartis.bias bench"
-
-
-def test_layout_script_writes_gds(tmp_path):
-    gds = tmp_path / "bias_cell.gds"
-    result = klayout(ROOT / "layout" / "bias_cell.py", {"CARTIS_DESIGN": str(DESIGN), "CARTIS_GDS": str(gds)})
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert gds.stat().st_size > 1000
-
-
-def test_layout_script_refuses_a_missing_entry(tmp_path):
-    data = read_design()
-    del data["cells"][bias.CELL]
-    path = tmp_path / "design.json"
-    path.write_text(json.dumps(data))
-    gds = tmp_path / "bias_cell.gds"
-    result = klayout(ROOT / "layout" / "bias_cell.py", {"CARTIS_DESIGN": str(path), "CARTIS_GDS": str(gds)})
-    assert result.returncode != 0
-    assert "cells.bias_cell" in result.stdout + result.stderr
-    assert not gds.exists()
 
 
 # missing and garbled inputs

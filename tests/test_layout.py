@@ -16,7 +16,7 @@ def design_with(tmp_path, cell, device, entry):
     return path
 
 
-@pytest.mark.parametrize("script", ["cs_cell", "cascaded_cell"])
+@pytest.mark.parametrize("script", ["cs_cell", "cascaded_cell", "bias_cell"])
 def test_layout_script_writes_gds(tmp_path, script):
     gds = tmp_path / f"{script}.gds"
     result = klayout(ROOT / "layout" / f"{script}.py", {"CARTIS_GDS": str(gds)})
@@ -40,12 +40,13 @@ def test_finger_on_grid_passes(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
 
 
-def test_missing_cell_entry_is_refused(tmp_path):
-    path = design_with(tmp_path, "cascaded_cell", None, None)
-    gds = tmp_path / "cascaded_cell.gds"
-    result = klayout(ROOT / "layout" / "cascaded_cell.py", {"CARTIS_DESIGN": str(path), "CARTIS_GDS": str(gds)})
+@pytest.mark.parametrize("cell", ["cascaded_cell", "bias_cell"])
+def test_missing_cell_entry_is_refused(tmp_path, cell):
+    path = design_with(tmp_path, cell, None, None)
+    gds = tmp_path / f"{cell}.gds"
+    result = klayout(ROOT / "layout" / f"{cell}.py", {"CARTIS_DESIGN": str(path), "CARTIS_GDS": str(gds)})
     assert result.returncode != 0
-    assert "cells.cascaded_cell" in result.stdout + result.stderr
+    assert f"cells.{cell}" in result.stdout + result.stderr
     assert not gds.exists()
 
 
