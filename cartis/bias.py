@@ -235,20 +235,79 @@ def tables_of(tables):
     return tables if isinstance(tables, Tables) else Tables(tables)
 
 
-def root(function, low, high, what):
-    """The one sign change of function on [low, high], found on a grid first."""
-    points = np.linspace(low, high, 60)
-    values = []
-    for point in points:
-        try:
-            values.append(function(point))
-        except gmid.GmidError:
-            values.append(math.nan)
+EDGE_V = 1e-7
+
+
+def balance(function, point):
+    """function at a point, or nan where the tables do not hold it."""
+    try:
+        return function(point)
+    except (gmid.GmidError, ValueError):
+        return math.nan
+
+
+def held_edge(function, inside, outside):
+    """The last point towards outside that the tables still hold, found by halving, and its value."""
+    value = balance(function, inside)
+    while abs(outside - inside) > EDGE_V:
+        middle = (inside + outside) / 2
+        found = balance(function, middle)
+        if math.isfinite(found):
+            inside, value = middle, found
+        else:
+            outside = middle
+    return inside, value
+
+
+def scan(function, low, high, count):
+    """function on a grid of [low, high], with the edges of the region the tables hold added, so that a
+    sign change between the last grid point and the end of the tables is not lost."""
+    points = list(np.linspace(low, high, count))
+    values = [balance(function, point) for point in points]
+    found = list(zip(points, values))
     for index in range(len(points) - 1):
-        a, b = values[index], values[index + 1]
-        if math.isfinite(a) and math.isfinite(b) and a * b <= 0:
-            return brentq(function, points[index], points[index + 1], xtol=1e-9)
-    raise BiasError(f"{what} has no solution in the tables between {low:.3g} and {high:.3g}")
+        a, b = math.isfinite(values[index]), math.isfinite(values[index + 1])
+        if a and not b:
+            found.append(held_edge(function, points[index], points[index + 1]))
+        elif b and not a:
+            found.append(held_edge(function, points[index + 1], points[index]))
+    found.sort(key=lambda item: item[0])
+    return found
+
+
+def bracketed(function, found, change):
+    """Roots of function between neighbouring grid points that pass the test change(a, b), lowest first."""
+    roots = []
+    for (x, a), (y, b) in zip(found, found[1:]):
+        if math.isfinite(a) and math.isfinite(b) and x < y and change(a, b):
+            try:
+                roots.append(brentq(function, x, y, xtol=1e-9))
+            except (gmid.GmidError, ValueError):
+                continue
+    return roots
+
+
+def refusal(what, low, high, found):
+    held = [(point, value) for point, value in found if math.isfinite(value)]
+    if not held:
+        return BiasError(f"{what} has no solution: the tables hold no point between {low:.4g} and {high:.4g} V")
+    (first, start), (last, end) = held[0], held[-1]
+    return BiasError(f"{what} has no solution in the tables between {low:.4g} and {high:.4g} V: the current "
+                     f"balance runs from {start * 1e6:.4g} uA at {first:.4g} V to {end * 1e6:.4g} uA at {last:.4g} V "
+                     f"without a change of sign")
+
+
+def root(function, low, high, what):
+    """The one sign change of function on [low, high], found on a grid that reaches the end of the tables."""
+    found = scan(function, low, high, 60)
+    roots = bracketed(function, found, lambda a, b: a * b <= 0)
+    if not roots:
+        raise refusal(what, low, high, found)
+    return roots[0]
+
+
+def conditions_of(path, corner, temperature, vdd):
+    return f"{path} at {corner}, {temperature:g} C, {vdd:g} V"
 
 
 def body_shifted(table, l, vg, source, vds):
@@ -294,28 +353,23 @@ def solve(entry, tables, corner="tt", temperature=27.0, vdd=1.2, resistor_corner
         return mn2["w"] * body_shifted(nmos, mn2["l"], vn, sb, vn - sb)["id_w"] - core
 
     # the loop gain exceeds one below the operating point and falls under it above, so the highest crossing is taken
-    grid = np.linspace(gmid.VDS[0], vdd - gmid.VDS[0], 48)
-    values = []
-    for level in grid:
-        try:
-            values.append(excess(level))
-        except (gmid.GmidError, ValueError):
-            values.append(math.nan)
-    crossings = [index for index in range(len(grid) - 1)
-                 if math.isfinite(values[index]) and math.isfinite(values[index + 1])
-                 and values[index] > 0 >= values[index + 1]]
+    where = conditions_of(path, corner, temperature, vdd)
+    # levels at which both an NMOS diode and the PMOS above it lie in the tables
+    low, high = max(gmid.VDS[0], vdd - gmid.VDS[-1]), min(gmid.VDS[-1], vdd - gmid.VDS[0])
+    crossings = bracketed(excess, scan(excess, low, high, 48), lambda a, b: a > 0 >= b)
     if not crossings:
-        raise BiasError(f"{path}: the loop has no operating point in the tables at {corner}, {temperature:g} C, "
-                        f"{vdd:g} V")
-    index = crossings[-1]
-    vn = brentq(excess, grid[index], grid[index + 1], xtol=1e-9)
+        raise BiasError(f"{where}: the loop has no operating point in the tables")
+    vn = crossings[-1]
     reference, core, sb = branches(vn)
     shunt = vn / rs
-    vsg = pmos.vgs_for(mp1["l"], vdd - vn, (reference + shunt) / mp1["w"])
+    try:
+        vsg = pmos.vgs_for(mp1["l"], vdd - vn, (reference + shunt) / mp1["w"])
+    except gmid.GmidError as error:
+        raise BiasError(f"{where}: MP1 at vn = {vn:.4g} V: {error}") from None
     found = Solution(corner=corner, temperature=float(temperature), vdd=float(vdd), reference=reference, core=core,
                      shunt=shunt, vn=vn, vp=vdd - vsg, sb=sb,
                      gm_reference=mn1["w"] * nmos.at(mn1["l"], vn, vn)["gm_w"], twin=twin(vn, sb),
-                     amplifier=amplifier_tail(entry, nmos, vn, vdd - vsg, ra, path) / ra)
+                     amplifier=amplifier_tail(entry, nmos, vn, vdd - vsg, ra, where) / ra)
 
     for port, (mirror, replica) in BRANCHES.items():
         source, sink = entry[mirror], entry[replica]
@@ -324,7 +378,7 @@ def solve(entry, tables, corner="tt", temperature=27.0, vdd=1.2, resistor_corner
             return (sink["w"] * nmos.at(sink["l"], level, level)["id_w"]
                     - source["w"] * pmos.at(source["l"], vdd - level, vsg)["id_w"])
 
-        level = root(branch, gmid.VDS[0], vdd - gmid.VDS[0], f"{path}: the output {port}")
+        level = root(branch, low, high, f"{where}: the output {port}")
         found.levels[port] = level
         found.currents[port] = sink["w"] * nmos.at(sink["l"], level, level)["id_w"]
         found.densities[port] = found.currents[port] / sink["w"]
@@ -342,10 +396,11 @@ def amplifier_tail(entry, nmos, vn, vp, ra, path=CELL):
     """Level of the amplifier's common source, its two halves at vn and at the drain level vp."""
     pair = entry["ma1"]
 
+    # the pair's source sits near 0.3 V above the bulk, so its threshold carries the body effect
     def excess(level):
-        return 2 * pair["w"] * nmos.at(pair["l"], vp - level, vn - level)["id_w"] - level / ra
+        return 2 * pair["w"] * body_shifted(nmos, pair["l"], vn, level, vp - level)["id_w"] - level / ra
 
-    return root(excess, 0.0, vn - 0.05, f"{path}: the amplifier tail")
+    return root(excess, max(0.0, vp - gmid.VDS[-1]), min(vn, vp - gmid.VDS[0]), f"{path}: the amplifier tail")
 
 
 # sizing

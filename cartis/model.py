@@ -77,11 +77,49 @@ def compare(design_path, corner, temperature, vdd, folder, tables=TABLES):
     return Agreement(str(design_path), corner, temperature, vdd, tuple(rows))
 
 
-def compare_all(designs, folder, tables=TABLES, jobs=4):
+@dataclass(frozen=True)
+class Refusal:
+    design: str
+    corner: str
+    temperature: float
+    vdd: float
+    message: str
+
+    @property
+    def text(self):
+        return (f"refused: {Path(self.design).stem} at {self.corner}, {self.temperature:g} C, {self.vdd:g} V: "
+                f"{self.message}")
+
+
+def attempt(design_path, corner, temperature, vdd, folder, tables=TABLES):
+    """compare(), or the refusal of the model or the bench at that corner."""
+    try:
+        return compare(design_path, corner, temperature, vdd, folder, tables)
+    except ERRORS as error:
+        return Refusal(str(design_path), corner, temperature, vdd, str(error))
+
+
+def compare_all(designs, folder, tables=TABLES, jobs=4, corners=CORNERS):
+    """Every design at every corner, in that order; a refusal takes its place without stopping the others."""
     cases = [(str(path), corner, temperature, vdd, Path(folder) / f"{Path(path).stem}_{corner}", tables)
-             for path in designs for corner, temperature, vdd in CORNERS]
+             for path in designs for corner, temperature, vdd in corners]
+    if jobs == 1:
+        return [attempt(*case) for case in cases]
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        return list(pool.map(compare, *zip(*cases)))
+        return list(pool.map(attempt, *zip(*cases)))
+
+
+def report(results):
+    """The table of every comparison that ran, its misses and every refusal, and the exit status."""
+    agreements = [result for result in results if isinstance(result, Agreement)]
+    refusals = [result for result in results if isinstance(result, Refusal)]
+    lines = table_rows(agreements) if agreements else ["no comparison ran"]
+    misses = [(agreement, row) for agreement in agreements for row in agreement.misses]
+    for agreement, row in misses:
+        lines.append(f"miss: {Path(agreement.design).stem} {agreement.corner} {row[0]} at {row[1]}: "
+                     f"model {row[2]:.3f}, ngspice {row[3]:.3f}, limit {row[4]}")
+    lines += [refusal.text for refusal in refusals]
+    return lines, 1 if misses or refusals else 0
 
 
 def table_rows(agreements):
@@ -171,13 +209,9 @@ def main(argv=None):
             if args.touchstone:
                 matrix.write_touchstone(result, Path(args.touchstone))
         elif args.action == "compare":
-            agreements = compare_all(args.designs, args.folder, args.tables, args.jobs)
-            print("\n".join(table_rows(agreements)))
-            misses = [(agreement, row) for agreement in agreements for row in agreement.misses]
-            for agreement, row in misses:
-                print(f"miss: {Path(agreement.design).stem} {agreement.corner} {row[0]} at {row[1]}: "
-                      f"model {row[2]:.3f}, ngspice {row[3]:.3f}, limit {row[4]}")
-            return 1 if misses else 0
+            lines, status = report(compare_all(args.designs, args.folder, args.tables, args.jobs))
+            print("\n".join(lines))
+            return status
         else:
             model, ngspice = benchmark(args.design, args.folder, args.corner, args.temperature, args.tables)
             print(f"model_s = {model:.3f}")

@@ -31,9 +31,9 @@ Parts
    * - gate line
      - schematic
      - Three LC sections at 50 ohm with half sections at the ends. Each M1 source must return to vss through 0.1 nH or less of drawn wiring.
-   * - RL termination
+   * - gate-line termination
      - schematic
-     - R1 parallel L1, in series with R2, returned to vss through a cap_cmim of 20 pF or more.
+     - R2 (rppd) returned to vss through a cap_cmim DC block of 20 pF or more, so that the bias feed sets the gate line's level. These two parts are all that ``design/matrix_da.json`` holds for the termination, with the values of the sizing (see Sizing), and its r1 and l1 entries are null. The reference's R1 parallel L1 ahead of R2 is not in the sized design. R1 and L1 come as levers when the sizing runs on extracted cells.
    * - central line
      - schematic
      - Section impedance following b_k. R6 terminates the forward end to vdd and feeds the M2 drains. The reverse end is open, because the current-ratio taper sends every column's current forward only into an open end.

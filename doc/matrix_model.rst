@@ -30,7 +30,11 @@ Every part of the design file is kept, and scikit-rf joins them (``cartis/analys
 Operating point
 ---------------
 
-The bias is that of the bench. A diode-connected replica sets each gate at the current density of the device's design current, read from the table at VDS = VGS. M1 then settles at the VDS its load leaves, M2 at the central-line level that R6 and the spirals leave, and the cascode at the level where M3 and MC carry the same current, with MC's gate at vdd. The tables are swept with the source on the bulk, so MC's threshold is raised by gmb/gm times its source voltage. The line levels, each device's VGS, VDS and current, and the supply current are printed.
+The bias is that of the bench. A diode-connected replica sets each gate at the current density of the device's design current, read from the table at VDS = VGS. M1 then settles at the VDS its load leaves, M2 at the central-line level that R6 and the spirals leave, and the cascode at the level where M3 and MC carry the same current, with MC's gate at vdd. The line levels, each device's VGS, VDS and current, and the supply current are printed.
+
+The tables are swept with the source on the bulk, but MC's source sits about 0.4 to 0.8 V above it at the corners of ``design/predicted.csv``. Its threshold is raised by the body effect in its square-root form, gamma (sqrt(phi + VSB) - sqrt(phi)), and MC is read from the table at VGS less that shift. The body factor gamma is fitted to each table for each length and swept VDS, from the points of weak inversion (gm/ID within 90% of its peak). There gmb/gm equals gamma / (2 sqrt(psi)), and the surface potential psi rises by dVGS / (1 + gmb/gm), so (gm/gmb)^2 is a line in psi of slope 4 / gamma^2. phi is then set so that the slope at zero VSB, gamma / (2 sqrt(phi)), equals the table's gmb/gm at MC's point, and MC's gmb is scaled by sqrt(phi / (phi + VSB)). A shift of gmb/gm times VSB, the slope at zero VSB carried across, would overstate it, because gmb/gm falls as VSB rises.
+
+``test_cascode_threshold_shift_against_ngspice`` holds the current that the table gives the reference device, with its gate at vdd and its source 0.6 and 0.8 V above the bulk, within 4 mV of VGS of ngspice's at tt, 27 C and ff, 125 C. ``test_cascode_levels_at_ff_125c_against_ngspice`` holds every level of ``design/matrix_da.json`` at ff, 125 C, 1.32 V within 20 mV of the bench's .op and the three cascode midpoints within 5 mV.
 
 Figures
 -------
@@ -63,7 +67,7 @@ Figures
 Agreement with ngspice
 ----------------------
 
-The reference is the bench written from the same design file (``cartis/views/deck.py``): kit devices, the inductor2 model, replica bias, .sp from 0.1 to 30 GHz and .noise from 1 to 8 GHz (``python -m cartis.rf``). Two designs in ``tests/cases/designs`` are held to it. ``first_budget`` is the first-budget DA whose upper band collapses (S21 about 12 dB at 1 GHz and 4.9 dB at 8 GHz at tt). ``flat`` is the variant of the whole-DA study that holds 13 dB to 8 GHz at tt. The table gives model minus ngspice, from ``cartis model compare tests/cases/designs/first_budget.json tests/cases/designs/flat.json`` on the tables of ``cartis sweep``. ``test_agrees_with_ngspice`` holds S21 within 1.5 dB, S11 and S22 within 2 dB, NF within 1 dB and the line levels within 20 mV.
+The reference is the bench written from the same design file (``cartis/views/deck.py``): kit devices, the inductor2 model, replica bias, .sp from 0.1 to 30 GHz and .noise from 1 to 8 GHz (``python -m cartis.rf``). Two designs in ``tests/cases/designs`` are held to it. ``first_budget`` is the first-budget DA whose upper band collapses (S21 about 12 dB at 1 GHz and 4.9 dB at 8 GHz at tt). ``flat`` is the variant of the whole-DA study that holds 13 dB to 8 GHz at tt. The table gives model minus ngspice, from ``cartis model compare tests/cases/designs/first_budget.json tests/cases/designs/flat.json`` on the tables of ``cartis sweep``, run for the commit that brought the square-root body effect of the cascode into the model. The level column is the largest difference over the M1 drains, the taps and forward ends of the central and output lines and the three cascode midpoints. ``test_agrees_with_ngspice`` holds S21 within 1.5 dB, S11 and S22 within 2 dB, NF within 1 dB and the levels within 20 mV. The command runs every design it is given. A design whose bias the model can't solve is printed as a refusal with its design, corner, temperature and supply, the other comparisons are still printed, and the command exits 1 when any design was refused or missed a limit. ``tests/cases/designs/refused_tail.json`` and ``refused_vb2.json`` are two designs that the model once refused at ss, 85 C, 1.08 V while ngspice biased them. The first is now solved and held to the bench (``tests/test_bias_solution.py``). The second still has its vb2_2 about 1 mV past the tables' lowest VDS of 0.25 V across the PMOS mirror, and its comparison is a listed miss.
 
 .. list-table::
    :header-rows: 1
@@ -78,48 +82,48 @@ The reference is the bench written from the same design file (``cartis/views/dec
      - Levels (mV)
    * - first_budget
      - tt, 27 C, 1.2 V
-     - -0.01 -0.01 +0.01 +0.01 +0.03
+     - +0.01 +0.01 +0.00 +0.01 +0.00
      - -0.00 +0.01 +0.02 -0.05 +0.09
-     - +0.00 +0.10 -0.00 -0.01 +0.07
-     - +0.00 +0.04
+     - -0.02 +0.04 -0.03 -0.00 +0.06
+     - -0.00 +0.05
      - 0.9
    * - first_budget
      - ss, 85 C, 1.08 V
-     - -0.08 -0.08 -0.07 -0.07 -0.06
+     - -0.07 -0.07 -0.09 -0.09 -0.10
      - -0.00 +0.00 +0.02 -0.01 +0.08
-     - -0.01 +0.06 -0.02 -0.00 +0.06
-     - +0.02 +0.08
+     - -0.03 +0.01 -0.04 +0.00 +0.05
+     - +0.02 +0.10
      - 0.7
    * - first_budget
      - ff, -40 C, 1.32 V
-     - +0.03 +0.04 +0.06 +0.07 +0.09
+     - +0.06 +0.06 +0.06 +0.07 +0.06
      - +0.00 +0.01 +0.02 -0.16 +0.10
-     - +0.01 +0.10 -0.00 -0.01 +0.07
-     - -0.00 +0.02
+     - -0.02 +0.03 -0.04 +0.00 +0.06
+     - -0.00 +0.04
      - 1.0
    * - flat
      - tt, 27 C, 1.2 V
-     - -0.07 -0.06 -0.05 -0.05 -0.02
-     - +0.01 +0.04 +0.06 +0.04 +0.07
-     - +0.02 +0.02 +0.07 +0.02 +0.04
+     - -0.05 -0.05 -0.04 -0.05 -0.04
+     - +0.01 +0.04 +0.06 +0.03 +0.08
+     - -0.02 +0.01 +0.04 +0.04 +0.05
      - -0.01 -0.00
      - 1.8
    * - flat
      - ss, 85 C, 1.08 V
-     - -0.22 -0.22 -0.20 -0.22 -0.19
-     - -0.00 +0.01 -0.03 -0.29 +0.10
-     - +0.00 +0.01 +0.06 +0.03 +0.04
+     - -0.22 -0.21 -0.20 -0.23 -0.22
+     - -0.00 +0.01 -0.03 -0.28 +0.11
+     - -0.03 -0.00 +0.04 +0.04 +0.04
      - +0.01 +0.02
      - 1.0
    * - flat
      - ff, -40 C, 1.32 V
-     - +0.05 +0.05 +0.06 +0.07 +0.11
-     - +0.02 +0.06 +0.10 +0.33 +0.04
-     - +0.03 +0.03 +0.06 +0.01 +0.04
+     - +0.07 +0.07 +0.07 +0.08 +0.09
+     - +0.02 +0.06 +0.10 +0.31 +0.06
+     - -0.04 +0.02 +0.03 +0.03 +0.06
      - -0.01 -0.01
      - 2.2
 
-The largest S21 difference is -0.22 dB, on ``flat`` at ss, 85 C, 1.08 V. There the model's M3 currents lie 0.7 to 1.1% under ngspice's, because MC's threshold shift is linearised at zero source voltage, which overstates it and puts MC's source about 10 mV low (0.583 V against 0.592 V in one cell run at tt). That accounts for about half of the difference, and the rest was not traced. S11 parts by up to 0.33 dB only where it lies near -35 dB.
+The largest S21 difference is -0.23 dB, on ``flat`` at ss, 85 C, 1.08 V. With MC's threshold shift in its square-root form, the cascode midpoints there lie within 1.0 mV of ngspice's in the same run, so the difference does not come from the cascode's level, and its cause was not traced. S11 parts by up to 0.31 dB only where it lies under -30 dB.
 
 Three choices of the tables matter at this level. The reference device of ``cartis sweep`` has 40 fingers of 3 um, because the kit adds a fixed share per device: a 4-finger reference read about 7% more gate capacitance per width than a 40-finger device, which put S21 of the model up to 1 dB under ngspice at 8 GHz. Between the three swept VDS the table interpolates a parabola, which holds id within 0.5% and gds within 3.3% at the amplifier's operating points. M1 has 4 um fingers against the table's 3 um, which reads its gm about 5% low at the same current.
 

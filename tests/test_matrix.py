@@ -5,14 +5,18 @@ import numpy as np
 import pytest
 import skrf
 
-from cartis import design, gmid, model
+from cartis import design, gmid, model, spice
 from cartis.analysis import gain_cell, matrix, network, stability
 from cartis.analysis.common import AnalysisError
 
 from conftest import BUILD, ROOT
 
 DESIGNS = ROOT / "tests" / "cases" / "designs"
+DESIGN = ROOT / "design" / "matrix_da.json"
 TABLES = BUILD / "gmid"
+# at ff, 125 C, 1.32 V the linear threshold shift left the cascode midpoints 19.4 mV low, the square-root form within 1 mV
+CASCODE_MID_V = 0.005
+BODY_V = 0.004
 
 
 def tables(corner="tt", temperature=27.0):
@@ -44,6 +48,83 @@ def test_first_budget_collapses_and_the_variant_holds(first_budget):
     assert low - first_budget.figures["s21_min_db"] > 6
     assert first_budget.figures["s21_min_hz"] > 5e9
     assert flat.figures["s21_min_db"] > 12
+
+
+def test_cascode_levels_at_ff_125c_against_ngspice(tmp_path):
+    tables("ff", 125.0)
+    agreement = model.compare(DESIGN, "ff", 125.0, 1.32, tmp_path / "run", TABLES)
+    levels = {row[1]: row for row in agreement.rows if row[0] == "level"}
+    middles = [f"mid_{column}" for column in range(3)]
+    assert set(middles) <= set(levels), sorted(levels)
+    misses = [row for row in levels.values() if abs(row[2] - row[3]) > row[4]]
+    misses += [levels[node] for node in middles if abs(levels[node][2] - levels[node][3]) > CASCODE_MID_V]
+    assert misses == [], misses
+
+
+def body_deck(vdd, sources, vds):
+    lines = [f"vg g 0 {vdd}"]
+    for index, source in enumerate(sources):
+        lines += [f"vs{index} s{index} 0 {source}", f"vd{index} d{index} s{index} {vds}", f"vm{index} d{index} m{index} 0",
+                  f"xm{index} m{index} g s{index} 0 sg13_lv_nmos w=120u l=0.13u ng=40"]
+    lines += [".control", "op", *[f"let id_{index} = i(vm{index})" for index in range(len(sources))],
+              "print " + " ".join(f"id_{index}" for index in range(len(sources))), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("corner, temperature, vdd", [("tt", 27.0, 1.2), ("ff", 125.0, 1.32)])
+def test_cascode_threshold_shift_against_ngspice(corner, temperature, vdd, tmp_path):
+    # the table's reference device with its gate at vdd and its source 0.6 and 0.8 V above the bulk
+    sources, vds = (0.6, 0.8), 0.45
+    found = spice.run(spice.header(corner, temperature=temperature) + body_deck(vdd, sources, vds), tmp_path / "run")
+    table = tables(corner, temperature)
+    for index, source in enumerate(sources):
+        vgs, body = matrix.lifted_vgs(table, 0.13, vdd, source, vds)
+        point = table.at(0.13, vds, vgs)
+        error = (point["id_w"] - found[f"id_{index}"] / 120) / point["gm_w"]
+        assert abs(error) < BODY_V, f"source at {source} V: the table's current is {error * 1e3:+.1f} mV of vgs off"
+        assert 0 < body < 1
+
+
+def test_source_on_the_bulk_keeps_the_table_point():
+    assert matrix.lifted_vgs(tables(), 0.13, 1.2, 0.0, 0.45) == (pytest.approx(1.2, abs=1e-12), 1.0)
+
+
+def edited_table(tmp_path, **edits):
+    """A copy of the tt 27 C table with columns rewritten from each row by name."""
+    lines = (TABLES / "nmos_tt_27.csv").read_text().splitlines()
+    names = next(line for line in lines if not line.startswith("#")).split(",")
+    edited = []
+    for line in lines:
+        fields = line.split(",")
+        if not line.startswith("#") and fields != names:
+            row = dict(zip(names, map(float, fields)))
+            for name, edit in edits.items():
+                fields[names.index(name)] = f"{edit(row):.9e}"
+        edited.append(",".join(fields))
+    (tmp_path / "nmos_tt_27.csv").write_text("\n".join(edited) + "\n")
+    return gmid.load(tmp_path, "nmos", "tt", 27.0)
+
+
+@pytest.mark.parametrize("ratio, message", [(lambda vgs: 0.0, "weak-inversion points with positive gmb/gm"),
+                                            (lambda vgs: 0.1 + 0.2 * vgs, "does not rise with the surface potential")])
+def test_body_factor_refuses_a_garbled_table(tmp_path, ratio, message):
+    table = edited_table(tmp_path, gmb_w=lambda row: row["gm_w"] * ratio(row["vgs"]))
+    with pytest.raises(AnalysisError, match=f"nmos_tt_27.csv: l 0.13 um, vds 0.25 V: .*{message}"):
+        matrix.body_factor(table, 0.13)
+
+
+@pytest.mark.parametrize("points", [matrix.WEAK_POINTS, matrix.WEAK_POINTS - 1])
+def test_body_factor_needs_its_weak_inversion_points(tmp_path, points):
+    # gm/ID stands at its peak on exactly this many points from 0.1 V, and at half of it elsewhere
+    step = 0.005
+    peak = [0.1 + index * step for index in range(points)]
+    table = edited_table(tmp_path, gm_id=lambda row: 30.0 if any(abs(row["vgs"] - vgs) < step / 2 for vgs in peak)
+                         else 15.0)
+    if points < matrix.WEAK_POINTS:
+        with pytest.raises(AnalysisError, match=f"{points} weak-inversion points"):
+            matrix.body_factor(table, 0.13)
+    else:
+        assert all(0.1 < gamma < 0.4 for gamma in matrix.body_factor(table, 0.13))
 
 
 # picks and figures

@@ -33,6 +33,10 @@ MIDBAND = (3e9, 5e9)
 CMIM_RESISTANCE = 0.055
 DC_STEPS = 40
 DC_PASSES = 8
+BODY_PASSES = 5
+# weak inversion, where the body factor is fitted: gm/ID within this share of its peak
+WEAK_SHARE = 0.9
+WEAK_POINTS = 5
 
 
 @dataclass(frozen=True)
@@ -276,8 +280,8 @@ def operating_point(amplifier, table, temperature, vdd, bias_levels=None, bias_c
 
             def balance(middle):
                 lower = table.at(m3.size["l"], middle, vg3[k])["id_w"] * m3.size["w"]
-                upper = table.at(mc.size["l"], levels[k] - middle, cascode_vgs(table, mc, vdd, middle,
-                                                                                levels[k]))["id_w"] * mc.size["w"]
+                vgs, _ = lifted_vgs(table, mc.size["l"], vdd, middle, levels[k] - middle)
+                upper = table.at(mc.size["l"], levels[k] - middle, vgs)["id_w"] * mc.size["w"]
                 return upper - lower
 
             middles[k] = bisect(balance, floor, levels[k] - floor, f"cascode of column {k}")
@@ -287,25 +291,65 @@ def operating_point(amplifier, table, temperature, vdd, bias_levels=None, bias_c
         point.levels[f"out_{k}"] = levels[k]
         point.levels[f"mid_{k}"] = middles[k]
         point.devices[f"cs_cell_{k}.m3"] = transistor(table, f"cs_cell_{k}.m3", tier2[k]["m3"], vg3[k], middles[k])
-        point.devices[f"cs_cell_{k}.mc"] = transistor(
-            table, f"cs_cell_{k}.mc", tier2[k]["mc"], cascode_vgs(table, tier2[k]["mc"], vdd, middles[k], levels[k]),
-            levels[k] - middles[k])
+        vgs, body = lifted_vgs(table, tier2[k]["mc"].size["l"], vdd, middles[k], levels[k] - middles[k])
+        point.devices[f"cs_cell_{k}.mc"] = transistor(table, f"cs_cell_{k}.mc", tier2[k]["mc"], vgs,
+                                                      levels[k] - middles[k], body)
     return point
 
 
-def cascode_vgs(table, part, gate, source, drain):
-    """The gate-source voltage that a table swept with the source on the bulk needs for the cascode.
+@functools.lru_cache(maxsize=None)
+def body_factor(table, l):
+    """The body factor gamma (V^0.5) at each swept VDS, fitted to the table's gmb/gm in weak inversion.
 
-    Its source sits above the bulk, and the threshold shift is taken as linear, gmb / gm times the
-    source voltage, which is the body effect's slope at zero bias and so a little too large."""
-    vgs = gate - source
-    point = table.at(part.size["l"], drain - source, vgs)
-    return vgs - point["gmb_w"] / point["gm_w"] * source
+    There gmb/gm = gamma / (2 sqrt(psi)), and the surface potential psi rises by dVGS / (1 + gmb/gm),
+    so (gm/gmb)^2 is a line in psi of slope 4 / gamma^2."""
+    length = table.length(l)
+    columns = [gmid.COLUMNS.index(name) for name in ("gm_id", "gm_w", "gmb_w")]
+    factors = []
+    for vds, spline in zip(gmid.VDS, table.splines[length]):
+        gm_id, gm, gmb = spline(table.vgs)[:, columns].T
+        peak = int(np.argmax(gm_id))
+        low = high = peak
+        while low > 0 and gm_id[low - 1] >= WEAK_SHARE * gm_id[peak]:
+            low -= 1
+        while high < len(gm_id) - 1 and gm_id[high + 1] >= WEAK_SHARE * gm_id[peak]:
+            high += 1
+        vgs, ratio = table.vgs[low:high + 1], gmb[low:high + 1] / gm[low:high + 1]
+        where = f"{table.path}: l {length} um, vds {vds} V"
+        if len(vgs) < WEAK_POINTS or not np.all(ratio > 0):
+            raise AnalysisError(f"{where}: {len(vgs)} weak-inversion points with positive gmb/gm, "
+                                f"{WEAK_POINTS} are needed to fit the body factor")
+        potential = np.concatenate(([0.0], np.cumsum(np.diff(vgs) / (1 + (ratio[1:] + ratio[:-1]) / 2))))
+        slope = np.polyfit(potential, ratio ** -2, 1)[0]
+        if not slope > 0:
+            raise AnalysisError(f"{where}: (gm/gmb)^2 does not rise with the surface potential in weak inversion")
+        factors.append(2 / math.sqrt(slope))
+    return tuple(factors)
 
 
-def transistor(table, name, part, vgs, vds):
+def lifted_vgs(table, l, gate, source, vds):
+    """The vgs at which a table swept with the source on the bulk carries the current of an NMOS whose source
+    sits above the bulk, and the share of the table's gmb that the device keeps.
+
+    The threshold rises by gamma (sqrt(phi + VSB) - sqrt(phi)). gamma is the table's body factor, and phi
+    is set so that the slope at zero VSB, gamma / (2 sqrt(phi)), is the table's gmb/gm at the point found.
+    gmb is scaled by sqrt(phi / (phi + VSB))."""
+    gamma = float(np.dot(table.weights(vds), body_factor(table, l)))
+    shift = 0.0
+    for _ in range(BODY_PASSES):
+        point = table.at(l, vds, gate - source - shift)
+        if not point["gmb_w"] > 0:
+            raise AnalysisError(f"{table.path}: gmb_w {point['gmb_w']:.3g} at l {l} um, vds {vds:.3f} V, "
+                                f"vgs {gate - source - shift:.3f} V is not positive")
+        phi_root = gamma * point["gm_w"] / (2 * point["gmb_w"])
+        shift = gamma * (math.sqrt(phi_root ** 2 + source) - phi_root)
+    return gate - source - shift, phi_root / math.sqrt(phi_root ** 2 + source)
+
+
+def transistor(table, name, part, vgs, vds, body=1.0):
     w, l = part.size["w"], part.size["l"]
     values = small_signal(table, l, vds, vgs, w)
+    values["gmb"] *= body
     return Transistor(name, w, l, vgs, vds, values["id"], values)
 
 
