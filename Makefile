@@ -25,7 +25,7 @@ TOP_SYMBOLS := $(TOP_VIEWS) $(COLUMN_CELLS) bias_cell
 VIEWS += $(TOP_VIEWS:%=build/xschem/%.sch) $(TOP_SYMBOLS:%=build/xschem/%.sym)
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
 
-.PHONY: all venv sweep size predict adopt views netlists layout extract test clean
+.PHONY: all venv sweep size predict adopt views netlists layout extract mixed mismatch parasitics test clean
 
 all: venv sweep size predict views netlists layout extract
 
@@ -109,6 +109,36 @@ $(EXTRACTED) &: $(GDS) $(NETLISTS) $(CONFIG)
 
 build/pex/spiral_test.spice: build/gds/spiral_test.gds cartis/extract.py cartis/inductor.py extract/strip_inductors.py
 	$(PYTHON) -m cartis.extract spiral_test --gds $< --ports "p m vss" --output $@
+
+# the whole DA with the extracted columns and bias cell, the lines still from their schematics, and the rf
+# bench's mismatch samples on it; neither is part of all or test. signoff sim exits non-zero when a row misses,
+# so a run counts when it printed its samples, and the summary reads every sample's log
+MIXED_CELLS := $(COLUMN_CELLS) bias_cell
+MISMATCH_SAMPLES := 30
+
+mixed: build/mixed/matrix_da.spice
+
+build/mixed/matrix_da.spice: build/netlist/matrix_da.spice $(MIXED_CELLS:%=build/extracted/%.spice) cartis/mixed.py \
+	$(VENV)/.installed
+	$(PYTHON) -m cartis.mixed netlist --netlist build/netlist/matrix_da.spice --extracted build/extracted --output $@
+
+mismatch: build/mixed/matrix_da.spice
+	@mkdir -p build/mismatch
+	signoff sim $(CONFIG) rf --samples $(MISMATCH_SAMPLES) --corner tt --at temp=27 --at vdd=1.2 \
+		-D matrix_da_netlist=$< --out build/mismatch/tt > build/mismatch/tt.txt 2>&1; \
+		grep -q ' mismatch: ' build/mismatch/tt.txt || { tail -n 5 build/mismatch/tt.txt; exit 1; }
+	signoff sim $(CONFIG) rf --samples $(MISMATCH_SAMPLES) --corner ss --at temp=85 --at vdd=1.08 \
+		-D matrix_da_netlist=$< --out build/mismatch/ss > build/mismatch/ss.txt 2>&1; \
+		grep -q ' mismatch: ' build/mismatch/ss.txt || { tail -n 5 build/mismatch/ss.txt; exit 1; }
+	$(PYTHON) -m cartis.mixed summary --samples $(MISMATCH_SAMPLES) tt_27C_1.2V=build/mismatch/tt \
+		ss_85C_1.08V=build/mismatch/ss > build/mismatch/summary.txt
+	@cat build/mismatch/summary.txt
+
+# extra capacitance and source resistance of the drawn columns per unit width, refit every time into design/,
+# where it is committed with cartis/parasitics.py; outside all and test, whose pytest refits it and holds the
+# committed table to it within 2%
+parasitics: $(COLUMN_CELLS:%=build/extracted/%.spice) $(COLUMN_CELLS:%=build/netlist/%.spice) $(VENV)/.installed
+	$(PYTHON) -m cartis.parasitics fit --table design/parasitics.json --jobs $(JOBS)
 
 test: all
 	$(PYTHON) -m pytest -q

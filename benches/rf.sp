@@ -6,6 +6,9 @@ lsupply supply vdd 1e-09
 xdut rfin rfout vdd 0 matrix_da
 v1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 v2 rfout 0 dc 0 ac 1 portnum 2 z0 50
+* some mismatch samples give the bias loop an unstable DC solution at low current, which .op can
+* land on; a transient from it, and a supply ramp, both reach the running cell, so .op is started there
+.nodeset v(xdut.xbias.vn)=0.6
 .control
 set num_threads = 1
 set numdgt = 10

@@ -30,14 +30,15 @@ REFERENCE = ("tt", 27.0)
 
 # sizing rules
 K = 4
-# MN1 has a single finger and each replica the fingers nearest 20 uA (one at every density of the design), so that
-# the cell stays under 1 mA at every corner. The level of a diode replica does not depend on its finger count.
-CORE_FINGERS = 1
-REPLICA_CURRENT = 20e-6
+# The pair and the replicas keep the fingers of the devices that they copy. Every 0.13 um finger draws its own L,
+# so a replica needs nine fingers or more to hold the L term of its current to 1%.
+CORE_FINGERS = 9
+REPLICA_FINGERS = 9
 PMOS_LENGTH_UM = 0.26
-PMOS_FINGER_UM = 3.0
-PMOS_DENSITY = 2e-6
+PMOS_FINGER_UM = 6.0
+PMOS_DENSITY = 4e-6
 RB_WIDTH_UM = 2.0
+RB_LENGTH_UM = 4.0
 SHUNT_WIDTH_UM = 0.5
 CASCODE_FEED_OHM = 2000.0
 CASCODE_FEED_WIDTH_UM = 1.0
@@ -51,8 +52,8 @@ AMPLIFIER_LENGTH_UM = 0.26
 AMPLIFIER_TAIL_WIDTH_UM = 0.5
 TIE = {"w": 0.5, "l": 5.0}
 # MN3 shares MN2's gate and source but has its drain on vdd, so its current through R_B grows with vdd through its
-# short channel. Two fingers cancel the rise of M1's own current with its drain level from 1.08 to 1.32 V.
-TWIN_FINGERS = 2
+# short channel. Half of MN2's fingers cancel the rise of M1's own current with its drain level from 1.08 to 1.32 V.
+TWIN_FINGERS = 2 * CORE_FINGERS
 # The shunt across MN1 holds the loop gain under one at leakage currents, so that the cell has a zero-current
 # state for the start-up path to leave. Its share of the reference falls as vn falls with temperature, which
 # offsets the temperature coefficient of R_B; 14% levels gm from -40 to 125 C. At 20% the .op found the
@@ -69,7 +70,9 @@ CASCODE_DECOUPLER = {"w": 20.0, "l": 5.0, "ng": 4}
 # each supply, and move by GM_SUPPLY from 1.08 to 1.32 V.
 GM_SPREAD = 0.025
 GM_SUPPLY = 0.01
-SUPPLY_LIMIT_A = 1e-3
+SUPPLY_LIMIT_A = 2.5e-3
+# sigma of each output current from mismatch, the error common to every column
+SIGMA_BUDGET = 0.03
 MARGIN_V = 0.1
 STARTUP_TOLERANCE = 0.02
 DEAD_SHARE = 0.01
@@ -78,6 +81,8 @@ LIVE_LEVEL_V = 0.02
 # the loop solution against ngspice's .op on the extracted cell
 LEVEL_TOLERANCE_V = 0.005
 CURRENT_TOLERANCE = 0.03
+# the start-up device that pulls vp down; it must stay off by MARGIN_V of VT while the reference runs
+STARTUP_DEVICE = "MS3"
 # devices that are not meant to be in saturation: the start-up switch and the decoupler
 UNSATURATED = {"MS2": "the start-up switch holds st at vss in triode while the reference runs",
                "MCAS": "the cascode gate decoupler is a capacitor, with drain and source on vss"}
@@ -416,7 +421,15 @@ def pmos_width(width):
     return mos(finger * fingers, PMOS_LENGTH_UM, fingers)
 
 
-def rppd(ohm, width):
+def rppd(ohm, width, length=None):
+    """rppd of the given width, or, with a length, widened in 1 um steps until its body is at least that long."""
+    while length is not None:
+        try:
+            if passives.rppd_length(ohm, width) >= length:
+                break
+        except passives.PassiveError:
+            pass
+        width += 1.0
     return {"w": width, "l": passives.rppd_length(ohm, width)}
 
 
@@ -456,7 +469,7 @@ def sized(wanted, vdd, nmos, pmos, tables, path):
 
     sb = root(excess, 0.0, vn - 0.1, f"{path}: the source of MN2")
     twin = mn3["w"] * body_shifted(nmos, mn3["l"], vn, sb, vdd - sb)["id_w"]
-    entry["rb"] = rppd(sb / (core + twin), RB_WIDTH_UM)
+    entry["rb"] = rppd(sb / (core + twin), RB_WIDTH_UM, RB_LENGTH_UM)
     entry["rd"] = dict(TIE)
 
     # amplifier: load at the mirrors' density, so that its two drains sit at one level
@@ -465,7 +478,8 @@ def sized(wanted, vdd, nmos, pmos, tables, path):
     entry.update(ma1=pair, ma2=dict(pair), ma3=load, ma4=dict(load))
 
     def halves(level):
-        return 2 * pair["w"] * nmos.at(pair["l"], vdd - vsg - level, vn - level)["id_w"] - AMPLIFIER_CURRENT
+        return (2 * pair["w"] * body_shifted(nmos, pair["l"], vn, level, vdd - vsg - level)["id_w"]
+                - AMPLIFIER_CURRENT)
 
     level = root(halves, 0.0, vn - 0.05, f"{path}: the amplifier tail")
     entry["ra"] = rppd(level / AMPLIFIER_CURRENT, AMPLIFIER_TAIL_WIDTH_UM)
@@ -473,7 +487,7 @@ def sized(wanted, vdd, nmos, pmos, tables, path):
     # replicas with the biased devices' fingers, fed at their density
     for port, (mirror_name, replica_name) in BRANCHES.items():
         target = wanted[port]
-        fingers = max(1, round(REPLICA_CURRENT / (target.density * target.finger)))
+        fingers = REPLICA_FINGERS
         replica = mos(fingers * target.finger, target.l, fingers)
         level = nmos.diode_vgs(target.l, target.density)
         current = target.density * replica["w"]
@@ -517,6 +531,18 @@ def instance(name, nodes, size, model="sg13_lv_nmos"):
 
 BENCH_FIGURES = ("idd_ua", "gm_m1_ms", "id_m1_ma", *(f"v_{port}" for port in (*OUTPUTS, "vcas")),
                  "v_vn", "v_vp", "v_sb", "v_d2", "iref_ua", *(f"i_{port}_ua" for port in OUTPUTS))
+# the device that each output biases, and its drain level in the bench (M1's comes from its load)
+BIASED = {"vg1": ("cascaded_cell_0", "m1"),
+          **{f"vb2_{k}": (f"cascaded_cell_{k}", "m2") for k in range(COLUMNS)},
+          **{f"vb3_{k}": (f"cs_cell_{k}", "m3") for k in range(COLUMNS)}}
+BIASED_DRAIN = {"m2": "{vdd-0.2}", "m3": "0.5"}
+BIASED_FIGURES = tuple(f"ib_{port}_ua" for port in OUTPUTS)
+
+
+def fingers_of(name, nodes, size, model="sg13_lv_nmos"):
+    """One instance a finger, as the extraction writes a drawn device, so that each finger draws its own L."""
+    finger = {"w": size["w"] / int(size["ng"]), "l": size["l"], "ng": 1}
+    return [instance(f"{name}_{index}", nodes, finger, model) for index in range(int(size["ng"]))]
 
 
 def bench(design_entry, path=None):
@@ -537,6 +563,11 @@ def bench(design_entry, path=None):
              instance("mref", ("mref", "mref", "0", "0"), entry["mn1"])]
     for port, (_, replica) in BRANCHES.items():
         lines += [f"vm{port} m{port} 0 0", instance(f"m{port}", (f"m{port}",) * 2 + ("0", "0"), entry[replica])]
+    lines += ["", "* the biased devices of the columns, finger by finger, drains near their levels in the DA"]
+    for port, (cell, name) in BIASED.items():
+        size, _ = device_of(design, path, cell, name)
+        drain = f"{{vdd-{drop:.4f}}}" if name == "m1" else BIASED_DRAIN[name]
+        lines += [f"vb{port} b{port} 0 {drain}", *fingers_of(f"b{port}", (f"b{port}", port, "0", "0"), size)]
     levels = " ".join(f"v_{port}" for port in (*OUTPUTS, "vcas"))
     lines += ["",
               ".control",
@@ -547,7 +578,9 @@ def bench(design_entry, path=None):
               "let id_m1_ma = -i(vm1)*1e3"]
     lines += [f"let v_{port} = v({port})" for port in (*OUTPUTS, "vcas")]
     lines += ["let v_vn = v(xbias.vn)", "let v_vp = v(xbias.vp)", "let v_sb = v(xbias.sb)", "let v_d2 = v(xbias.d2)",
-              f"print idd_ua gm_m1_ms id_m1_ma {levels} v_vn v_vp v_sb v_d2",
+              f"print idd_ua gm_m1_ms id_m1_ma {levels} v_vn v_vp v_sb v_d2"]
+    lines += [f"let ib_{port}_ua = -i(vb{port})*1e6" for port in OUTPUTS]
+    lines += ["print " + " ".join(BIASED_FIGURES),
               "alter vmref dc = v_vn"]
     lines += [f"alter vm{port} dc = v_{port}" for port in OUTPUTS]
     lines += ["op", "let iref_ua = -i(vmref)*1e6"]
@@ -561,8 +594,11 @@ def body_of(deck):
     return deck.split("\n", 1)[1]
 
 
-def run(netlist, body, corner, temperature, vdd, folder, names, name="deck"):
+def run(netlist, body, corner, temperature, vdd, folder, names, name="deck", seed=None):
     deck = spice.header(corner=corner, vdd=vdd, includes=[netlist], temperature=temperature) + body
+    if seed is not None:
+        deck = deck.replace(f".lib cornerMOSlv.lib mos_{corner}\n",
+                            f".lib cornerMOSlv.lib mos_{corner}_mismatch\n.option seed={int(seed)}\n", 1)
     where = f"{Path(folder).name} ({corner}, {temperature:g} C, {vdd:g} V)"
     return spice.require(spice.run(deck, folder, name), names, where)
 
@@ -625,6 +661,46 @@ def spread_misses(results, bound=GM_SPREAD, supply_bound=GM_SUPPLY, figure="gm_m
 def supply_misses(results, limit=SUPPLY_LIMIT_A):
     return [f"{label(*point)}: {figures['idd_ua']:.1f} uA over {limit * 1e6:g} uA"
             for point, figures in results.items() if figures["idd_ua"] * 1e-6 > limit]
+
+
+# mismatch samples
+
+SAMPLES = 30
+SAMPLE_TOLERANCE = 1.5
+
+
+def samples(netlist, deck, folder, count=SAMPLES, corner="tt", temperature=27.0, vdd=1.2, jobs=3):
+    """The testbench in count mismatch samples, seeds 1 to count, one run folder a sample."""
+    body = body_of(deck)
+    seeds = list(range(1, count + 1))
+    return many(lambda seed: run(netlist, body, corner, temperature, vdd, Path(folder) / f"seed{seed}",
+                                 BIASED_FIGURES, seed=seed), seeds, jobs)
+
+
+def sampled_sigma(results, figures=BIASED_FIGURES):
+    """sigma over mean of each figure across the samples."""
+    if len(results) < 2:
+        raise BiasError(f"{len(results)} sample(s) give no sigma")
+    found = {}
+    for figure in figures:
+        values = np.array([sample[figure] for sample in results.values()], dtype=float)
+        if not np.all(np.isfinite(values)) or not values.mean() > 0:
+            raise BiasError(f"{figure}: the samples hold a value that is not a positive current")
+        found[figure] = float(values.std(ddof=1) / values.mean())
+    return found
+
+
+def sigma_misses(hand, sampled, tolerance=SAMPLE_TOLERANCE):
+    """Outputs whose hand sigma lies more than a factor of tolerance from the sampled one, either way."""
+    misses = []
+    for port, value in hand.items():
+        figure = f"ib_{port}_ua"
+        if figure not in sampled:
+            raise BiasError(f"no sampled sigma of {figure}")
+        ratio = value / sampled[figure]
+        if not 1 / tolerance <= ratio <= tolerance:
+            misses.append(f"{port}: hand {value:.2%} against {sampled[figure]:.2%} in the samples")
+    return misses
 
 
 # start-up
@@ -709,6 +785,12 @@ def subcircuit_devices(netlist):
     return found
 
 
+def dummy(device):
+    """A drawn dummy: drain, gate and source on one net, which LVS drops."""
+    _, drain, gate, source, _, _ = device
+    return drain == gate == source
+
+
 def named(device, topology):
     """The schematic device that an extracted device is a finger of, by its model and nets."""
     name, drain, gate, source, bulk, model = device
@@ -722,30 +804,42 @@ def named(device, topology):
                     f"{CELL}")
 
 
-def margin_body(devices):
+def margin_body(devices, off=()):
+    """VDS over vdss of every device, and VT over VGS of the devices named in off."""
     probes = []
     for name, *_, model in devices:
         point = f"@n.xbias.{name}.n{model}"
         probes += [f"{point}[vds]", f"{point}[vdss]"]
+        if name in off:
+            probes += [f"{point}[vth]", f"{point}[vgs]"]
     lines = ["vdd vdd 0 {vdd}", "xbias vdd 0 " + " ".join(PORTS[2:]) + f" {CELL}", ".control",
              "save all " + " ".join(probes), "op"]
     for name, *_, model in devices:
         point = f"@n.xbias.{name}.n{model}"
         lines.append(f"let margin_{name} = abs({point}[vds]) - abs({point}[vdss])")
-    lines += ["print " + " ".join(f"margin_{name}" for name, *_ in devices), ".endc", ".end"]
+        if name in off:
+            lines.append(f"let off_{name} = {point}[vth] - {point}[vgs]")
+    printed = [f"margin_{name}" for name, *_ in devices] + [f"off_{name}" for name, *_ in devices if name in off]
+    lines += ["print " + " ".join(printed), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def margins(netlist, points, folder, jobs=3):
     """Least VDS over PSP's vdss of every device of the cell, finger by finger, at each point."""
-    devices = subcircuit_devices(netlist)
+    devices = [device for device in subcircuit_devices(netlist) if not dummy(device)]
     topology = CELLS[CELL]
     names = {device[0]: named(device, topology) for device in devices}
-    body = margin_body(devices)
+    off = [name for name, unit in names.items() if unit == STARTUP_DEVICE]
+    if not off:
+        raise BiasError(f"{netlist}: no finger of {STARTUP_DEVICE} in subcircuit {CELL}")
+    body = margin_body(devices, off)
 
     def task(point):
-        found = run(netlist, body, *point, Path(folder) / label(*point), [f"margin_{name}" for name in names])
-        return least_by_device({name: found[f"margin_{name}"] for name in names}, names)
+        wanted = [f"margin_{name}" for name in names] + [f"off_{name}" for name in off]
+        found = run(netlist, body, *point, Path(folder) / label(*point), wanted)
+        least = least_by_device({name: found[f"margin_{name}"] for name in names}, names)
+        least[f"{STARTUP_DEVICE} off"] = min(found[f"off_{name}"] for name in off)
+        return least
 
     return many(task, points, jobs)
 

@@ -3,6 +3,8 @@ Bias cell
 
 bias_cell is a constant-gm reference that sets every gate level of the DA. Its core is a beta multiplier: MN1, diode-connected, and MN2, four times as wide with its source on R_B, carry equal currents from the PMOS pair MP1 and MP2. The loop settles where the gm of MN1 is about 2 (1 - 1/sqrt(K)) / R_B, with K = 4. R_B is rppd, the body of the gain-cell loads, so the gm that it sets scales inversely with the loads over resistor corners and gm x RL holds. Each output is a PMOS mirror of MP1 into a diode-connected replica with the finger width and length of the devices that it biases, fed at their design density. The cell is drawn in sg13_lv_nmos, sg13_lv_pmos, rppd and rhigh, without kit macros, and ``cartis size`` writes its entry into the design file from the columns' densities.
 
+The cell is sized for mismatch. MN1 and MN2 keep M1's fingers of 3 um x 0.13 um (9 and 36 fingers), because they set gm, and MN1 runs at M1's density so that the two share their gm/ID. Every replica has 9 fingers of its device's width and length, so that the L term of each replica's current, which every finger draws on its own once drawn, stays at 1%. The mirrors are 0.26 um long and run at 4 uA/um.
+
 Ports
 -----
 
@@ -33,9 +35,9 @@ Devices
    * - Device
      - Role
    * - MN1, MN2, R_B
-     - core; MN1 has one finger of M1's width and length, so that it shares M1's gm/ID
+     - core; MN1 has 9 fingers of M1's width and length, MN2 36, R_B is 12 um wide
    * - MN3
-     - twin of MN2 with its drain on vdd; its current through R_B rises with vdd and cancels the rise of M1's own current with its drain level from 1.08 to 1.32 V
+     - twin of MN2 with half its fingers and its drain on vdd; its current through R_B rises with vdd and cancels the rise of M1's own current with its drain level from 1.08 to 1.32 V
    * - RS
      - shunt across MN1 carrying 14% of the reference. It holds the loop gain under one at leakage currents, so that the cell has a zero-current state, and its share falls with temperature, which offsets R_B's temperature coefficient
    * - MP1, MP2
@@ -45,16 +47,170 @@ Devices
    * - RD
      - rhigh tie from d2 to vn; it carries no current at balance and keeps the amplifier off in the zero-current state
    * - MPG1, MRG1 and MPBx_k, MRBx_k
-     - output mirrors and diode replicas, one pair a port, each replica near 20 uA
+     - output mirrors and diode replicas, one pair a port, each replica of 9 fingers at its device's density
    * - MS1, MS2, MS3
      - start-up path: MS1 pulls st high while vn is low, MS3 then pulls vp down until MS2 sees the reference run
    * - RCAS, MCAS
      - cascode gate feed and its MOS decoupler (4 x 20 um x 5 um)
 
+Layout
+------
+
+Every matched device is drawn as single-finger cells, and the order of a row spreads each device's fingers evenly and mirrors them about the row's centre. MN1, MN2 and MN3 share one common-centroid row. MP1, MP2 and the seven output mirrors are interdigitated in two rows in one N-well, centred on the same axis. The seven replicas sit in one row of 9-finger groups with a dummy between groups. MA1 and MA2 are drawn ABBA and MA3 and MA4 AB. Every row ends in a dummy at each side, with gate, drain and source on its rail (vss for nmos, vdd for pmos), which LVS drops. The cell measures 190.0 x 80.1 um inside its guard ring and passes drc, lvs and pex in ``signoff run``.
+
+Mismatch budget
+---------------
+
+Each output sets the current of one device of the columns: vg1 that of every M1, vb2_k that of M2 in cascaded_cell_k and vb3_k that of M3 in cs_cell_k. The sigma of that current is budgeted by hand from the kit's mismatch card (``python -m cartis.mismatch``). Each device carries sigma(VT) = A_VT / sqrt(W L), with A_VT = 3.9 mV um for sg13_lv_nmos and 2.2 mV um for sg13_lv_pmos, a current-factor term A_beta / sqrt(W L) / (gm/ID) with A_beta = 0.5% um and 0.33% um, and an L term of 3% / sqrt(N) / (gm/ID) for N fingers at 0.13 um (halved at 0.26 um), all three as a VT shift. The card's sigma(L) of 2 nm is drawn for every instance whatever its area, and the extraction writes every finger as an instance. The sigma(W) of 4 nm a finger is under 0.2% of a 3 um finger and is left out, as are the resistors.
+
+A device's share is its equivalent sigma times the sensitivity of the output current to its VT. The replica, the biased device and the output's own mirror act through their gm/ID. The devices of the loop move the reference, and their sensitivities come from the loop's linear equations at the operating point on the gm/ID tables: MN1's VGS equals MN2's plus R_B's drop, MN2 and MN3 share a VGS with the body effect of their source level, MP2 copies MP1 with the shunt's share of its current, and the amplifier's offset moves MP2 through its output conductance. ``test_loop_sensitivity_against_the_solved_loop`` holds each of these within 15% of the loop solved again with the device 1% wider.
+
+The table gives each device's share of the sigma of each output current at tt, 27 C, 1.2 V, in percent, for the committed design (``python -m cartis.mismatch``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 11 11 11 11 11 11 11
+
+   * - Device
+     - vg1
+     - vb2_0
+     - vb2_1
+     - vb2_2
+     - vb3_0
+     - vb3_1
+     - vb3_2
+   * - MN1 (27 um, 9 fingers)
+     - 5.16
+     - 5.16
+     - 5.16
+     - 5.16
+     - 5.16
+     - 5.16
+     - 5.16
+   * - MN2 (108 um, 36 fingers)
+     - 3.97
+     - 3.97
+     - 3.97
+     - 3.97
+     - 3.97
+     - 3.97
+     - 3.97
+   * - MN3 (54 um, 18 fingers)
+     - 2.07
+     - 2.07
+     - 2.07
+     - 2.07
+     - 2.07
+     - 2.07
+     - 2.07
+   * - MP2
+     - 1.88
+     - 1.88
+     - 1.88
+     - 1.88
+     - 1.88
+     - 1.88
+     - 1.88
+   * - MP1
+     - 1.30
+     - 1.30
+     - 1.30
+     - 1.29
+     - 1.30
+     - 1.30
+     - 1.30
+   * - MA1, MA2 offset
+     - 0.34
+     - 0.34
+     - 0.34
+     - 0.34
+     - 0.34
+     - 0.34
+     - 0.34
+   * - output mirror
+     - 0.62
+     - 0.47
+     - 0.67
+     - 0.37
+     - 0.81
+     - 0.81
+     - 0.53
+   * - replica (9 fingers)
+     - 2.66
+     - 2.30
+     - 2.75
+     - 2.01
+     - 3.05
+     - 3.05
+     - 2.44
+   * - biased device
+     - 0.97
+     - 1.44
+     - 1.72
+     - 1.25
+     - 1.76
+     - 2.15
+     - 1.60
+   * - total
+     - 7.78
+     - 7.72
+     - 7.94
+     - 7.60
+     - 8.07
+     - 8.16
+     - 7.80
+
+The cascode level vcas carries no current and follows vdd through RCAS, so mismatch does not move it.
+
+The loop's devices give 7.2% of sigma common to every output, against a budget of about 3% (1% of supply current moved S21 by about 0.13 dB across the schematic samples). MN1 and MN2 hold most of it, because the loop turns their VT difference into current with an effective delta VGS of about 45 mV, well under the 97 mV between MN1's VGS at M1's density and at a quarter of it. The budget is a listed miss (``test_output_sigma_within_the_budget``). The table below gives the pair sizes tried, each sized and budgeted on the committed design (``doc/review/bias_mismatch/attempts.py``). More fingers in the pair cost current, which the sizing then takes from the columns, and a ratio of 8 halves MN1's share at no current but leaves the ratio of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 14 16 18 18
+
+   * - MN1 fingers
+     - K
+     - MN3 fingers
+     - cell current (mA)
+     - sigma of vg1 (%)
+     - worst output (%)
+   * - 9 (sized)
+     - 4
+     - 18
+     - 4.48
+     - 7.78
+     - 8.16
+   * - 18
+     - 4
+     - 36
+     - 5.66
+     - 5.87
+     - 6.37
+   * - 27
+     - 4
+     - 54
+     - 6.85
+     - 5.08
+     - 5.66
+   * - 9
+     - 8
+     - 36
+     - 4.51
+     - 5.46
+     - 6.00
+   * - 9
+     - 4
+     - 9
+     - 4.29
+     - 7.21
+     - 7.63
+
+``test_hand_sigma_against_the_samples`` runs the testbench in 30 mismatch samples (``mos_tt_mismatch``, seeds 1 to 30) on the netlist that ``signoff`` extracted, with each biased device written finger by finger, and holds the hand sigma of every output within a factor of 1.5 of the sampled one either way. On the committed design the samples give 7.31% for vg1, 6.95, 6.59 and 6.58% for vb2_0 to vb2_2 and 8.18, 7.89 and 7.80% for vb3_0 to vb3_2, so the hand budget reads 0.94 to 1.21 times the samples. The same budget on the former cell (one-finger replicas, MN1 of one finger) gave 21 to 22% against 22 to 27% in 30 samples of its schematic written finger by finger.
+
 Figures
 -------
 
-The figures below come from ``python -m cartis.bias sweep`` on the netlist that ``signoff`` extracted (``build/extracted/bias_cell.spice``, bench ``benches/bias.sp``), at the five process corners, -40, 27, 85 and 125 C, and 1.08, 1.2 and 1.32 V.
+The figures below come from ``python -m cartis.bias sweep`` on the netlist that ``signoff`` extracted (``build/extracted/bias_cell.spice``, bench ``benches/bias.sp``), at the five process corners, -40, 27, 85 and 125 C, and 1.08, 1.2 and 1.32 V, run for the commit that drew the cell at these sizes.
 
 .. list-table::
    :header-rows: 1
@@ -62,17 +218,47 @@ The figures below come from ``python -m cartis.bias sweep`` on the netlist that 
 
    * - Figure
      - Value
-   * - gm of the replica of M1 (201 um), tt, 27 C, 1.2 V
-     - 40.27 mS
+   * - gm of M1 (201 um) on vg1, tt, 27 C, 1.2 V
+     - 35.20 mS
    * - spread over corners and temperature, each supply
-     - -2.3% (ss, 125 C, 1.08 V) to +1.4% (ff, -40 C, 1.08 V); the design's bound is 2.5%
+     - -1.6% (tt, 125 C, 1.08 V) to +1.0% (ff, -40 C, 1.08 V); the design's bound is 2.5%
    * - change from 1.08 to 1.32 V, tt, 27 C
-     - -0.4% (40.31 to 40.14 mS); the bound is 1%
+     - -0.2% (35.21 to 35.13 mS); the bound is 1%
    * - supply current of the cell
-     - 681 uA at tt, 27 C, 1.2 V, 842 uA at most (limit 1 mA)
+     - 4.46 mA at tt, 27 C, 1.2 V, 5.56 mA at most, against 2.5 mA in the plan (``test_supply_current_within_the_plan``, a listed miss)
    * - gm against the hand value 2 (1 - sqrt((1 + s) / K)) / ((1 + s)(1 + t) R_B) times the width ratio
      - within 10% at tt, 27 C, where s is the shunt's share and t the twin's (test_gm_against_hand_calculation)
 
-The start-up ramp takes vdd from 0 V to its value in 1 us and runs a transient of 2000 fixed steps of 10 ns. At every corner, temperature and supply the reference ends within 2% of its operating point. With the start-up path patched out (``tests/cases/faults/no_startup.patch``), the cell stays at zero current at 57 of the 60 points. At ff and 125 C, leakage alone lifts the loop out of its zero-current state within the ramp. This is a listed miss of the project's own test.
+The start-up ramp takes vdd from 0 V to its value in 1 us and runs a transient of 2000 fixed steps of 10 ns. At every corner, temperature and supply the reference ends within 2% of its operating point. With the start-up path patched out (``tests/cases/faults/no_startup.patch``), the cell stays at zero current at all 60 points. While the reference runs, MS3's VGS stays at least 100 mV under its threshold at every corner and temperature at 1.08 V (``test_startup_device_off_while_the_reference_runs``), so the start-up path adds no current that the loop does not control.
 
 Every device but two keeps 100 mV or more of VDS over PSP's saturation voltage at 1.08 V at every corner and temperature. MS2 is a switch that sits in triode while the reference runs, and MCAS is a capacitor with drain and source on vss. Both are listed.
+
+The DA under mismatch
+---------------------
+
+``make mismatch`` runs the rf bench in 30 samples with ``signoff sim`` on the DA's netlist with the extracted columns and bias_cell in place of their schematics (the lines are still schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure, 30 samples
+     - former cell, tt
+     - this cell, tt
+     - this cell, ss, 85 C, 1.08 V
+   * - S21 at 4 GHz
+     - -5.70 to 16.92 dB, sigma 4.86 dB
+     - 9.88 to 14.61 dB, sigma 0.94 dB
+     - 9.49 to 13.35 dB, sigma 0.77 dB
+   * - least S21, 1 to 8 GHz
+     - -8.97 dB
+     - 4.77 dB (7.84 dB without mismatch)
+     - 4.42 dB, 17 samples under 7 dB (6.97 dB without mismatch)
+   * - supply current
+     - 6.83 to 28.24 mA
+     - 17.96 to 25.45 mA, one sample over 25 mA
+     - 19.90 to 26.97 mA
+
+The former cell's figures were run on the committed design of the second landing, and this cell's on the design sized with it, both with ``make mismatch``. The sigma of S21 misses its 0.5 dB target, because the loop's 7.2% of common sigma moves every column at once. The least S21 misses 7 dB at ss, 85 C, 1.08 V in most samples, but it already sits at 6.97 dB there without mismatch, because the extracted columns cost about 3.4 dB at 8 GHz that the sizing does not see yet (see Sizing). At 4 GHz every sample holds 9.5 dB or more. One sample at tt draws 25.45 mA against the 25 mA limit with 22.00 mA nominal. The three misses are listed (``cartis:target:*``).
+
+At ss, 85 C, 1.08 V one sample first gave 3.8 mA of supply current and S21 near -18 dB. Its .op had found a second DC solution of the bias loop at low current (vn 0.41 V, st 0.37 V with MS3 half on). A transient started from that solution, and a supply ramp from 0 V, both reach the running cell (vn 0.60 V, 24.3 mA) within 10 us, so the solution is unstable and the cell does not stay there. The rf bench therefore starts its .op from vn = 0.6 V with a .nodeset, and the start-up ramps of the bias bench hold the start-up itself.

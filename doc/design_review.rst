@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every fault found in the plan of the 3x2 tapered matrix DA, with the case that shows it, the fix and the test or run that covers it. Findings R1 to R11 come from the first review of the plan. Findings C1 to C4 come from the review of the DC coupling added to both gain cells, which was run by a reviewer that had no part in the change and read only the specification and the plan. Findings S1 to S3 come from the second review of the plan. A test named here is in ``tests/`` unless the row says that it is built by a later step, and then ``signoff/pending`` holds it.
+This table holds every fault found in the plan of the 3x2 tapered matrix DA, with the case that shows it, the fix and the test or run that covers it. Findings R1 to R11 come from the first review of the plan. Findings C1 to C4 come from the review of the DC coupling added to both gain cells, which was run by a reviewer that had no part in the change and read only the specification and the plan. Findings S1 to S3 come from the second review of the plan, and E1 to E5 from the review of the change after the extracted-cell and mismatch runs. A test named here is in ``tests/`` unless the row says that it is built by a later step, and then ``signoff/pending`` holds it.
 
 First review of the plan
 ------------------------
@@ -183,3 +183,38 @@ A whole-DA simulation of the first-budget cells showed the upper band collapsing
      - medium
      - NF is taken against a 50 ohm source at 290 K at every corner, in the model and in the bench.
      - ``test_hot_or_cold_attenuator_against_a_290_k_source`` (the model) and ``test_noise_figure_at_85c_against_290k`` (the bench, from its printed output noise).
+
+Review of the change after the extracted-cell and mismatch runs
+---------------------------------------------------------------
+
+With the extracted columns and bias cell in the DA's netlist the sized design lost 3.4 dB of least S21, and in 30 mismatch samples its S21 at 4 GHz spread from -5.7 to 16.9 dB at tt. The plan gained a mismatch budget for the bias cell, a sizing loop on extracted cells, the lines as cells of their own and a floorplan, and one reviewer who had no part in the change read the requirements and the changed plan and ran single-device and coupling checks in ngspice. The rows below are those of the bias cell. E4, E6, E7 and E8 come with the sizing on extracted cells and with the lines, and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - A flat 2% target for every output current costs more current than the budget holds.
+     - high
+     - Each output's sigma is budgeted by hand from the kit's mismatch card against about 3% for the error common to every column, and the bias cell's current counts in the supply current that the sizing judges.
+     - ``test_hand_sigma_against_the_samples`` holds the hand sigma of each output within a factor of 1.5 of 30 mismatch samples of the extracted cell (0.94 to 1.21 times). The 3% budget is missed (7.6 to 8.2%, ``test_output_sigma_within_the_budget``), and so is the plan's 2.5 mA for the cell (4.46 mA, ``test_supply_current_within_the_plan``), both listed. The supply current of every tt sample is run by ``make mismatch`` (17.96 to 25.45 mA, one sample over 25 mA, listed).
+   * - E2
+     - A longer channel on the loop's pair breaks constant-gm tracking.
+     - high
+     - MN1 and MN2 keep 0.13 um with K = 4, MN1 at M1's density, and only the mirrors are longer (0.26 um).
+     - ``test_gm_spread_over_corners_and_temperature`` on the extracted cell with the new sizes: M1's gm spreads -1.6% to +1.0% over 5 corners and -40 to 125 C against 2.5%.
+   * - E3
+     - sigma(L) of every instance is missing from the hand calculation.
+     - medium
+     - The budget adds 3% / sqrt(N) for a 0.13 um device of N fingers, every replica has 9 fingers, and the bias bench writes the biased devices finger by finger, as the extraction does.
+     - ``test_device_terms_by_hand`` checks the three terms of one device by hand, and ``test_hand_sigma_against_the_samples`` holds the budget with the L term against the samples of the extracted cell.
+   * - E5
+     - The slow hot mismatch target is never run by sign-off.
+     - low
+     - A row of the project's own, s21_mismatch_slow, takes 30 samples at ss, 85 C, 1.08 V.
+     - The row runs in ``signoff run`` on the schematic until matrix_da is laid out, and ``make mismatch`` runs the same samples on the netlist with the extracted columns and bias cell. Both miss 7 dB and are listed.

@@ -51,7 +51,7 @@ The search is a compass search in the logarithm of the levers, starting from the
 The sized design
 ----------------
 
-``cartis size specs/matrix_da.yaml`` (24 rounds, 6 minutes with 6 workers) chose the levers below. The gate line runs at tau = 30.9 ps a node, and the central line's tightest node set Z0c = 57.6 ohm.
+``cartis size specs/matrix_da.yaml`` (24 rounds, 7 minutes with 5 workers) chose the levers below, with the bias cell sized for mismatch (see Bias cell) and its 4.5 mA counted in the supply current of every candidate. The gate line runs at tau = 32.9 ps a node, and the central line's tightest node set Z0c = 53.4 ohm.
 
 .. list-table::
    :header-rows: 1
@@ -60,21 +60,23 @@ The sized design
    * - Lever
      - Value
    * - M1
-     - 67 fingers of 3 um, 16.5 uA/um in its replica
+     - 67 fingers of 3 um, 13.5 uA/um in its replica
    * - RL
-     - 97.3 ohm in every column
+     - 133.8 ohm in every column
    * - M2
-     - 54 um (18 fingers) in every column, 35.1 uA/um in column 0, each column's current trimmed until its transconductance follows a_k within 0.2% at 1 GHz
+     - 69 um (23 fingers) in every column, 23.1 uA/um in column 0, each column's current trimmed until its transconductance follows a_k within 0.2% at 1 GHz
    * - M3 and MC
-     - column 0 105 um at 7.8 uA/um, column 2 at 25.0 uA/um, columns 1 and 2 trimmed as tier 1
+     - column 0 81 um at 8.1 uA/um, column 2 at 18.1 uA/um, columns 1 and 2 trimmed as tier 1
    * - gate-line termination
-     - 68.5 ohm and 20 pF
+     - 37.7 ohm and 20 pF
    * - R6
-     - 0.679 x Z0c
+     - 0.655 x Z0c
    * - central and output line delay
-     - 0.975 of the gate line's
+     - 0.942 of the gate line's
    * - output end
-     - reverse termination 92.1 ohm with 10.3 pF, rfout block 12.6 pF, choke 6.55 nH
+     - reverse termination 93.0 ohm with 10.0 pF, rfout block 11.6 pF, choke 6.55 nH
+
+The bias cell of nine-finger replicas draws 4.5 mA at tt, 27 C, where the former cell drew 0.7 mA. The search took the difference from the columns: M1 runs at 13.5 uA/um instead of 16.5 and every M2 at about two thirds of its former density, and RL rose from 97.3 to 133.8 ohm to keep the first stage's gain.
 
 ``cartis predict`` ran the model at the 45 corners of the specification (``design/predicted.csv``). The worst corner of every row:
 
@@ -89,61 +91,61 @@ The sized design
      - Limit
      - Target met
    * - least S21, 1 to 8 GHz
-     - 12.41 dB
-     - ss, 85 C, 1.08 V, 8 GHz
+     - 10.36 dB
+     - ss, 85 C, 1.08 V, 7.5 GHz
      - 10.5 dB
      - 7 dB
-     - yes
+     - no
    * - highest S11
-     - -11.82 dB
-     - ff, -40 C, 1.08 V, 1 GHz
+     - -17.54 dB
+     - ff, -40 C, 1.08 V, 8 GHz
      - -12 dB
      - -10 dB
-     - no
+     - yes
    * - highest S22
-     - -9.95 dB
-     - ss, 85 C, 1.08 V, 5.5 GHz
+     - -9.96 dB
+     - ss, 85 C, 1.08 V, 1 GHz
      - -10 dB
      - -8 dB
      - no
    * - average NF
-     - 7.07 dB
+     - 7.03 dB
      - ss, 85 C, 1.32 V
      - 7.0 dB
      - 8 dB
      - no
    * - least K, 0.1 to 30 GHz
-     - 28.2
+     - 49.6
      - ff, -40 C, 1.32 V
      - 1
      - 1
      - yes
    * - greatest abs(delta)
-     - 0.963
+     - 0.969
      - ff, -40 C, 1.08 V, 30 GHz
      - 0.9
      - 1
      - no
    * - supply current, tt, bias cell included
-     - 22.00 mA
+     - 22.13 mA
      - tt, 27 C, 1.2 V
      - 22 mA
      - 25 mA
-     - yes
+     - no
    * - supply current, worst
-     - 23.97 mA
-     - tt, 85 C, 1.32 V
+     - 24.26 mA
+     - tt, 85 C, 1.08 V
      - 30 mA
      - 35 mA
      - yes
    * - least saturation margin at 1.08 V
-     - 174 mV
+     - 232 mV
      - ss, 85 C, 1.08 V, M3 of column 2
      - 100 mV
      - 
      - yes
 
-Every limit of the specification holds at every corner in the model. The bias cell holds M1's gm within a few percent over corners, so S21 spreads far less than it did with the diode replicas at fixed density that judged the first sizing (10.64 dB at worst then). NF, S11 and S22 miss their targets by under 0.2 dB at their worst corners and are listed (``cartis:budget:*``); the budget leaves 0.9 dB of NF and 2 dB of S22 for the extraction, and the extracted M1 already shows more input capacitance than the schematic (design review C1). At 125 C, the stretch row's corner, S21 falls to 11.74 dB and NF rises to 7.52 dB at ss, 1.08 and 1.32 V.
+Every limit of the specification holds at every corner in the model. Against the sizing before the bias cell was sized for mismatch, the least S21 fell by 2.05 dB (from 12.41 dB) and S11 improved by 5.7 dB with the lower termination, while NF, S22 and the typical current stay within 0.15 dB and 0.15 mA of their targets and are listed (``cartis:budget:*``). At 125 C, the stretch row's corner, S21 falls to 9.80 dB and NF rises to 7.49 dB at ss, 1.08 V.
 
 Rows at risk and attempts
 -------------------------
@@ -170,3 +172,67 @@ Three attempts were run with ``cartis size --attempt NAME`` (24 rounds each, wri
      - S21 13.65 / 10.13 dB, NF 6.45 / 7.48 dB, S22 -10.09 / -9.90 dB, abs(delta) 0.935, 22.6 mA at tt
 
 More current buys S21 but not NF, because the termination and M1 shares do not fall with the later stages' current. The least abs(delta) any run reached is 0.935, with M1 smaller and NF 0.5 dB worse, so the 0.9 target is out of reach with these levers, and it stays listed with its best figure (``cartis:budget:delta_max``). A lever that would reach abs(delta) is a lossy element at the ports that acts only above the band, which the block does not have.
+
+Extracted parasitics
+--------------------
+
+``make parasitics`` (``python -m cartis.parasitics fit``, 1.7 s with 8 jobs, 6.3 s with one) writes ``design/parasitics.json``, the capacitance and source resistance that the drawing adds to each column cell, per um of device width. Every cell's schematic netlist (``build/netlist``) and its extraction (``build/extracted``) are run in .ac at tt, 27 C, 1.2 V with the bias of ``benches/columns.sp``, and both draw the same DC current to within 1 nA. An input or output figure is the change in the imaginary part of the port's admittance at 1 GHz over 2 pi f, with the other ports at AC ground and the internal nets left free as they are in the DA. An internal net is made an extra port of the subcircuit and driven through 1 uF with every other net of the cell at AC ground, so that its figure holds only what the extraction adds on that net. Each figure is divided by the width of its device, and one figure per tier is fitted through the origin by least squares over the three columns. The sizing and the matrix model do not read the table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 14 14 16 24
+
+   * - Tier
+     - Figure
+     - Net
+     - Per um of
+     - Fitted (fF/um)
+     - Columns 0, 1, 2 (fF/um)
+   * - 1
+     - input
+     - in
+     - M1
+     - 0.4586
+     - 0.4586, 0.4586, 0.4585
+   * - 1
+     - output
+     - out
+     - M2
+     - 0.3715
+     - 0.3729, 0.3313, 0.4102
+   * - 1
+     - M1 drain
+     - x
+     - M1
+     - 0.2963
+     - 0.2963, 0.2963, 0.2963
+   * - 1
+     - M2 gate
+     - g2
+     - M2
+     - 0.2853
+     - 0.2840, 0.3018, 0.2701
+   * - 2
+     - input
+     - in
+     - M3
+     - 0.5093
+     - 0.4620, 0.4975, 0.5962
+   * - 2
+     - output
+     - out
+     - MC
+     - 0.1338
+     - 0.1371, 0.1299, 0.1312
+   * - 2
+     - M3 drain
+     - mid
+     - M3
+     - 0.4148
+     - 0.4217, 0.4175, 0.4016
+
+The source resistance of M1 and M3 is 0 in the table. The extraction holds capacitance only, every finger has its source on the vss port, and the only resistors are the 1e15 ohm ties that Magic hangs on floating nets. The fit refuses an extraction with any other resistor or with a finger whose source is off vss, because it would otherwise write 0 for resistance that it does not measure.
+
+The tier-1 input figure is 92.2 fF on M1's 201 um, the step from 526 to 618 fF that the deck of ``benches/columns.sp`` reads at 1 GHz when it is run on the schematic cells and then on the extracted ones. Most of it is not wiring. The same fit on a copy of the extracted netlists without their wiring capacitors gives 0.301 fF/um (60.6 fF), because Magic writes one device a finger and the kit's model gives a single-finger device more gate capacitance than its share of one device of many fingers (a deck of M1 alone at its operating point, gate at 0.553 V and drain at 0.782 V, gave 312 fF for 67 single-finger devices against 233 fF for one device of 67 fingers at 1 GHz). The table holds both parts, since both grow with the number of fingers.
+
+``tests/test_parasitics.py`` refits the table from the cells that ``make`` extracts and fails when any figure, fitted or of one column, moves by more than 2% of the committed one, or by more than 0.001 fF/um or 1 ohm um where that is larger. The floors are 0.2 fF and 0.005 ohm on M1's 201 um, and they hold the zero source resistance. The measurement itself is held to a small RC cell of hand-worked answer (``tests/cases/parasitics``), whose added capacitors on its two ports and its internal net must read within 1%.

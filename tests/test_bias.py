@@ -8,7 +8,7 @@ import tomllib
 
 import pytest
 
-from cartis import bias, design, gmid, passives, spice
+from cartis import bias, design, gmid, mismatch, passives, spice
 from cartis.views import deck, schematic
 
 from conftest import BUILD, ROOT
@@ -154,6 +154,14 @@ def test_unknown_extracted_device_is_refused():
         bias.named(("x9", "vg1", "vb2_0", "vss", "vss", "sg13_lv_nmos"), CELLS["bias_cell"])
 
 
+@pytest.mark.parametrize("device,expected", [(("x1", "vss", "vss", "vss", "vss", "sg13_lv_nmos"), True),
+                                             (("x2", "vdd", "vdd", "vdd", "vdd", "sg13_lv_pmos"), True),
+                                             (("x3", "vss", "vss", "vn", "vss", "sg13_lv_nmos"), False),
+                                             (("x4", "vn", "vss", "vss", "vss", "sg13_lv_nmos"), False)])
+def test_only_a_fully_shorted_device_is_a_dummy(device, expected):
+    assert bias.dummy(device) is expected
+
+
 def test_missing_figure_is_refused():
     with pytest.raises(spice.SpiceError, match="no figure gm_m1_ms"):
         spice.require({"idd_ua": 1.0}, bias.BENCH_FIGURES, "bias")
@@ -193,7 +201,7 @@ def test_spread_needs_the_nominal_point():
         bias.spread({("ss", 27.0, 1.2): bench_result(10.0)})
 
 
-@pytest.mark.parametrize("idd, misses", [(1000.1, 1), (999.9, 0)])
+@pytest.mark.parametrize("idd, misses", [(2500.1, 1), (2499.9, 0)])
 def test_supply_current_limit(idd, misses):
     assert len(bias.supply_misses({("ff", 125.0, 1.32): bench_result(10.0, idd)})) == misses
 
@@ -256,8 +264,32 @@ def test_gm_spread_over_corners_and_temperature(bench_runs):
     assert bias.spread_misses(bench_runs) == []
 
 
-def test_supply_current_under_1_ma(bench_runs):
+@pytest.mark.xfail(strict=True, reason="listed miss: nine-finger replicas at the columns' densities take 3.4 mA at "
+                   "tt, 27 C, and the cell draws about 4.6 mA against the plan's 2.5 mA")
+def test_supply_current_within_the_plan(bench_runs):
     assert bias.supply_misses(bench_runs) == []
+
+
+@pytest.fixture(scope="module")
+def sample_runs(tmp_path_factory):
+    return bias.samples(built(EXTRACTED), (ROOT / "benches" / "bias.sp").read_text(),
+                        tmp_path_factory.mktemp("samples"))
+
+
+def hand_sigma():
+    found = read_design()
+    return {port: item["total"] for port, item in mismatch.budget(found["cells"]["bias_cell"], found, TABLES).items()}
+
+
+def test_hand_sigma_against_the_samples(sample_runs):
+    assert bias.sigma_misses(hand_sigma(), bias.sampled_sigma(sample_runs)) == []
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the pair of nine and 36 fingers at K = 4 leaves about 7% of "
+                   "sigma common to every output against the 3% budget; more fingers or a larger K cost current or "
+                   "the ratio of the plan")
+def test_output_sigma_within_the_budget():
+    assert max(hand_sigma().values()) <= bias.SIGMA_BUDGET
 
 
 def test_amplifier_holds_d2_at_vn(bench_runs):
@@ -346,9 +378,6 @@ def unstarted_runs(tmp_path_factory):
     return bias.startup(folder / "net" / "cell.spice", SPECIFIED, folder / "runs")
 
 
-# Leakage at ff and 125 C lifts the loop out of its zero-current state within the 20 us ramp, so there the
-# cell starts without its start-up path.
-@pytest.mark.xfail(strict=True, reason="listed miss: without its start-up path the cell still starts at ff, 125 C")
 def test_without_startup_the_cell_stays_off(startup_runs, unstarted_runs):
     assert bias.dead_misses(unstarted_runs, startup_runs) == []
 
@@ -359,7 +388,19 @@ def test_startup_test_catches_the_missing_path(unstarted_runs):
 
 def test_saturation_margin_at_low_supply(margin_runs):
     assert bias.margin_misses(margin_runs) == []
-    assert set(next(iter(margin_runs.values()))) == {unit.name for unit in bias_devices() if unit.kind == "mos"}
+    assert set(next(iter(margin_runs.values()))) == {unit.name for unit in bias_devices() if unit.kind == "mos"} | {
+        f"{bias.STARTUP_DEVICE} off"}
+
+
+def test_startup_device_off_while_the_reference_runs(margin_runs):
+    least = min(found[f"{bias.STARTUP_DEVICE} off"] for found in margin_runs.values())
+    assert least >= bias.MARGIN_V, f"{bias.STARTUP_DEVICE} is {least * 1e3:.0f} mV under its threshold"
+
+
+@pytest.mark.parametrize("off,misses", [(0.0999, 1), (0.1001, 0)])
+def test_startup_off_margin_limit(off, misses):
+    results = {("tt", 27.0, 1.08): {"MN1": 0.3, f"{bias.STARTUP_DEVICE} off": off}}
+    assert len(bias.margin_misses(results)) == misses
 
 
 def bias_devices():

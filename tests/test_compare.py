@@ -1,10 +1,9 @@
-import json
-
 import pytest
 
 from cartis import gmid, model
 
 from conftest import BUILD, ROOT
+from test_bias_solution import garbled
 
 DESIGNS = ROOT / "tests" / "cases" / "designs"
 TABLES = BUILD / "gmid"
@@ -12,11 +11,7 @@ TABLES = BUILD / "gmid"
 
 def refused(tmp_path):
     """refused_tail with one mirror 100 times wider, so that the model refuses it at every corner."""
-    data = json.loads((DESIGNS / "refused_tail.json").read_text())
-    data["cells"]["bias_cell"]["mpb2_2"]["w"] *= 100
-    path = tmp_path / "garbled.json"
-    path.write_text(json.dumps(data))
-    return path
+    return garbled(tmp_path)
 
 
 def agreement(name, corner, difference):

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from cartis import design, gmid, model, passives, rf, size, spec
+from cartis import bias, design, gmid, model, passives, rf, size, spec
 from cartis.analysis import matrix, taper
 from cartis.spec import Bound
 
@@ -125,7 +125,10 @@ def test_reverse_column_margins_in_ngspice(sized, temperature, tmp_path):
     # design review A6: the reverse-end tier-2 column at ss, 1.08 V, from an .op of the bench
     amplifier, _ = sized
     found = rf.run(DESIGN, tmp_path / "run", "ss", temperature, 1.08).figures
-    result = matrix.operating_point(amplifier, tables("ss", temperature), temperature, 1.08)
+    # the bench biases with the bias cell, so the model takes the cell's levels and current at the same corner
+    solution = bias.at_corner(amplifier, bias.Tables(TABLES), "ss", temperature, 1.08)
+    result = matrix.operating_point(amplifier, tables("ss", temperature), temperature, 1.08, solution.levels,
+                                    solution.supply)
     for device in ("m3", "mc"):
         assert found[f"margin_{device}_2"] >= size.MARGIN_V, device
         assert result.devices[f"cs_cell_2.{device}"].margin == pytest.approx(found[f"margin_{device}_2"], abs=0.02)

@@ -405,6 +405,10 @@ SUPPLY_INDUCTANCE = 1e-9
 LINE_NODES = ("gate", "central", "out")
 
 
+# the bias cell's diode level near its running value at every corner
+RUNNING_VN = 0.6
+
+
 def rf_bench(columns=3):
     """benches/rf.sp: matrix_da as signoff supplies it, fed through 1 nH, with its ports at 50 ohm."""
     lines = ["* matrix_da rf bench: S-parameters, noise figure against a 290 K source, supply current",
@@ -415,6 +419,9 @@ def rf_bench(columns=3):
              "xdut rfin rfout vdd 0 matrix_da",
              f"v1 rfin 0 dc 0 ac 1 portnum 1 z0 {number(Z0)}",
              f"v2 rfout 0 dc 0 ac 1 portnum 2 z0 {number(Z0)}",
+             "* some mismatch samples give the bias loop an unstable DC solution at low current, which .op can",
+             "* land on; a transient from it, and a supply ramp, both reach the running cell, so .op is started there",
+             f".nodeset v(xdut.xbias.vn)={RUNNING_VN:g}",
              ".control",
              "set num_threads = 1",
              "set numdgt = 10",

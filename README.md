@@ -21,13 +21,16 @@ The package's own commands, run from the repository's root with `.venv/bin/pytho
 | `cartis size [specs/matrix_da.yaml] [--attempt NAME]` | sizes every part of the DA against the specification's budget with the matrix model as judge (`doc/sizing.rst`) |
 | `cartis predict` | the matrix model of `design/matrix_da.json` at the 45 corners of the specification and at 125 C, with the worst corner of every row |
 | `make adopt` | copies a new sizing and its predictions into `design/`, where the tests hold them equal to the build |
+| `make mixed` | writes `build/mixed/matrix_da.spice`, the DA's netlist with the extracted columns and bias_cell in place of their schematics (the lines stay schematic) |
+| `make mismatch` | runs the rf bench on that netlist in 30 mismatch samples with `signoff sim`, at tt and at ss, 85 C, 1.08 V, and summarises them in `build/mismatch/summary.txt` (outside CI) |
 | `cartis model run DESIGN [--corner C --temperature T --vdd V]` | the matrix model of a design file: S-parameters, NF, stability, column transconductances, node delays, line levels |
-| `cartis model compare DESIGN ...` | the model against the ngspice bench at tt 27 C 1.2 V, ss 85 C 1.08 V and ff -40 C 1.32 V |
+| `cartis model compare DESIGN ...` | the model against the ngspice bench at tt 27 C 1.2 V, ss 85 C 1.08 V and ff -40 C 1.32 V; every comparison that ran is printed, each refused design is named, and the exit is non-zero when any design was refused or missed |
 | `cartis model benchmark DESIGN` | the model's run time over ngspice's .sp time on the same DA |
 | `python -m cartis.rf DESIGN [--corner C --temperature T --vdd V]` | the ngspice bench of the whole DA written from a design file |
 | `cartis views [DESIGN] [--folder xschem]` | xschem schematics of every cell, the three lines and matrix_da, with their symbols |
 | `python -m cartis.views.deck rf` | writes `benches/rf.sp`, the sign-off bench of the whole DA |
 | `python -m cartis.bias bench` / `solve` / `sweep` | the bias cell's bench, its loop solved on the gm/ID tables at one corner, and the bench over 5 corners, 4 temperatures and 3 supplies on the extracted cell |
+| `python -m cartis.mismatch [DESIGN]` | the hand budget of the bias cell's output currents under mismatch, device by device, from the kit's mismatch card (`doc/bias.rst`) |
 
 ## Sign-off
 
