@@ -11,9 +11,10 @@ from pathlib import Path
 
 import numpy as np
 
-from cartis import bias, design, gmid, rf, spice
-from cartis.analysis import matrix
+from cartis import bias, design, gmid, mixed, rf, spice
+from cartis.analysis import extracted, matrix
 from cartis.analysis.common import AnalysisError
+from cartis.parasitics import cell_names, check_widths
 from cartis.views import deck
 
 TABLES = Path("build") / "gmid"
@@ -22,6 +23,9 @@ NOISE_SPOTS = (1e9, 8e9)
 # the three corners of the agreement: typical, slow hot at low supply, fast cold at high supply
 CORNERS = (("tt", 27.0, 1.2), ("ss", 85.0, 1.08), ("ff", -40.0, 1.32))
 LIMITS = {"s21": 1.5, "s11": 2.0, "s22": 2.0, "nf": 1.0, "level": 0.02}
+# against the rf bench on a drawn netlist, where the model carries the extracted cells' table; S11 is printed
+# there but not held, because it falls to -32 to -44 dB near 4 GHz, where a few dB mean nothing
+NETLIST_LIMITS = {"s21": 0.5, "s11": None, "s22": 2.0, "nf": 0.5, "level": 0.02}
 ERRORS = (design.DesignError, gmid.GmidError, AnalysisError, spice.SpiceError, deck.DeckError, bias.BiasError,
           ValueError)
 
@@ -33,23 +37,36 @@ class Agreement:
     temperature: float
     vdd: float
     rows: tuple  # (figure, frequency or node, model, ngspice, limit)
+    reference: str = ""  # the netlist under benches/rf.sp, or empty for the bench written from the design
 
     @property
     def misses(self):
-        return [row for row in self.rows if abs(row[2] - row[3]) > row[4]]
+        return [row for row in self.rows if row[4] is not None and abs(row[2] - row[3]) > row[4]]
 
     @property
     def worst(self):
-        return max(self.rows, key=lambda row: abs(row[2] - row[3]) / row[4])
+        return max((row for row in self.rows if row[4] is not None), key=lambda row: abs(row[2] - row[3]) / row[4])
 
 
-def simulate(design_path, corner, temperature, vdd=None, supply_inductance=None, tables=TABLES):
+def simulate(design_path, corner, temperature, vdd=None, supply_inductance=None, tables=TABLES, parasitics=None):
+    """The model of a design at one corner; parasitics, where given, is a table read by cartis.analysis.extracted."""
     amplifier = design.amplifier(design_path)
     loaded = bias.Tables(tables)
     conditions = matrix.Conditions(corner, temperature, vdd, supply_inductance)
     supply = amplifier.vdd if vdd is None else vdd
     return matrix.simulate(amplifier, loaded("nmos", corner, temperature), conditions,
-                           bias=bias.at_corner(amplifier, loaded, corner, temperature, supply))
+                           bias=bias.at_corner(amplifier, loaded, corner, temperature, supply), parasitics=parasitics)
+
+
+def check_netlist(netlist, amplifier):
+    """Every column cell of a matrix_da netlist, drawn or extracted, must have the design's device widths."""
+    lines = mixed.read(netlist)
+    found = mixed.definitions(lines, netlist)
+    for cell in cell_names():
+        if cell not in found:
+            raise mixed.MixedError(f"{netlist}: no subcircuit {cell}")
+        definition = found[cell]
+        check_widths(cell, lines[definition.start:definition.end + 1], netlist, amplifier)
 
 
 def spot(frequency, values, point):
@@ -59,22 +76,36 @@ def spot(frequency, values, point):
     return values[index]
 
 
-def compare(design_path, corner, temperature, vdd, folder, tables=TABLES):
-    """The model against the ngspice bench of the same design at one corner."""
-    model = simulate(design_path, corner, temperature, vdd, tables=tables)
-    bench = rf.run(design_path, folder, corner, temperature, vdd)
+def compare(design_path, corner, temperature, vdd, folder, tables=TABLES, parasitics=None, netlist=None):
+    """The model against the ngspice bench of the same design at one corner.
+
+    netlist, where given, is a matrix_da netlist (build/mixed/matrix_da.spice holds the extracted cells), run
+    under benches/rf.sp with its 1 nH supply instead of the bench written from the design file."""
+    if netlist is None:
+        model = simulate(design_path, corner, temperature, vdd, tables=tables, parasitics=parasitics)
+        bench = rf.run(design_path, folder, corner, temperature, vdd)
+        limits = LIMITS
+    else:
+        check_netlist(netlist, design.amplifier(design_path))
+        model = simulate(design_path, corner, temperature, vdd, deck.SUPPLY_INDUCTANCE, tables, parasitics)
+        bench = rf.run_bench(folder, corner, temperature, vdd, netlist=netlist)
+        limits = NETLIST_LIMITS
     rows = []
     for name, (row, column) in (("s21", (1, 0)), ("s11", (0, 0)), ("s22", (1, 1))):
         for point in SPOTS:
             value = 20 * math.log10(abs(spot(model.frequency, model.s[:, row, column], point)))
-            rows.append((name, point, value, bench.figures[f"{name}_{deck.ghz(point)}_db"], LIMITS[name]))
+            rows.append((name, point, value, bench.figures[f"{name}_{deck.ghz(point)}_db"], limits[name]))
     for point in NOISE_SPOTS:
         rows.append(("nf", point, float(spot(model.noise_frequency, model.nf_db, point)),
-                     bench.figures[f"nf_{deck.ghz(point)}_db"], LIMITS["nf"]))
+                     bench.figures[f"nf_{deck.ghz(point)}_db"], limits["nf"]))
     for node, level in model.bias.levels.items():
-        if f"v_{node}" in bench.figures:
-            rows.append(("level", node, level, bench.figures[f"v_{node}"], LIMITS["level"]))
-    return Agreement(str(design_path), corner, temperature, vdd, tuple(rows))
+        # benches/rf.sp prints the gate line at every tap, where the model holds one level
+        names = [f"v_{node}"] if netlist is None or node != "gate" else [
+            name for name in bench.figures if name.startswith("v_gate_")]
+        for name in names:
+            if name in bench.figures:
+                rows.append(("level", name[2:], level, bench.figures[name], limits["level"]))
+    return Agreement(str(design_path), corner, temperature, vdd, tuple(rows), "" if netlist is None else str(netlist))
 
 
 @dataclass(frozen=True)
@@ -91,18 +122,18 @@ class Refusal:
                 f"{self.message}")
 
 
-def attempt(design_path, corner, temperature, vdd, folder, tables=TABLES):
+def attempt(design_path, corner, temperature, vdd, folder, tables=TABLES, parasitics=None, netlist=None):
     """compare(), or the refusal of the model or the bench at that corner."""
     try:
-        return compare(design_path, corner, temperature, vdd, folder, tables)
+        return compare(design_path, corner, temperature, vdd, folder, tables, parasitics, netlist)
     except ERRORS as error:
         return Refusal(str(design_path), corner, temperature, vdd, str(error))
 
 
-def compare_all(designs, folder, tables=TABLES, jobs=4, corners=CORNERS):
+def compare_all(designs, folder, tables=TABLES, jobs=4, corners=CORNERS, parasitics=None, netlist=None):
     """Every design at every corner, in that order; a refusal takes its place without stopping the others."""
-    cases = [(str(path), corner, temperature, vdd, Path(folder) / f"{Path(path).stem}_{corner}", tables)
-             for path in designs for corner, temperature, vdd in corners]
+    cases = [(str(path), corner, temperature, vdd, Path(folder) / f"{Path(path).stem}_{corner}", tables,
+              parasitics, netlist) for path in designs for corner, temperature, vdd in corners]
     if jobs == 1:
         return [attempt(*case) for case in cases]
     with ProcessPoolExecutor(max_workers=jobs) as pool:
@@ -131,7 +162,8 @@ def table_rows(agreements):
         for name in ("s21", "s11", "s22", "nf"):
             cells.append(" / ".join(f"{row[2] - row[3]:+.2f}" for row in agreement.rows if row[0] == name))
         levels = [abs(row[2] - row[3]) * 1e3 for row in agreement.rows if row[0] == "level"]
-        lines.append(f"| {Path(agreement.design).stem} | {agreement.corner}, {agreement.temperature:g} C, "
+        name = Path(agreement.design).stem + (f" on {agreement.reference}" if agreement.reference else "")
+        lines.append(f"| {name} | {agreement.corner}, {agreement.temperature:g} C, "
                      f"{agreement.vdd:g} V | " + " | ".join(cells) + f" | {max(levels):.1f} |")
     return lines
 
@@ -193,6 +225,13 @@ def main(argv=None):
     agree.add_argument("--tables", default=str(TABLES))
     agree.add_argument("--folder", default="build/compare")
     agree.add_argument("--jobs", type=int, default=4)
+    agree.add_argument("--netlist", help="run benches/rf.sp on this matrix_da netlist (build/mixed/matrix_da.spice "
+                                         "for the extracted cells) instead of the bench written from the design")
+    for command in (run, agree):
+        command.add_argument("--parasitics", help="the extracted cells' table, design/parasitics.json")
+        command.add_argument("--per-column", action="store_true", help="each column's own figures, not the fit")
+        command.add_argument("--shunts", action="store_true",
+                             help="every figure as a capacitance to vss on the net the table names")
     timing = commands.add_parser("benchmark", help="the model's time over ngspice's .sp time")
     timing.add_argument("design")
     timing.add_argument("--corner", default="tt", choices=deck.CORNERS)
@@ -202,14 +241,20 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
+        table = None
+        if args.action in ("run", "compare") and args.parasitics:
+            table = extracted.load(args.parasitics, "columns" if args.per_column else "fit", args.shunts)
+        elif args.action in ("run", "compare") and (args.per_column or args.shunts):
+            raise AnalysisError("--per-column and --shunts choose how the --parasitics table is read")
         if args.action == "run":
             result = simulate(args.design, args.corner, args.temperature, args.vdd, args.supply_inductance,
-                              args.tables)
+                              args.tables, table)
             print_figures(result)
             if args.touchstone:
                 matrix.write_touchstone(result, Path(args.touchstone))
         elif args.action == "compare":
-            lines, status = report(compare_all(args.designs, args.folder, args.tables, args.jobs))
+            lines, status = report(compare_all(args.designs, args.folder, args.tables, args.jobs, parasitics=table,
+                                               netlist=args.netlist))
             print("\n".join(lines))
             return status
         else:

@@ -176,7 +176,7 @@ More current buys S21 but not NF, because the termination and M1 shares do not f
 Extracted parasitics
 --------------------
 
-``make parasitics`` (``python -m cartis.parasitics fit``, 1.7 s with 8 jobs, 6.3 s with one) writes ``design/parasitics.json``, the capacitance and source resistance that the drawing adds to each column cell, per um of device width. Every cell's schematic netlist (``build/netlist``) and its extraction (``build/extracted``) are run in .ac at tt, 27 C, 1.2 V with the bias of ``benches/columns.sp``, and both draw the same DC current to within 1 nA. An input or output figure is the change in the imaginary part of the port's admittance at 1 GHz over 2 pi f, with the other ports at AC ground and the internal nets left free as they are in the DA. An internal net is made an extra port of the subcircuit and driven through 1 uF with every other net of the cell at AC ground, so that its figure holds only what the extraction adds on that net. Each figure is divided by the width of its device, and one figure per tier is fitted through the origin by least squares over the three columns. The sizing and the matrix model do not read the table yet.
+``make parasitics`` (``python -m cartis.parasitics fit``, 1.7 s with 8 jobs, 6.3 s with one) writes ``design/parasitics.json``, the capacitance and source resistance that the drawing adds to each column cell, per um of device width. Every cell's schematic netlist (``build/netlist``) and its extraction (``build/extracted``) are run in .ac at tt, 27 C, 1.2 V with the bias of ``benches/columns.sp``, and both draw the same DC current to within 1 nA. An input or output figure is the change in the imaginary part of the port's admittance at 1 GHz over 2 pi f, with the other ports at AC ground and the internal nets left free as they are in the DA. An internal net is made an extra port of the subcircuit and driven through 1 uF with every other net of the cell at AC ground, so that its figure holds only what the extraction adds on that net. Each figure is divided by the width of its device, and one figure per tier is fitted through the origin by least squares over the three columns. The matrix model reads the table with ``--parasitics`` and is held with it to the rf bench on the netlist with the extracted cells (see Matrix model). The sizing does not read it yet.
 
 .. list-table::
    :header-rows: 1

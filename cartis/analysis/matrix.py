@@ -37,6 +37,8 @@ BODY_PASSES = 5
 # weak inversion, where the body factor is fitted: gm/ID within this share of its peak
 WEAK_SHARE = 0.9
 WEAK_POINTS = 5
+# secant steps that bring a placed capacitance to the table's figure at its port
+READ_BACK_STEPS = 2
 
 
 @dataclass(frozen=True)
@@ -69,6 +71,8 @@ class OperatingPoint:
     devices: dict = field(default_factory=dict)
     levels: dict = field(default_factory=dict)
     bias_current: float = 0.0
+    # values read back from a table of the extracted cells, by cell and table, so that each is solved once
+    read_back: dict = field(default_factory=dict)
 
     @property
     def idd(self):
@@ -355,7 +359,101 @@ def transistor(table, name, part, vgs, vds, body=1.0):
 
 # cells and lines
 
-def cascaded_cell(amplifier, k, gate, out, vdd, point, temperature):
+def extracted_capacitances(parasitics, base, k, cell):
+    widths = {key: part.size["w"] for key, part in cell.items() if part.kind == "mos"}
+    return dict(parasitics.capacitances(base, k, widths))
+
+
+def shunts(name, found, nodes):
+    return [Shunt(f"{name}.extracted_{net}", (nodes[net],), capacitance)
+            for net, capacitance in found.items() if nodes[net] != GROUND and capacitance]
+
+
+def drain_gain(parts, x, frequency):
+    """v(x) / v(in) of a tier-1 cell with its output at AC ground, at one frequency."""
+    single = skrf.Frequency(frequency, frequency, 1, "Hz")
+    y = skrf.network.s2y(network.circuit(parts, ["in", x], single).s_external, network.Z0)[0]
+    return complex(-y[1, 0] / y[1, 1])
+
+
+def read_back(bare, placed, node, target, start, frequency, what):
+    """The value at which the elements placed(value) raise a cell's capacitance at node by target, by secant
+    steps through the origin from start."""
+    if target == 0:
+        return 0.0
+    base = node_capacitance(bare, node, frequency)
+    value = start
+    for _ in range(READ_BACK_STEPS):
+        added = node_capacitance(bare + placed(value), node, frequency) - base
+        if not added * value * target > 0:
+            raise AnalysisError(f"{what}: {value:.4g} F placed in the cell adds {added:.4g} F at {node}, so its "
+                                f"{target:.4g} F can't be read back")
+        value *= target / added
+    return value
+
+
+def tier1_extracted(amplifier, k, point, temperature, parasitics, nodes):
+    """The extracted cell's extra capacitance on a tier-1 cell, at the widths of the design being judged.
+
+    The input figure is taken at the port with x free, so it holds the capacitance from in to x times
+    1 - G, where G is the gain from in to x. It is put back between in and x, at the value that gives the
+    model's cell the same figure at the table's frequency, and taken off the x figure: as a shunt at the
+    gate it would keep the Miller capacitance of 1 GHz where the drain's gain has fallen and leave out
+    the loss that the gain's phase brings."""
+    if parasitics is None:
+        return []
+    name = f"cascaded_cell_{k}"
+    found = extracted_capacitances(parasitics, "cascaded_cell", k, amplifier.column("cascaded_cell", k))
+    if parasitics.shunts_only:
+        return shunts(name, found, nodes)
+
+    def placed(coupling, where=nodes):
+        return ([Branch(f"{name}.extracted_coupling", (where["in"], where["x"]), c=coupling)]
+                + shunts(name, dict(found, **{"in": 0.0, "x": found["x"] - coupling}), where))
+
+    key = (name, parasitics)
+    if key not in point.read_back:
+        x = f"{name}.x"
+        local = {"in": "in", "x": x, "g2": f"{name}.g2", "out": GROUND}
+        bare = cascaded_cell(amplifier, k, "in", GROUND, GROUND, point, temperature)
+        gain = drain_gain(bare + shunts(name, {net: found[net] for net in ("x", "g2")}, local), x,
+                          parasitics.frequency)
+        what = f"{parasitics.path}: input figure of cascaded_cell_{k}"
+        if not gain.real < 0:
+            raise AnalysisError(f"{what}: the gain from in to x at {parasitics.frequency:g} Hz is {gain:.3g}, which "
+                                f"does not invert, so the figure can't be read as M1's coupling")
+        point.read_back[key] = read_back(bare, lambda value: placed(value, local), "in", found["in"],
+                                         found["in"] / (1 - gain.real), parasitics.frequency, what)
+    return placed(point.read_back[key])
+
+
+def tier2_extracted(amplifier, k, point, temperature, parasitics, nodes):
+    """The extracted cell's extra capacitance on a tier-2 cell, at the widths of the design being judged.
+
+    The input figure goes on g3 behind CB, where the extraction puts most of it (M3's gate wiring), so
+    that it divides the signal with CB as it does in the drawn cell. It is raised until the model's cell
+    shows the table's figure at its input at the table's frequency."""
+    if parasitics is None:
+        return []
+    name = f"cs_cell_{k}"
+    found = extracted_capacitances(parasitics, "cs_cell", k, amplifier.column("cs_cell", k))
+    if parasitics.shunts_only:
+        return shunts(name, found, nodes)
+
+    def placed(value, where=nodes):
+        return shunts(name, dict(found, **{"in": value}), dict(where, **{"in": f"{name}.g3"}))
+
+    key = (name, parasitics)
+    if key not in point.read_back:
+        local = {"in": "in", "mid": f"{name}.mid", "out": GROUND}
+        bare = cs_cell(amplifier, k, "in", GROUND, point, temperature)
+        point.read_back[key] = read_back(bare, lambda value: placed(value, local), "in", found["in"], found["in"],
+                                         parasitics.frequency, f"{parasitics.path}: input figure of cs_cell_{k}")
+    return placed(point.read_back[key])
+
+
+def cascaded_cell(amplifier, k, gate, out, vdd, point, temperature, parasitics=None):
+    """Tier-1 cell; parasitics, where given, is the extracted cells' table (cartis.analysis.extracted)."""
     cell = amplifier.column("cascaded_cell", k)
     name = f"cascaded_cell_{k}"
     x, g2 = f"{name}.x", f"{name}.g2"
@@ -363,10 +461,11 @@ def cascaded_cell(amplifier, k, gate, out, vdd, point, temperature):
             + passive(f"{name}.rl", vdd, x, cell["rl"], temperature)
             + passive(f"{name}.cc", x, g2, cell["cc"], temperature)
             + passive(f"{name}.rb", g2, GROUND, cell["rb"], temperature)
-            + transistor_elements(f"{name}.m2", g2, out, GROUND, point.devices[f"{name}.m2"], temperature))
+            + transistor_elements(f"{name}.m2", g2, out, GROUND, point.devices[f"{name}.m2"], temperature)
+            + tier1_extracted(amplifier, k, point, temperature, parasitics, {"in": gate, "x": x, "g2": g2, "out": out}))
 
 
-def cs_cell(amplifier, k, central, out, point, temperature):
+def cs_cell(amplifier, k, central, out, point, temperature, parasitics=None):
     cell = amplifier.column("cs_cell", k)
     name = f"cs_cell_{k}"
     g3, mid, gc = f"{name}.g3", f"{name}.mid", f"{name}.gc"
@@ -375,7 +474,8 @@ def cs_cell(amplifier, k, central, out, point, temperature):
             + transistor_elements(f"{name}.m3", g3, mid, GROUND, point.devices[f"{name}.m3"], temperature)
             + transistor_elements(f"{name}.mc", gc, out, mid, point.devices[f"{name}.mc"], temperature)
             + passive(f"{name}.rc", gc, GROUND, cell["rc"], temperature)
-            + passive(f"{name}.cd", gc, GROUND, cell["cd"], temperature))
+            + passive(f"{name}.cd", gc, GROUND, cell["cd"], temperature)
+            + tier2_extracted(amplifier, k, point, temperature, parasitics, {"in": central, "mid": mid, "out": out}))
 
 
 def line(name, prefix, line_design, start, end, temperature):
@@ -391,7 +491,7 @@ def line(name, prefix, line_design, start, end, temperature):
     return elements
 
 
-def elements(amplifier, point, temperature, supply_inductance):
+def elements(amplifier, point, temperature, supply_inductance, parasitics=None):
     vdd = "vdd" if supply_inductance > 0 else GROUND
     parts = []
     if supply_inductance > 0:
@@ -436,8 +536,8 @@ def elements(amplifier, point, temperature, supply_inductance):
 
     # columns
     for k in range(amplifier.columns):
-        parts += cascaded_cell(amplifier, k, f"gate_{k}", f"central_{k}", vdd, point, temperature)
-        parts += cs_cell(amplifier, k, f"central_{k}", f"out_{k}", point, temperature)
+        parts += cascaded_cell(amplifier, k, f"gate_{k}", f"central_{k}", vdd, point, temperature, parasitics)
+        parts += cs_cell(amplifier, k, f"central_{k}", f"out_{k}", point, temperature, parasitics)
     return parts
 
 
@@ -457,14 +557,14 @@ def line_of(amplifier, label):
     return {"gate": amplifier.gate, "central": amplifier.central, "output": amplifier.output}[label]
 
 
-def tap_elements(amplifier, point, temperature, label, tap, node):
+def tap_elements(amplifier, point, temperature, label, tap, node, parasitics=None):
     """The cells on one tap of a line, with their far sides at AC ground."""
     if label == "gate":
-        return cascaded_cell(amplifier, tap, node, GROUND, GROUND, point, temperature)
+        return cascaded_cell(amplifier, tap, node, GROUND, GROUND, point, temperature, parasitics)
     if label == "central":
-        return (cascaded_cell(amplifier, tap, GROUND, node, GROUND, point, temperature)
-                + cs_cell(amplifier, tap, node, GROUND, point, temperature))
-    return cs_cell(amplifier, tap, GROUND, node, point, temperature)
+        return (cascaded_cell(amplifier, tap, GROUND, node, GROUND, point, temperature, parasitics)
+                + cs_cell(amplifier, tap, node, GROUND, point, temperature, parasitics))
+    return cs_cell(amplifier, tap, GROUND, node, point, temperature, parasitics)
 
 
 def node_capacitance(elements, node, frequency=1e9):
@@ -474,13 +574,14 @@ def node_capacitance(elements, node, frequency=1e9):
     return float(admittance.imag / (2 * math.pi * frequency))
 
 
-def tap_capacitance(amplifier, point, temperature, label, tap, frequency=1e9):
+def tap_capacitance(amplifier, point, temperature, label, tap, frequency=1e9, parasitics=None):
     """Capacitance that the cells put on a tap at 1 GHz, without pads or spirals."""
     node = f"{dict(LINES)[label]}_{tap}"
-    return node_capacitance(tap_elements(amplifier, point, temperature, label, tap, node), node, frequency)
+    return node_capacitance(tap_elements(amplifier, point, temperature, label, tap, node, parasitics), node,
+                            frequency)
 
 
-def node_delays(amplifier, point, temperature, frequency=1e9):
+def node_delays(amplifier, point, temperature, frequency=1e9, parasitics=None):
     """Delay sqrt(L C) and impedance sqrt(L / C) of every tap of the three lines.
 
     C is every capacitance on the node but the spirals' series branches (device, pad and the
@@ -493,7 +594,7 @@ def node_delays(amplifier, point, temperature, frequency=1e9):
         last = len(line_design.spirals) - 1
         for index, tap in enumerate(line_design.taps):
             node = f"{prefix}_{tap}"
-            attached = tap_elements(amplifier, point, temperature, label, tap, node)
+            attached = tap_elements(amplifier, point, temperature, label, tap, node, parasitics)
             if line_design.pads[index] is not None:
                 attached += passive("pad", node, GROUND, line_design.pads[index], temperature)
             inductance = 0.0
@@ -561,18 +662,20 @@ def sparameters(parts, frequencies, chunk=50):
 
 
 def simulate(amplifier, table, conditions=Conditions(), sp_points=SP_POINTS, noise_points=NOISE_POINTS, detail=True,
-             frequencies=None, bias=None):
+             frequencies=None, bias=None, parasitics=None):
     """The model at one corner; without detail the column transconductances and node delays are left out.
 
     frequencies, where given, replaces the linear grid of the S-parameters. bias, where given, is the
     bias cell's solution at this corner (cartis.bias.solve): its output levels set the gates and its
-    current joins the supply current."""
+    current joins the supply current. parasitics, where given, is the table of the extracted column
+    cells (cartis.analysis.extracted), whose capacitance per um is put on each column's nets at the
+    design's widths."""
     vdd = amplifier.vdd if conditions.vdd is None else conditions.vdd
     supply = amplifier.supply_inductance if conditions.supply_inductance is None else conditions.supply_inductance
     temperature = conditions.temperature
     point = operating_point(amplifier, table, temperature, vdd, bias.levels if bias else None,
                             bias.supply if bias else 0.0)
-    parts = elements(amplifier, point, temperature, supply)
+    parts = elements(amplifier, point, temperature, supply, parasitics)
 
     # s-parameters over the whole range, noise over the band
     frequency = grid(SP_START, SP_STOP, sp_points) if frequencies is None else skrf.Frequency.from_f(
@@ -591,12 +694,12 @@ def simulate(amplifier, table, conditions=Conditions(), sp_points=SP_POINTS, noi
 
     # each column's transconductance, on the noise grid
     tier1 = np.array([column_transconductance(
-        cascaded_cell(amplifier, k, "in", "out", GROUND, point, temperature), "in", "out", noise_grid)
+        cascaded_cell(amplifier, k, "in", "out", GROUND, point, temperature, parasitics), "in", "out", noise_grid)
         for k in range(amplifier.columns)])
     tier2 = np.array([column_transconductance(
-        cs_cell(amplifier, k, "in", "out", point, temperature), "in", "out", noise_grid)
+        cs_cell(amplifier, k, "in", "out", point, temperature, parasitics), "in", "out", noise_grid)
         for k in range(amplifier.columns)])
-    delays = node_delays(amplifier, point, temperature)
+    delays = node_delays(amplifier, point, temperature, parasitics=parasitics)
     return Result(conditions=Conditions(conditions.corner, temperature, vdd, supply), frequency=frequency.f, s=s,
                   k=stability.k, delta=stability.delta, noise_frequency=noise_grid.f, nf_db=nf_db, tier1=tier1,
                   tier2=tier2, delays=delays, bias=point, figures=figures)

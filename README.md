@@ -26,6 +26,7 @@ The package's own commands, run from the repository's root with `.venv/bin/pytho
 | `make mismatch` | runs the rf bench on that netlist in 30 mismatch samples with `signoff sim`, at tt and at ss, 85 C, 1.08 V, and summarises them in `build/mismatch/summary.txt` (outside CI) |
 | `cartis model run DESIGN [--corner C --temperature T --vdd V]` | the matrix model of a design file: S-parameters, NF, stability, column transconductances, node delays, line levels |
 | `cartis model compare DESIGN ...` | the model against the ngspice bench at tt 27 C 1.2 V, ss 85 C 1.08 V and ff -40 C 1.32 V; every comparison that ran is printed, each refused design is named, and the exit is non-zero when any design was refused or missed |
+| `cartis model run/compare ... --parasitics design/parasitics.json [--netlist build/mixed/matrix_da.spice]` | the model with the extracted cells' capacitance scaled to the design's widths, compared with the rf bench on the netlist with the extracted columns and bias_cell |
 | `cartis model benchmark DESIGN` | the model's run time over ngspice's .sp time on the same DA |
 | `python -m cartis.rf DESIGN [--corner C --temperature T --vdd V]` | the ngspice bench of the whole DA written from a design file |
 | `cartis views [DESIGN] [--folder xschem]` | xschem schematics of every cell, the three lines and matrix_da, with their symbols |
