@@ -229,9 +229,9 @@ The figures below come from ``python -m cartis.bias sweep`` on the netlist that 
    * - gm against the hand value 2 (1 - sqrt((1 + s) / K)) / ((1 + s)(1 + t) R_B) times the width ratio
      - within 10% at tt, 27 C, where s is the shunt's share and t the twin's (test_gm_against_hand_calculation)
 
-The start-up ramp takes vdd from 0 V to its value in 1 us and runs a transient of 2000 fixed steps of 10 ns. At every corner, temperature and supply the reference ends within 2% of its operating point. With the start-up path patched out (``tests/cases/faults/no_startup.patch``), the cell stays at zero current at all 60 points. While the reference runs, MS3's VGS stays at least 100 mV under its threshold at every corner and temperature at 1.08 V (``test_startup_device_off_while_the_reference_runs``), so the start-up path adds no current that the loop does not control.
+The start-up ramp takes vdd from 0 V to its value in 1 us and runs a transient of 2000 fixed steps of 10 ns. At every corner, temperature and supply the reference ends within 2% of its operating point. With the start-up path patched out (``tests/cases/faults/no_startup.patch``), the cell stays at zero current at all 60 points. While the reference runs, MS3's VGS stays 343 mV or more under its threshold at every corner and temperature at 1.08 and 1.32 V (least at ff, 125 C, 1.32 V), so the start-up path adds no current that the loop does not control. ``test_startup_device_off_while_the_reference_runs`` holds 100 mV at 1.08 V.
 
-Every device but two keeps 100 mV or more of VDS over PSP's saturation voltage at 1.08 V at every corner and temperature. MS2 is a switch that sits in triode while the reference runs, and MCAS is a capacitor with drain and source on vss. Both are listed.
+Every device but two keeps 100 mV or more of VDS over PSP's saturation voltage at 1.08 V at every corner and temperature, the least being MA1's 117 mV at ss, 125 C. MS2 is a switch that sits in triode while the reference runs, and MCAS is a capacitor with drain and source on vss. Both are listed.
 
 The DA under mismatch
 ---------------------
