@@ -46,18 +46,21 @@ build/gmid/.swept: cartis/sweep.py $(VENV)/.installed
 
 # the sizing and the figures of the design at every corner of the specification, from the matrix model;
 # both are written under build/, and the tests hold the committed design/ files equal to them
-MODEL := cartis/analysis/matrix.py cartis/analysis/network.py cartis/gmid.py cartis/passives.py cartis/spec.py
+MODEL := cartis/analysis/matrix.py cartis/analysis/network.py cartis/analysis/extracted.py cartis/gmid.py cartis/passives.py \
+	cartis/spec.py
 size: build/size/matrix_da.json
 
-build/size/matrix_da.json: specs/matrix_da.yaml build/gmid/.swept cartis/size.py cartis/design.py $(MODEL)
+build/size/matrix_da.json: specs/matrix_da.yaml build/gmid/.swept cartis/size.py cartis/design.py $(MODEL) \
+	design/parasitics.json
 	$(PYTHON) -m cartis.cli size specs/matrix_da.yaml --design design/matrix_da.json --tables build/gmid \
-		--output $@ --jobs $(JOBS)
+		--parasitics design/parasitics.json --output $@ --jobs $(JOBS)
 
 predict: build/predict/predicted.csv
 
-build/predict/predicted.csv: design/matrix_da.json specs/matrix_da.yaml build/gmid/.swept cartis/predict.py $(MODEL)
+build/predict/predicted.csv: design/matrix_da.json specs/matrix_da.yaml build/gmid/.swept cartis/predict.py $(MODEL) \
+	design/parasitics.json
 	$(PYTHON) -m cartis.cli predict --design design/matrix_da.json --spec specs/matrix_da.yaml --tables build/gmid \
-		--output $@ --jobs $(JOBS)
+		--parasitics design/parasitics.json --output $@ --jobs $(JOBS)
 
 # take a new sizing and its figures into design/
 adopt: size

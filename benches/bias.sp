@@ -3,7 +3,7 @@ vdd vdd 0 {vdd}
 xbias vdd 0 vg1 vb2_0 vb2_1 vb2_2 vb3_0 vb3_1 vb3_2 vcas bias_cell
 
 * M1 on vg1, its drain where its load leaves it at the design current
-vm1 dm1 0 {vdd-0.3631}
+vm1 dm1 0 {vdd-0.5654}
 xm1 dm1 vg1 0 0 sg13_lv_nmos w=201u l=0.13u ng=67
 
 * meters: copies of MN1 and of each replica, set to the cell's levels after the first op
@@ -25,7 +25,7 @@ vmvb3_2 mvb3_2 0 0
 xmvb3_2 mvb3_2 mvb3_2 0 0 sg13_lv_nmos w=27u l=0.13u ng=9
 
 * the biased devices of the columns, finger by finger, drains near their levels in the DA
-vbvg1 bvg1 0 {vdd-0.3631}
+vbvg1 bvg1 0 {vdd-0.5654}
 xbvg1_0 bvg1 vg1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvg1_1 bvg1 vg1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvg1_2 bvg1 vg1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
@@ -110,13 +110,6 @@ xbvb2_0_12 bvb2_0 vb2_0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb2_0_13 bvb2_0 vb2_0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb2_0_14 bvb2_0 vb2_0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb2_0_15 bvb2_0 vb2_0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
-xbvb2_0_16 bvb2_0 vb2_0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
-xbvb2_0_17 bvb2_0 vb2_0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
-xbvb2_0_18 bvb2_0 vb2_0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
-xbvb2_0_19 bvb2_0 vb2_0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
-xbvb2_0_20 bvb2_0 vb2_0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
-xbvb2_0_21 bvb2_0 vb2_0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
-xbvb2_0_22 bvb2_0 vb2_0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 vbvb2_1 bvb2_1 0 {vdd-0.2}
 xbvb2_1_0 bvb2_1 vb2_1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb2_1_1 bvb2_1 vb2_1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
@@ -134,13 +127,6 @@ xbvb2_1_12 bvb2_1 vb2_1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb2_1_13 bvb2_1 vb2_1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb2_1_14 bvb2_1 vb2_1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb2_1_15 bvb2_1 vb2_1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
-xbvb2_1_16 bvb2_1 vb2_1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
-xbvb2_1_17 bvb2_1 vb2_1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
-xbvb2_1_18 bvb2_1 vb2_1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
-xbvb2_1_19 bvb2_1 vb2_1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
-xbvb2_1_20 bvb2_1 vb2_1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
-xbvb2_1_21 bvb2_1 vb2_1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
-xbvb2_1_22 bvb2_1 vb2_1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 vbvb2_2 bvb2_2 0 {vdd-0.2}
 xbvb2_2_0 bvb2_2 vb2_2 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb2_2_1 bvb2_2 vb2_2 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
@@ -158,13 +144,6 @@ xbvb2_2_12 bvb2_2 vb2_2 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb2_2_13 bvb2_2 vb2_2 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb2_2_14 bvb2_2 vb2_2 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb2_2_15 bvb2_2 vb2_2 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
-xbvb2_2_16 bvb2_2 vb2_2 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
-xbvb2_2_17 bvb2_2 vb2_2 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
-xbvb2_2_18 bvb2_2 vb2_2 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
-xbvb2_2_19 bvb2_2 vb2_2 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
-xbvb2_2_20 bvb2_2 vb2_2 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
-xbvb2_2_21 bvb2_2 vb2_2 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
-xbvb2_2_22 bvb2_2 vb2_2 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 vbvb3_0 bvb3_0 0 0.5
 xbvb3_0_0 bvb3_0 vb3_0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb3_0_1 bvb3_0 vb3_0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
@@ -193,6 +172,13 @@ xbvb3_0_23 bvb3_0 vb3_0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb3_0_24 bvb3_0 vb3_0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb3_0_25 bvb3_0 vb3_0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb3_0_26 bvb3_0 vb3_0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
+xbvb3_0_27 bvb3_0 vb3_0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
+xbvb3_0_28 bvb3_0 vb3_0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
+xbvb3_0_29 bvb3_0 vb3_0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
+xbvb3_0_30 bvb3_0 vb3_0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
+xbvb3_0_31 bvb3_0 vb3_0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
+xbvb3_0_32 bvb3_0 vb3_0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
+xbvb3_0_33 bvb3_0 vb3_0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 vbvb3_1 bvb3_1 0 0.5
 xbvb3_1_0 bvb3_1 vb3_1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb3_1_1 bvb3_1 vb3_1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
@@ -212,6 +198,11 @@ xbvb3_1_14 bvb3_1 vb3_1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb3_1_15 bvb3_1 vb3_1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb3_1_16 bvb3_1 vb3_1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb3_1_17 bvb3_1 vb3_1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
+xbvb3_1_18 bvb3_1 vb3_1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
+xbvb3_1_19 bvb3_1 vb3_1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
+xbvb3_1_20 bvb3_1 vb3_1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
+xbvb3_1_21 bvb3_1 vb3_1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
+xbvb3_1_22 bvb3_1 vb3_1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 vbvb3_2 bvb3_2 0 0.5
 xbvb3_2_0 bvb3_2 vb3_2 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb3_2_1 bvb3_2 vb3_2 0 0 sg13_lv_nmos w=3u l=0.13u ng=1

@@ -22,7 +22,7 @@ import numpy as np
 import scipy.optimize
 
 from cartis import bias, design, gmid
-from cartis.analysis import matrix, taper
+from cartis.analysis import extracted, matrix, taper
 from cartis.analysis.common import AnalysisError
 from cartis.inductor import InductorError, diameter_for
 from cartis.passives import PassiveError, cmim_side, rppd_length
@@ -52,6 +52,12 @@ REFERENCE = ("tt", 27.0)
 def cached_tables(folder):
     """One cache of gm/ID tables a process, for the model and the bias cell alike."""
     return bias.Tables(folder)
+
+
+@lru_cache(maxsize=None)
+def cached_parasitics(path):
+    """The extracted cells' table, read once a process; None judges the drawn cells as schematics."""
+    return None if path is None else extracted.load(path)
 
 
 @dataclass(frozen=True)
@@ -315,12 +321,13 @@ JUDGE_GRID = np.concatenate(([0.1e9, 0.5e9], np.arange(1e9, 8e9 + 1, 0.25e9), np
 NOISE_POINTS = matrix.NOISE_POINTS
 
 
-def figures_at(amplifier, tables, corner, temperature, vdd, supply_inductance):
+def figures_at(amplifier, tables, corner, temperature, vdd, supply_inductance, parasitics=None):
     loaded = cached_tables(tables)
     table = loaded("nmos", corner, temperature)
     solution = bias.at_corner(amplifier, loaded, corner, temperature, vdd)
     result = matrix.simulate(amplifier, table, matrix.Conditions(corner, temperature, vdd, supply_inductance),
-                             noise_points=NOISE_POINTS, detail=False, frequencies=JUDGE_GRID, bias=solution)
+                             noise_points=NOISE_POINTS, detail=False, frequencies=JUDGE_GRID, bias=solution,
+                             parasitics=cached_parasitics(parasitics))
     found = dict(result.figures)
     if solution is None:
         found["idd_ma"] += BIAS_CELL_MA
@@ -365,7 +372,7 @@ def applies(bound, corner, temperature, vdd):
     return (bound.at.process, bound.at.temperature, bound.at.vdd) == (corner, temperature, vdd)
 
 
-def judge(levers, tables, limits, targets, supply_inductance, scales=None):
+def judge(levers, tables, limits, targets, supply_inductance, scales=None, parasitics=None):
     """Cost of a candidate: the squared shortfalls of targets and limits over the judging corners."""
     scales = SCALES if scales is None else scales
     nominal = cached_tables(tables)("nmos", *REFERENCE)
@@ -375,7 +382,7 @@ def judge(levers, tables, limits, targets, supply_inductance, scales=None):
         report = {}
         cost = 0.0
         for corner, temperature, vdd in JUDGES:
-            found = figures_at(amplifier, tables, corner, temperature, vdd, supply_inductance)
+            found = figures_at(amplifier, tables, corner, temperature, vdd, supply_inductance, parasitics)
             for name, scale in scales.items():
                 if name in targets and applies(targets[name], corner, temperature, vdd):
                     cost += shortfall(targets[name], found[name], scale) ** 2
@@ -424,7 +431,7 @@ def judged(arguments):
 
 
 def search(start, tables, limits, targets, supply_inductance, rounds=ROUNDS, jobs=4, log=print, scales=None,
-           ranges=None):
+           ranges=None, parasitics=None):
     """Compass search in the logarithm of every lever. Each round tries one step up and one down on
     every lever, then every lever that helped moved together, and keeps the best of them that lowers
     the cost, widening the steps that were taken; a round in which nothing helps halves every step.
@@ -435,7 +442,7 @@ def search(start, tables, limits, targets, supply_inductance, rounds=ROUNDS, job
     best = start
     for name in names:
         best = moved(best, name, 1.0, ranges)
-    best_cost, best_report, best_built = judge(best, tables, limits, targets, supply_inductance, scales)
+    best_cost, best_report, best_built = judge(best, tables, limits, targets, supply_inductance, scales, parasitics)
     if not math.isfinite(best_cost):
         raise AnalysisError(f"the starting point can't be built: {best_report['error']}")
     history = [(0, best_cost, "start", best)]
@@ -448,7 +455,7 @@ def search(start, tables, limits, targets, supply_inductance, rounds=ROUNDS, job
                     candidate = moved(best, name, math.exp(sign * steps[name]), ranges)
                     if candidate != best:
                         candidates.append((name, sign, candidate))
-            arguments = [(candidate, tables, limits, targets, supply_inductance, scales)
+            arguments = [(candidate, tables, limits, targets, supply_inductance, scales, parasitics)
                          for _, _, candidate in candidates]
             results = list(pool.map(judged, arguments))
             index = min(range(len(results)), key=lambda i: (results[i][0], i)) if results else None
@@ -463,7 +470,8 @@ def search(start, tables, limits, targets, supply_inductance, rounds=ROUNDS, job
                 together = best
                 for name, (sign, _) in helped.items():
                     together = moved(together, name, math.exp(sign * steps[name]), ranges)
-                combined = (together, judge(together, tables, limits, targets, supply_inductance, scales))
+                combined = (together, judge(together, tables, limits, targets, supply_inductance, scales,
+                                            parasitics))
 
             if combined is not None and combined[1][0] < min(best_cost, results[index][0]):
                 best = combined[0]
@@ -525,7 +533,7 @@ def write(path, text):
     os.replace(temporary, path)
 
 
-def sized(specification, tables, rounds, jobs, keep, log=print, attempt=None):
+def sized(specification, tables, rounds, jobs, keep, log=print, attempt=None, parasitics=None):
     """The design file's text: the search from the whole-DA study's variant, then the full design."""
     from cartis.spec import SpecError
 
@@ -534,7 +542,8 @@ def sized(specification, tables, rounds, jobs, keep, log=print, attempt=None):
     limits, targets = bounds_of(specification)
     targets, scales, ranges = attempt_setup(attempt, limits, targets)
     best, cost, report, built, history = search(Levers(), tables, limits, targets, specification.supply_inductance,
-                                                rounds=rounds, jobs=jobs, log=log, scales=scales, ranges=ranges)
+                                                rounds=rounds, jobs=jobs, log=log, scales=scales, ranges=ranges,
+                                                parasitics=parasitics)
     nominal = gmid.load(tables, "nmos", *REFERENCE)
     entry, built = construct(best, nominal, vdd=specification.vdd, supply_inductance=specification.supply_inductance,
                              tables=cached_tables(tables),
@@ -544,7 +553,7 @@ def sized(specification, tables, rounds, jobs, keep, log=print, attempt=None):
     text = json.dumps({
         "about": f"generated by cartis size from {specification.path}; lengths and widths in um, currents in A. "
                  f"cascaded_cell, cs_cell and spiral_test are the drawn unit cells and are kept as they were",
-        "sizing": {"attempt": attempt, "levers": asdict(best), "cost": cost, "rounds": rounds, "tau_s": built["tau"],
+        "sizing": {"attempt": attempt, "parasitics": parasitics, "levers": asdict(best), "cost": cost, "rounds": rounds, "tau_s": built["tau"],
                    "z0c_ohm": built["z0c"], "judged": report},
         "cells": cells,
         "matrix": entry["matrix"],
@@ -563,6 +572,7 @@ def main(argv=None):
     parser.add_argument("--rounds", type=int, default=ROUNDS)
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--attempt", choices=sorted(ATTEMPTS), help="an attempt on the rows at risk, written apart")
+    parser.add_argument("--parasitics", help="the extracted cells' table (design/parasitics.json) that the judge adds")
     args = parser.parse_args(argv)
     if args.rounds < 0 or args.jobs < 1:
         print("cartis size: --rounds must be 0 or more and --jobs 1 or more", file=sys.stderr)
@@ -571,7 +581,10 @@ def main(argv=None):
         specification = specs.load(args.spec)
         current = design.load(args.design)
         keep = {name: current["cells"][name] for name in UNIT_CELLS if name in current["cells"]}
-        text, report = sized(specification, args.tables, args.rounds, args.jobs, keep, attempt=args.attempt)
+        if args.parasitics is not None:
+            cached_parasitics(args.parasitics)
+        text, report = sized(specification, args.tables, args.rounds, args.jobs, keep, attempt=args.attempt,
+                             parasitics=args.parasitics)
         design.amplifier_from(json.loads(text), args.output)
         write(args.output, text)
     except (specs.SpecError, *ERRORS) as error:

@@ -56,7 +56,7 @@ Devices
 Layout
 ------
 
-Every matched device is drawn as single-finger cells, and the order of a row spreads each device's fingers evenly and mirrors them about the row's centre. MN1, MN2 and MN3 share one common-centroid row. MP1, MP2 and the seven output mirrors are interdigitated in two rows in one N-well, centred on the same axis. The seven replicas sit in one row of 9-finger groups with a dummy between groups. MA1 and MA2 are drawn ABBA and MA3 and MA4 AB. Every row ends in a dummy at each side, with gate, drain and source on its rail (vss for nmos, vdd for pmos), which LVS drops. The cell measures 190.0 x 80.1 um inside its guard ring and passes drc, lvs and pex in ``signoff run``.
+Every matched device is drawn as single-finger cells, and the order of a row spreads each device's fingers evenly and mirrors them about the row's centre. MN1, MN2 and MN3 share one common-centroid row. MP1, MP2 and the seven output mirrors are interdigitated in two rows in one N-well, centred on the same axis. The seven replicas sit in one row of 9-finger groups with a dummy between groups. MA1 and MA2 are drawn ABBA and MA3 and MA4 AB. Every row ends in a dummy at each side, with gate, drain and source on its rail (vss for nmos, vdd for pmos), which LVS drops. The cell passes drc, lvs and pex in ``signoff run``.
 
 Mismatch budget
 ---------------
@@ -131,34 +131,34 @@ The table gives each device's share of the sigma of each output current at tt, 2
      - 0.62
      - 0.47
      - 0.67
+     - 0.36
+     - 0.70
+     - 0.70
      - 0.37
-     - 0.81
-     - 0.81
-     - 0.53
    * - replica (9 fingers)
      - 2.66
-     - 2.30
-     - 2.75
-     - 2.01
-     - 3.05
-     - 3.05
-     - 2.44
+     - 2.29
+     - 2.74
+     - 2.00
+     - 2.81
+     - 2.83
+     - 2.02
    * - biased device
      - 0.97
-     - 1.44
      - 1.72
-     - 1.25
-     - 1.76
-     - 2.15
-     - 1.60
+     - 2.06
+     - 1.50
+     - 1.45
+     - 1.77
+     - 1.32
    * - total
      - 7.78
-     - 7.72
-     - 7.94
-     - 7.60
-     - 8.07
-     - 8.16
-     - 7.80
+     - 7.78
+     - 8.02
+     - 7.64
+     - 7.91
+     - 7.98
+     - 7.62
 
 The cascode level vcas carries no current and follows vdd through RCAS, so mismatch does not move it.
 
@@ -177,40 +177,40 @@ The loop's devices give 7.2% of sigma common to every output, against a budget o
    * - 9 (sized)
      - 4
      - 18
-     - 4.48
+     - 5.16
      - 7.78
-     - 8.16
+     - 8.02
    * - 18
      - 4
      - 36
-     - 5.66
+     - 6.34
      - 5.87
-     - 6.37
+     - 6.18
    * - 27
      - 4
      - 54
-     - 6.85
+     - 7.53
      - 5.08
-     - 5.66
+     - 5.44
    * - 9
      - 8
      - 36
-     - 4.51
+     - 5.19
      - 5.46
-     - 6.00
+     - 5.80
    * - 9
      - 4
      - 9
-     - 4.29
+     - 4.97
      - 7.21
-     - 7.63
+     - 7.47
 
-``test_hand_sigma_against_the_samples`` runs the testbench in 30 mismatch samples (``mos_tt_mismatch``, seeds 1 to 30) on the netlist that ``signoff`` extracted, with each biased device written finger by finger, and holds the hand sigma of every output within a factor of 1.5 of the sampled one either way. On the committed design the samples give 7.31% for vg1, 6.95, 6.59 and 6.58% for vb2_0 to vb2_2 and 8.18, 7.89 and 7.80% for vb3_0 to vb3_2, so the hand budget reads 0.94 to 1.21 times the samples. The same budget on the former cell (one-finger replicas, MN1 of one finger) gave 21 to 22% against 22 to 27% in 30 samples of its schematic written finger by finger.
+``test_hand_sigma_against_the_samples`` runs the testbench in 30 mismatch samples (``mos_tt_mismatch``, seeds 1 to 30) on the netlist that ``signoff`` extracted, with each biased device written finger by finger, and holds the hand sigma of every output within a factor of 1.5 of the sampled one either way. On the committed design seeds 1 to 30 give 5.06% for vg1, 5.16, 5.99 and 5.26% for vb2_0 to vb2_2 and 5.70, 6.14 and 5.14% for vb3_0 to vb3_2, so the hand budget reads 1.30 to 1.54 times the samples, past the factor of 1.5 for vg1 and vb2_0, a listed miss. Seeds 1 to 100 give 7.23 to 8.09% (``test_hand_sigma_against_100_samples``), 0.96 to 1.04 times the budget, so the 30 fixed seeds draw a low set on this extraction. On the drawing of the first sizing with this cell the same 30 seeds gave 6.6 to 8.2%. The same budget on the former cell (one-finger replicas, MN1 of one finger) gave 21 to 22% against 22 to 27% in 30 samples of its schematic written finger by finger.
 
 Figures
 -------
 
-The figures below come from ``python -m cartis.bias sweep`` on the netlist that ``signoff`` extracted (``build/extracted/bias_cell.spice``, bench ``benches/bias.sp``), at the five process corners, -40, 27, 85 and 125 C, and 1.08, 1.2 and 1.32 V, run for the commit that drew the cell at these sizes.
+The figures below come from ``python -m cartis.bias sweep`` on the netlist that ``signoff`` extracted (``build/extracted/bias_cell.spice``, bench ``benches/bias.sp``), at the five process corners, -40, 27, 85 and 125 C, and 1.08, 1.2 and 1.32 V, run on the committed design.
 
 .. list-table::
    :header-rows: 1
@@ -219,13 +219,13 @@ The figures below come from ``python -m cartis.bias sweep`` on the netlist that 
    * - Figure
      - Value
    * - gm of M1 (201 um) on vg1, tt, 27 C, 1.2 V
-     - 35.20 mS
+     - 32.81 mS
    * - spread over corners and temperature, each supply
-     - -1.6% (tt, 125 C, 1.08 V) to +1.0% (ff, -40 C, 1.08 V); the design's bound is 2.5%
+     - -1.6% (tt, 125 C, 1.08 V) to +1.2% (ff, -40 C, 1.08 V); the design's bound is 2.5%
    * - change from 1.08 to 1.32 V, tt, 27 C
-     - -0.2% (35.21 to 35.13 mS); the bound is 1%
+     - +1.2% (32.55 to 32.93 mS) against the bound of 1%, a listed miss (``test_gm_over_the_supply_range``): RL of 208 ohm leaves M1's drain lower, so its current follows vdd more than MN3 cancels
    * - supply current of the cell
-     - 4.46 mA at tt, 27 C, 1.2 V, 5.56 mA at most, against 2.5 mA in the plan (``test_supply_current_within_the_plan``, a listed miss)
+     - 5.14 mA at tt, 27 C, 1.2 V, 6.41 mA at most, against 2.5 mA in the plan (``test_supply_current_within_the_plan``, a listed miss)
    * - gm against the hand value 2 (1 - sqrt((1 + s) / K)) / ((1 + s)(1 + t) R_B) times the width ratio
      - within 10% at tt, 27 C, where s is the shunt's share and t the twin's (test_gm_against_hand_calculation)
 
@@ -248,17 +248,17 @@ The DA under mismatch
      - this cell, ss, 85 C, 1.08 V
    * - S21 at 4 GHz
      - -5.70 to 16.92 dB, sigma 4.86 dB
-     - 9.88 to 14.61 dB, sigma 0.94 dB
-     - 9.49 to 13.35 dB, sigma 0.77 dB
+     - 13.76 to 18.09 dB, sigma 0.99 dB
+     - 13.30 to 16.63 dB, sigma 0.76 dB
    * - least S21, 1 to 8 GHz
      - -8.97 dB
-     - 4.77 dB (7.84 dB without mismatch)
-     - 4.42 dB, 17 samples under 7 dB (6.97 dB without mismatch)
+     - 8.22 dB (11.61 dB without mismatch)
+     - 7.71 dB (10.41 dB without mismatch)
    * - supply current
      - 6.83 to 28.24 mA
-     - 17.96 to 25.45 mA, one sample over 25 mA
-     - 19.90 to 26.97 mA
+     - 17.72 to 24.56 mA
+     - 19.61 to 26.01 mA
 
-The former cell's figures were run on the committed design of the second landing, and this cell's on the design sized with it, both with ``make mismatch``. The sigma of S21 misses its 0.5 dB target, because the loop's 7.2% of common sigma moves every column at once. The least S21 misses 7 dB at ss, 85 C, 1.08 V in most samples, but it already sits at 6.97 dB there without mismatch, because the extracted columns cost about 3.4 dB at 8 GHz that the sizing does not see yet (see Sizing). At 4 GHz every sample holds 9.5 dB or more. One sample at tt draws 25.45 mA against the 25 mA limit with 22.00 mA nominal. The three misses are listed (``cartis:target:*``).
+The former cell's figures were run on the committed design of the second landing, and this cell's on the committed design, sized with the cell and with the extracted columns in the judge, both with ``make mismatch``. Every sample at ss, 85 C, 1.08 V holds 7 dB, and every sample at tt stays under 25 mA. The sigma of S21 misses its 0.5 dB target, because the loop's 7.2% of common sigma moves every column at once, and it is listed (``cartis:target:s21_sigma_tt``). With the design sized before the extracted cells were in the judge, the same runs gave 4.42 dB of least S21 at ss, 85 C, 1.08 V (6.97 dB without mismatch) and one tt sample at 25.45 mA.
 
 At ss, 85 C, 1.08 V one sample first gave 3.8 mA of supply current and S21 near -18 dB. Its .op had found a second DC solution of the bias loop at low current (vn 0.41 V, st 0.37 V with MS3 half on). A transient started from that solution, and a supply ramp from 0 V, both reach the running cell (vn 0.60 V, 24.3 mA) within 10 us, so the solution is unstable and the cell does not stay there. The rf bench therefore starts its .op from vn = 0.6 V with a .nodeset, and the start-up ramps of the bias bench hold the start-up itself.

@@ -187,7 +187,7 @@ A whole-DA simulation of the first-budget cells showed the upper band collapsing
 Review of the change after the extracted-cell and mismatch runs
 ---------------------------------------------------------------
 
-With the extracted columns and bias cell in the DA's netlist the sized design lost 3.4 dB of least S21, and in 30 mismatch samples its S21 at 4 GHz spread from -5.7 to 16.9 dB at tt. The plan gained a mismatch budget for the bias cell, a sizing loop on extracted cells, the lines as cells of their own and a floorplan, and one reviewer who had no part in the change read the requirements and the changed plan and ran single-device and coupling checks in ngspice. The rows below are those of the bias cell. E4, E6, E7 and E8 come with the sizing on extracted cells and with the lines, and are not built yet.
+With the extracted columns and bias cell in the DA's netlist the sized design lost 3.4 dB of least S21, and in 30 mismatch samples its S21 at 4 GHz spread from -5.7 to 16.9 dB at tt. The plan gained a mismatch budget for the bias cell, a sizing loop on extracted cells, the lines as cells of their own and a floorplan, and one reviewer who had no part in the change read the requirements and the changed plan and ran single-device and coupling checks in ngspice. The rows below are those of the bias cell and of the sizing on extracted cells. E6 and E7 come with the lines and E8 with the passive corners, and are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -202,19 +202,24 @@ With the extracted columns and bias cell in the DA's netlist the sized design lo
      - A flat 2% target for every output current costs more current than the budget holds.
      - high
      - Each output's sigma is budgeted by hand from the kit's mismatch card against about 3% for the error common to every column, and the bias cell's current counts in the supply current that the sizing judges.
-     - ``test_hand_sigma_against_the_samples`` holds the hand sigma of each output within a factor of 1.5 of 30 mismatch samples of the extracted cell (0.94 to 1.21 times). The 3% budget is missed (7.6 to 8.2%, ``test_output_sigma_within_the_budget``), and so is the plan's 2.5 mA for the cell (4.46 mA, ``test_supply_current_within_the_plan``), both listed. The supply current of every tt sample is run by ``make mismatch`` (17.96 to 25.45 mA, one sample over 25 mA, listed).
+     - ``test_hand_sigma_against_100_samples`` holds the hand sigma of each output within a factor of 1.5 of 100 mismatch samples of the extracted cell (0.96 to 1.04 times), and ``test_hand_sigma_against_the_samples`` does so for 30, where seeds 1 to 30 read low and vg1 and vb2_0 fall past the factor (a listed miss). The 3% budget is missed (7.6 to 8.0%, ``test_output_sigma_within_the_budget``), and so is the plan's 2.5 mA for the cell (5.14 mA, ``test_supply_current_within_the_plan``), both listed. The supply current of every tt sample is run by ``make mismatch`` (17.72 to 24.56 mA).
    * - E2
      - A longer channel on the loop's pair breaks constant-gm tracking.
      - high
      - MN1 and MN2 keep 0.13 um with K = 4, MN1 at M1's density, and only the mirrors are longer (0.26 um).
-     - ``test_gm_spread_over_corners_and_temperature`` on the extracted cell with the new sizes: M1's gm spreads -1.6% to +1.0% over 5 corners and -40 to 125 C against 2.5%.
+     - ``test_gm_spread_over_corners_and_temperature`` on the extracted cell with the new sizes: M1's gm spreads -1.6% to +1.2% over 5 corners and -40 to 125 C against 2.5%. Its move of +1.2% from 1.08 to 1.32 V misses the 1% bound (``test_gm_over_the_supply_range``, listed).
    * - E3
      - sigma(L) of every instance is missing from the hand calculation.
      - medium
      - The budget adds 3% / sqrt(N) for a 0.13 um device of N fingers, every replica has 9 fingers, and the bias bench writes the biased devices finger by finger, as the extraction does.
      - ``test_device_terms_by_hand`` checks the three terms of one device by hand, and ``test_hand_sigma_against_the_samples`` holds the budget with the L term against the samples of the extracted cell.
+   * - E4
+     - The sizing loop can't run in the make chain as written, because ``make`` sizes before it draws or extracts.
+     - medium
+     - The extracted cells' capacitance per um of device width is a generated table, design/parasitics.json, written by ``make parasitics`` from the drawn columns and committed with its generator. ``make`` sizes and predicts with the committed table, and the loop (size, draw, extract, refit) is run by hand outside CI.
+     - ``tests/test_parasitics.py`` refits the table from the columns that ``make`` extracts and fails on a move of more than 2%, and ``tests/test_extracted_model.py`` holds the model with the table to the rf bench on the netlist with the extracted columns and bias cell within 0.5 dB of S21 and NF at three corners.
    * - E5
      - The slow hot mismatch target is never run by sign-off.
      - low
      - A row of the project's own, s21_mismatch_slow, takes 30 samples at ss, 85 C, 1.08 V.
-     - The row runs in ``signoff run`` on the schematic until matrix_da is laid out, and ``make mismatch`` runs the same samples on the netlist with the extracted columns and bias cell. Both miss 7 dB and are listed.
+     - The row runs in ``signoff run`` on the schematic until matrix_da is laid out, and ``make mismatch`` runs the same samples on the netlist with the extracted columns and bias cell. The schematic holds 10.38 dB at least and the netlist with the extracted cells 7.71 dB.

@@ -132,14 +132,14 @@ Three choices of the tables matter at this level. The reference device of ``cart
 With the extracted cells
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``--parasitics design/parasitics.json`` adds to every column the capacitance that the extraction of the column cells adds (``doc/sizing.rst``, Extracted parasitics). Each figure is the table's fit per um times the width of its device in the design being run, so it follows the widths of a search. The default of every model call stays without the table, and ``cartis size`` and ``cartis predict`` do not read it. The figures of M1's drain, M2's gate, both outputs and the cascode midpoint are capacitances to vss on their nets. The two input figures are placed where the drawn cells hold them.
+``--parasitics design/parasitics.json`` adds to every column the capacitance that the extraction of the column cells adds (``doc/sizing.rst``, Extracted parasitics). Each figure is the table's fit per um times the width of its device in the design being run, so it follows the widths of a search. The default of every model call stays without the table. ``make`` runs ``cartis size`` and ``cartis predict`` with it (see Sizing). The figures of M1's drain, M2's gate, both outputs and the cascode midpoint are capacitances to vss on their nets. The two input figures are placed where the drawn cells hold them.
 
 * The tier-1 input figure is taken at the port with x free, so it is mostly the capacitance from in to x times one minus the gain from in to x. In ``build/extracted/cascaded_cell_0.spice`` M1 is 67 single-finger devices with pre_layout=0. The kit's model card divides the outer fringe capacitance (cfrw) by ng, so they carry 67 times the fringe of one device of 67 fingers on the drain side as on the source side, and pre_layout=0 shortens their overlap (lov). The wiring adds 5.2 fF from in to x and 12 fF from in to vss. The model places a capacitor between in and x at the value that gives its own cell the table's figure at the table's 1 GHz (21 fF on each M1) and takes it off the x figure. As a shunt at the gate the figure would keep its Miller capacitance of 1 GHz up to 8 GHz, where the drain's gain has fallen and its phase turns part of the coupling into loss.
 * The tier-2 input figure goes on g3 behind CB, raised until the cell's input shows the figure, because most of it is M3's gate wiring (21 fF from g3 to vss against 6 fF from in to vss in ``cs_cell_0``), which divides the signal with CB.
 
 ``--shunts`` puts every figure to vss on the net the table names instead, and ``--per-column`` takes each column's own figures in place of the fit.
 
-The reference is ``benches/rf.sp`` on ``build/mixed/matrix_da.spice`` (``make mixed``), the netlist of the whole DA with the extracted column cells and bias cell, at the three corners. The model takes its bias from the bias cell solved on the tables. ``tests/test_extracted_model.py`` holds S21 at 1, 2, 4, 6 and 8 GHz and NF at 1 and 8 GHz within 0.5 dB, S22 within 2 dB, and the gate, central and output taps within 20 mV. S11 is printed but not held, because the bench's falls to -32 to -44 dB at 4 GHz over the three corners, where a few dB mean nothing. The table gives model minus ngspice from ``cartis model compare design/matrix_da.json --netlist build/mixed/matrix_da.spice`` without the table, with ``--parasitics design/parasitics.json --shunts`` and with ``--parasitics design/parasitics.json``, on the build of ``design/matrix_da.json`` and the table of the commit that brought the table into the model.
+The reference is ``benches/rf.sp`` on ``build/mixed/matrix_da.spice`` (``make mixed``), the netlist of the whole DA with the extracted column cells and bias cell, at the three corners. The model takes its bias from the bias cell solved on the tables. ``tests/test_extracted_model.py`` holds S21 at 1, 2, 4, 6 and 8 GHz and NF at 1 and 8 GHz within 0.5 dB, S22 within 2 dB, and the gate, central and output taps within 20 mV. S11 is printed but not held, because the bench's falls to -32 to -44 dB at 4 GHz over the three corners, where a few dB mean nothing. The table gives model minus ngspice from ``cartis model compare design/matrix_da.json --netlist build/mixed/matrix_da.spice`` without the table, with ``--parasitics design/parasitics.json --shunts`` and with ``--parasitics design/parasitics.json``, on the build of the committed ``design/matrix_da.json`` and ``design/parasitics.json``, after the sizing loop's third pass.
 
 .. list-table::
    :header-rows: 1
@@ -152,51 +152,51 @@ The reference is ``benches/rf.sp`` on ``build/mixed/matrix_da.spice`` (``make mi
      - Levels (mV)
    * - tt, 27 C, 1.2 V
      - without the table
-     - +0.77 +1.34 +2.75 +3.14 +3.54
-     - -0.11 -0.50
-     - 2.2
+     - +0.59 +1.22 +3.04 +2.94 +3.56
+     - -0.08 -0.66
+     - 1.8
    * - tt, 27 C, 1.2 V
      - shunts on the table's nets
-     - +0.38 +0.46 +0.45 +0.59 +0.73
-     - -0.03 +0.03
-     - 2.2
+     - +0.20 +0.35 +0.28 +0.51 +1.01
+     - -0.01 -0.30
+     - 1.8
    * - tt, 27 C, 1.2 V
      - with the table
-     - +0.16 +0.19 +0.24 +0.33 +0.23
-     - -0.03 +0.10
-     - 2.2
+     - -0.03 +0.00 +0.06 +0.21 +0.14
+     - +0.00 +0.06
+     - 1.8
    * - ss, 85 C, 1.08 V
      - without the table
-     - +0.59 +1.15 +2.57 +2.95 +3.36
-     - -0.10 -0.54
-     - 2.8
+     - +0.33 +0.96 +2.87 +2.67 +3.39
+     - -0.05 -0.71
+     - 2.5
    * - ss, 85 C, 1.08 V
      - shunts on the table's nets
-     - +0.21 +0.30 +0.26 +0.41 +0.58
-     - -0.01 +0.04
-     - 2.8
+     - -0.04 +0.13 +0.10 +0.30 +0.87
+     - +0.02 -0.31
+     - 2.5
    * - ss, 85 C, 1.08 V
      - with the table
-     - -0.00 +0.02 +0.05 +0.15 +0.06
-     - -0.01 +0.13
-     - 2.8
+     - -0.27 -0.21 -0.14 +0.02 -0.03
+     - +0.03 +0.10
+     - 2.5
    * - ff, -40 C, 1.32 V
      - without the table
-     - +0.85 +1.41 +2.79 +3.22 +3.58
-     - -0.11 -0.47
-     - 2.1
+     - +0.76 +1.40 +3.09 +3.13 +3.62
+     - -0.09 -0.62
+     - 1.5
    * - ff, -40 C, 1.32 V
      - shunts on the table's nets
-     - +0.44 +0.52 +0.48 +0.64 +0.76
-     - -0.03 +0.03
-     - 2.1
+     - +0.34 +0.47 +0.34 +0.64 +1.08
+     - -0.02 -0.28
+     - 1.5
    * - ff, -40 C, 1.32 V
      - with the table
-     - +0.22 +0.24 +0.28 +0.37 +0.26
-     - -0.03 +0.09
-     - 2.1
+     - +0.10 +0.12 +0.14 +0.29 +0.24
+     - -0.02 +0.03
+     - 1.5
 
-The extraction takes 0.7 to 3.3 dB off S21 of the schematic, and the table brings the model within 0.37 dB of it (ff, 6 GHz). Most of what remains is the model's own offset on this design: against the same bench on the schematic netlist (``--netlist build/netlist/matrix_da.spice``) the model without the table reads S21 -0.07 to +0.30 dB high. With ``--per-column`` the largest S21 difference is +0.29 dB (ff, 4 GHz), and S21 of the fit and of the columns' own figures part by up to 0.20 dB, at 8 GHz. The levels of the bias cell solved on the tables lie within 2.8 mV of the extracted bias cell's. ``make mixed`` has to follow the build for the comparison, and ``cartis model compare`` refuses a netlist whose column widths are not those of the design.
+Without the table the model reads S21 0.3 to 3.6 dB above the bench on the extracted cells, and with it within 0.29 dB (ff, 6 GHz). The levels of the bias cell solved on the tables lie within 2.5 mV of the extracted bias cell's. ``make mixed`` has to follow the build for the comparison, and ``cartis model compare`` refuses a netlist whose column widths are not those of the design. With ``--per-column``, each column's own figures, S21 parts from the fit by up to 0.37 dB at 8 GHz on the committed design, past the 0.25 dB that ``test_fitted_figures_against_each_columns_own`` allows (a listed miss), because the tier-2 input figure spreads from 0.39 to 0.57 fF/um over the columns.
 
 Hand-worked cases
 -----------------

@@ -51,7 +51,7 @@ The search is a compass search in the logarithm of the levers, starting from the
 The sized design
 ----------------
 
-``cartis size specs/matrix_da.yaml`` (24 rounds, 7 minutes with 5 workers) chose the levers below, with the bias cell sized for mismatch (see Bias cell) and its 4.5 mA counted in the supply current of every candidate. The gate line runs at tau = 32.9 ps a node, and the central line's tightest node set Z0c = 53.4 ohm.
+``cartis size specs/matrix_da.yaml --parasitics design/parasitics.json`` (24 rounds, 9 minutes with 8 workers, the third pass of the loop below) chose the levers below, with the bias cell sized for mismatch (see Bias cell) and its current counted in the supply current of every candidate, and with the extracted cells' capacitance in every column. The gate line runs at tau = 38.2 ps a node, and the central line's tightest node set Z0c = 59.7 ohm.
 
 .. list-table::
    :header-rows: 1
@@ -62,23 +62,23 @@ The sized design
    * - M1
      - 67 fingers of 3 um, 13.5 uA/um in its replica
    * - RL
-     - 133.8 ohm in every column
+     - 208.4 ohm in every column
    * - M2
-     - 69 um (23 fingers) in every column, 23.1 uA/um in column 0, each column's current trimmed until its transconductance follows a_k within 0.2% at 1 GHz
+     - 48 um (16 fingers) in every column, 23.5 uA/um in column 0, each column's current trimmed until its transconductance follows a_k within 0.2% at 1 GHz
    * - M3 and MC
-     - column 0 81 um at 8.1 uA/um, column 2 at 18.1 uA/um, columns 1 and 2 trimmed as tier 1
+     - column 0 102 um at 10.9 uA/um, column 2 at 34.4 uA/um, columns 1 and 2 trimmed as tier 1
    * - gate-line termination
-     - 37.7 ohm and 20 pF
+     - 23.6 ohm and 20 pF
    * - R6
-     - 0.655 x Z0c
+     - 0.573 x Z0c
    * - central and output line delay
-     - 0.942 of the gate line's
+     - 0.838 of the gate line's
    * - output end
-     - reverse termination 93.0 ohm with 10.0 pF, rfout block 11.6 pF, choke 6.55 nH
+     - reverse termination 95.6 ohm with 8.2 pF, rfout block 11.3 pF, choke 6.55 nH
 
-The bias cell of nine-finger replicas draws 4.5 mA at tt, 27 C, where the former cell drew 0.7 mA. The search took the difference from the columns: M1 runs at 13.5 uA/um instead of 16.5 and every M2 at about two thirds of its former density, and RL rose from 97.3 to 133.8 ohm to keep the first stage's gain.
+The bias cell of nine-finger replicas draws 5.1 mA at tt, 27 C, where the former cell drew 0.7 mA, and the search took the difference from the columns: M1 runs at 13.5 uA/um instead of 16.5 and every M2 at about two thirds of its former density. With the extracted cells in the judge, RL rose from 97.3 to 208.4 ohm towards the noise study's 260 ohm, the lines run faster than the gate line to make up for the columns' added capacitance, and the termination fell to 23.6 ohm, which costs S11 (-13.7 dB) but lowers the termination's noise.
 
-``cartis predict`` ran the model at the 45 corners of the specification (``design/predicted.csv``). The worst corner of every row:
+``cartis predict --parasitics design/parasitics.json`` ran the model with the extracted cells at the 45 corners of the specification (``design/predicted.csv``). The worst corner of every row:
 
 .. list-table::
    :header-rows: 1
@@ -91,61 +91,61 @@ The bias cell of nine-finger replicas draws 4.5 mA at tt, 27 C, where the former
      - Limit
      - Target met
    * - least S21, 1 to 8 GHz
-     - 10.36 dB
-     - ss, 85 C, 1.08 V, 7.5 GHz
+     - 10.45 dB
+     - ss, 85 C, 1.08 V, 6.3 GHz
      - 10.5 dB
      - 7 dB
      - no
    * - highest S11
-     - -17.54 dB
-     - ff, -40 C, 1.08 V, 8 GHz
+     - -13.74 dB
+     - ss, 85 C, 1.08 V, 1.8 GHz
      - -12 dB
      - -10 dB
      - yes
    * - highest S22
-     - -9.96 dB
-     - ss, 85 C, 1.08 V, 1 GHz
+     - -9.93 dB
+     - ff, 85 C, 1.08 V, 5.5 GHz
      - -10 dB
      - -8 dB
      - no
    * - average NF
-     - 7.03 dB
-     - ss, 85 C, 1.32 V
+     - 7.02 dB
+     - tt, 85 C, 1.08 V
      - 7.0 dB
      - 8 dB
      - no
    * - least K, 0.1 to 30 GHz
-     - 49.6
+     - 31.9
      - ff, -40 C, 1.32 V
      - 1
      - 1
      - yes
    * - greatest abs(delta)
-     - 0.969
+     - 0.978
      - ff, -40 C, 1.08 V, 30 GHz
      - 0.9
      - 1
      - no
    * - supply current, tt, bias cell included
-     - 22.13 mA
+     - 22.03 mA
      - tt, 27 C, 1.2 V
      - 22 mA
      - 25 mA
      - no
    * - supply current, worst
-     - 24.26 mA
+     - 24.05 mA
      - tt, 85 C, 1.08 V
      - 30 mA
      - 35 mA
      - yes
    * - least saturation margin at 1.08 V
-     - 232 mV
+     - 128 mV
      - ss, 85 C, 1.08 V, M3 of column 2
      - 100 mV
      - 
      - yes
 
-Every limit of the specification holds at every corner in the model. Against the sizing before the bias cell was sized for mismatch, the least S21 fell by 2.05 dB (from 12.41 dB) and S11 improved by 5.7 dB with the lower termination, while NF, S22 and the typical current stay within 0.15 dB and 0.15 mA of their targets and are listed (``cartis:budget:*``). At 125 C, the stretch row's corner, S21 falls to 9.80 dB and NF rises to 7.49 dB at ss, 1.08 V.
+Every limit of the specification holds at every corner in the model with the extracted cells. The least S21, S22, NF and the typical current miss their targets by 0.07 dB, 0.07 dB, 0.02 dB and 0.03 mA, and abs(delta) as before, and are listed (``cartis:budget:*``). At 125 C, the stretch row's corner, S21 falls to 9.72 dB at ss, 1.08 V and NF rises to 7.57 dB at tt, 1.08 V.
 
 Rows at risk and attempts
 -------------------------
@@ -176,7 +176,7 @@ More current buys S21 but not NF, because the termination and M1 shares do not f
 Extracted parasitics
 --------------------
 
-``make parasitics`` (``python -m cartis.parasitics fit``, 1.7 s with 8 jobs, 6.3 s with one) writes ``design/parasitics.json``, the capacitance and source resistance that the drawing adds to each column cell, per um of device width. Every cell's schematic netlist (``build/netlist``) and its extraction (``build/extracted``) are run in .ac at tt, 27 C, 1.2 V with the bias of ``benches/columns.sp``, and both draw the same DC current to within 1 nA. An input or output figure is the change in the imaginary part of the port's admittance at 1 GHz over 2 pi f, with the other ports at AC ground and the internal nets left free as they are in the DA. An internal net is made an extra port of the subcircuit and driven through 1 uF with every other net of the cell at AC ground, so that its figure holds only what the extraction adds on that net. Each figure is divided by the width of its device, and one figure per tier is fitted through the origin by least squares over the three columns. The matrix model reads the table with ``--parasitics`` and is held with it to the rf bench on the netlist with the extracted cells (see Matrix model). The sizing does not read it yet.
+``make parasitics`` (``python -m cartis.parasitics fit``, about 2 s with 8 jobs) writes ``design/parasitics.json``, the capacitance and source resistance that the drawing adds to each column cell, per um of device width. Every cell's schematic netlist (``build/netlist``) and its extraction (``build/extracted``) are run in .ac at tt, 27 C, 1.2 V with the bias of ``benches/columns.sp``, and both draw the same DC current to within 1 nA. An input or output figure is the change in the imaginary part of the port's admittance at 1 GHz over 2 pi f, with the other ports at AC ground and the internal nets left free as they are in the DA. An internal net is made an extra port of the subcircuit and driven through 1 uF with every other net of the cell at AC ground, so that its figure holds only what the extraction adds on that net. Each figure is divided by the width of its device, and one figure per tier is fitted through the origin by least squares over the three columns. The table below is the one that the committed design was sized with, refitted from the drawing of the loop's second pass (see The sizing loop).
 
 .. list-table::
    :header-rows: 1
@@ -192,47 +192,97 @@ Extracted parasitics
      - input
      - in
      - M1
-     - 0.4586
-     - 0.4586, 0.4586, 0.4585
+     - 0.5103
+     - 0.5103, 0.5104, 0.5103
    * - 1
      - output
      - out
      - M2
-     - 0.3715
-     - 0.3729, 0.3313, 0.4102
+     - 0.3619
+     - 0.3633, 0.3243, 0.3982
    * - 1
      - M1 drain
      - x
      - M1
-     - 0.2963
-     - 0.2963, 0.2963, 0.2963
+     - 0.2928
+     - 0.2928, 0.2928, 0.2928
    * - 1
      - M2 gate
      - g2
      - M2
-     - 0.2853
-     - 0.2840, 0.3018, 0.2701
+     - 0.3575
+     - 0.3560, 0.3740, 0.3424
    * - 2
      - input
      - in
      - M3
-     - 0.5093
-     - 0.4620, 0.4975, 0.5962
+     - 0.4357
+     - 0.3929, 0.4158, 0.5717
    * - 2
      - output
      - out
      - MC
-     - 0.1338
-     - 0.1371, 0.1299, 0.1312
+     - 0.1339
+     - 0.1356, 0.1345, 0.1289
    * - 2
      - M3 drain
      - mid
      - M3
-     - 0.4148
-     - 0.4217, 0.4175, 0.4016
+     - 0.4102
+     - 0.4167, 0.4135, 0.3892
 
 The source resistance of M1 and M3 is 0 in the table. The extraction holds capacitance only, every finger has its source on the vss port, and the only resistors are the 1e15 ohm ties that Magic hangs on floating nets. The fit refuses an extraction with any other resistor or with a finger whose source is off vss, because it would otherwise write 0 for resistance that it does not measure.
 
-The tier-1 input figure is 92.2 fF on M1's 201 um, the step from 526 to 618 fF that the deck of ``benches/columns.sp`` reads at 1 GHz when it is run on the schematic cells and then on the extracted ones. Most of it is not wiring. The same fit on a copy of the extracted netlists without their wiring capacitors gives 0.301 fF/um (60.6 fF), because Magic writes one device a finger and the kit's model gives a single-finger device more gate capacitance than its share of one device of many fingers (a deck of M1 alone at its operating point, gate at 0.553 V and drain at 0.782 V, gave 312 fF for 67 single-finger devices against 233 fF for one device of 67 fingers at 1 GHz). The table holds both parts, since both grow with the number of fingers.
+On the first drawing of the columns the tier-1 input figure was 92.2 fF on M1's 201 um, the step from 526 to 618 fF that the deck of ``benches/columns.sp`` read at 1 GHz when it was run on the schematic cells and then on the extracted ones. Most of it is not wiring. The same fit on a copy of the extracted netlists without their wiring capacitors gives 0.301 fF/um (60.6 fF), because Magic writes one device a finger and the kit's model gives a single-finger device more gate capacitance than its share of one device of many fingers (a deck of M1 alone at its operating point, gate at 0.553 V and drain at 0.782 V, gave 312 fF for 67 single-finger devices against 233 fF for one device of 67 fingers at 1 GHz). The table holds both parts, since both grow with the number of fingers.
 
 ``tests/test_parasitics.py`` refits the table from the cells that ``make`` extracts and fails when any figure, fitted or of one column, moves by more than 2% of the committed one, or by more than 0.001 fF/um or 1 ohm um where that is larger. The floors are 0.2 fF and 0.005 ohm on M1's 201 um, and they hold the zero source resistance. The measurement itself is held to a small RC cell of hand-worked answer (``tests/cases/parasitics``), whose added capacitors on its two ports and its internal net must read within 1%.
+
+The sizing loop
+---------------
+
+``make`` sizes and predicts with the committed table (``cartis size --parasitics design/parasitics.json``, and the same for ``cartis predict``), so the matrix model judges every candidate with the extracted cells' capacitance scaled to its widths. The loop of size, draw, extract and refit runs by hand outside CI: ``cartis size`` with the table, ``make adopt``-like copying into design/, ``make`` to draw and extract, and ``make parasitics`` to refit. It stops when a pass moves no lever by more than 2%, or after three passes. ``tests/test_parasitics.py`` holds the committed table to the drawing in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 34 56
+
+   * - Pass
+     - Table judged with
+     - Result
+   * - 1
+     - the table of the columns sized without it
+     - least S21 at ss, 85 C, 1.08 V 10.37 dB with the table (6.97 dB on the extracted netlist before); RL 133.8 to 208.4 ohm, M2 68.0 to 49.1 um, M3 81.5 to 105.9 um, column 2's M3 density 18.1 to 36.9 uA/um, termination 37.7 to 24.5 ohm. The refit moved the tier-1 input figure by +11% and the M2 gate figure by +25%
+   * - 2
+     - the refit of pass 1
+     - 10.45 dB; the largest lever moves 6.7% (column 2's M3 density), 4.1% (R6) and 3.8% (termination, M3 width). The refit moved one column figure by 2.3% and no fitted figure by more than 2%
+   * - 3
+     - the refit of pass 2
+     - 10.45 dB; only R6 moved, by 2.1%, which leaves every column cell as drawn in pass 2, so the drawing and its refit are those of pass 2
+
+The loop ended after three passes with R6 0.1% past the 2% step. The committed design is that of pass 3 and the committed table the refit of pass 2, which is also the refit of pass 3's drawing (``python -m cartis.parasitics check`` reports that every figure holds).
+
+The search started from one point in every pass. The starts from the noise study's region, the termination's R1 and L1 as levers, and the kit's resistor and capacitor corners in the judge are not built, and are listed.
+
+With the extracted columns and bias cell in the DA's netlist and the lines still schematic, the rf bench gives (``make mismatch``, its nominal runs):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - least S21, 1 to 8 GHz
+     - average NF
+     - highest S11 / S22
+     - supply current
+   * - tt, 27 C, 1.2 V
+     - 11.61 dB (model 11.82)
+     - 6.20 dB
+     - -13.89 / -9.92 dB
+     - 21.94 mA
+   * - ss, 85 C, 1.08 V
+     - 10.41 dB (model 10.45)
+     - 6.93 dB (model 7.00)
+     - -13.77 / -9.93 dB
+     - 23.61 mA
+
+The least S21 at ss, 85 C, 1.08 V misses the 10.5 dB target by 0.09 dB, and the other corners of the specification are not run on this netlist yet.

@@ -27,6 +27,19 @@ def netlist(cell):
     return path
 
 
+def mixed_netlist(folder):
+    """The DA's netlist with the extracted columns and bias cell, written afresh from build/netlist and
+    build/extracted into folder."""
+    from cartis import mixed
+
+    path = Path(folder) / "matrix_da.spice"
+    try:
+        mixed.write(BUILD / "netlist" / "matrix_da.spice", BUILD / "extracted", path)
+    except mixed.MixedError as error:
+        pytest.fail(f"{error}; run make first")
+    return path
+
+
 def klayout(script, env_extra, cwd=ROOT):
     env = dict(os.environ)
     env["KLAYOUT_PATH"] = str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout")

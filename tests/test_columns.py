@@ -194,8 +194,8 @@ def test_tier1_phases_agree_at_8ghz(figures):
 
 @pytest.mark.parametrize("index", [
     pytest.param(index, marks=pytest.mark.xfail(strict=True, reason=(
-        "listed miss: design review C1, every extracted column takes 618 fF at 1 GHz against gate-line node "
-        "budgets of 528.9 to 551.5 fF at the sizes of design/matrix_da.json")))
+        "listed miss: design review C1, every extracted column takes 725 fF at 1 GHz against gate-line node "
+        "budgets of 622.7 to 648.3 fF at the sizes of design/matrix_da.json")))
     for index in COLUMNS])
 def test_tier1_input_capacitance_within_budget(amplifier, figures, index):
     capacitance, allowed = figures[f"cin1_{index}_1g_ff"], budget(amplifier, index)

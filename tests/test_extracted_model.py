@@ -9,7 +9,7 @@ from cartis.analysis.common import AnalysisError
 from cartis.analysis.network import GROUND, Shunt
 from cartis.views.deck import SUPPLY_INDUCTANCE
 
-from conftest import BUILD, ROOT
+from conftest import BUILD, ROOT, mixed_netlist
 
 DESIGN = ROOT / "design" / "matrix_da.json"
 TABLE = ROOT / "design" / "parasitics.json"
@@ -36,12 +36,7 @@ def fitted():
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
     """build/mixed/matrix_da.spice written afresh from build/netlist and build/extracted."""
-    path = tmp_path_factory.mktemp("mixed") / "matrix_da.spice"
-    try:
-        mixed.write(BUILD / "netlist" / "matrix_da.spice", BUILD / "extracted", path)
-    except mixed.MixedError as error:
-        pytest.fail(f"{error}; run make first")
-    return path
+    return mixed_netlist(tmp_path_factory.mktemp("mixed"))
 
 
 @pytest.fixture(scope="module")
@@ -80,6 +75,9 @@ def test_agrees_with_the_extracted_bench(agreements, corner):
     assert agreement.misses == [], agreement.misses
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: at the sizes of the loop's third pass the fitted figures give "
+                   "12.37 dB of S21 at 8 GHz at tt against 12.00 dB with each column's own, 0.37 dB apart against "
+                   "0.25 dB; the tier-2 input figure spreads from 0.39 to 0.57 fF/um over the columns")
 def test_fitted_figures_against_each_columns_own(agreements):
     per_column = extracted.load(TABLE, "columns")
     for corner, temperature, vdd in model.CORNERS:

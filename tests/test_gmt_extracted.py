@@ -104,9 +104,10 @@ def describe(value):
 # the tool against the extracted cell
 
 # The schematic-level gmT leaves out the extracted wiring at M1's drain and M2's gate, which lags the extracted
-# cell by about 6 degrees at 2 GHz; the sizing on extracted cells is what closes it.
-@pytest.mark.xfail(strict=True, reason="listed miss: the tool gives 59.2 mS at -18.0 deg against 56.6 mS at "
-                   "-23.9 deg of the extracted cascaded_cell_0, a complex deviation of about 12%")
+# cell by about 7 degrees at 2 GHz. The matrix model carries it through design/parasitics.json; the gain_cell
+# module does not.
+@pytest.mark.xfail(strict=True, reason="listed miss: the tool gives 54.5 mS at -21.5 deg against 51.7 mS at "
+                   "-28.9 deg of the extracted cascaded_cell_0, a complex deviation of about 14%")
 def test_tool_gmt_within_10_percent_of_the_extracted_cell(tmp_path):
     amplifier = design.amplifier(DESIGN)
     netlist = extracted(amplifier)

@@ -272,8 +272,18 @@ def test_hand_noise_figure_of_a_matched_attenuator():
 
 # invariants
 
-def test_predicted_midband_s21_against_the_bench(runs, prediction):
-    pairs = [(label(corner), float(prediction[corner]["s21_mid_db"]), midband_s21_db(result.touchstone))
+@pytest.fixture(scope="module")
+def schematic_midband(every_corner):
+    """The model's midband S21 of the drawn cells as schematics, which the bench runs here; the committed
+    prediction holds the extracted cells and is held to the bench on their netlist in tests/test_size.py."""
+    simulate = partial(model.simulate, str(DESIGN), tables=TABLES)
+    with ProcessPoolExecutor(max_workers=JOBS) as pool:
+        results = pool.map(simulate, *zip(*every_corner))
+        return {corner: result.figures["s21_mid_db"] for corner, result in zip(every_corner, results)}
+
+
+def test_predicted_midband_s21_against_the_bench(runs, schematic_midband):
+    pairs = [(label(corner), schematic_midband[corner], midband_s21_db(result.touchstone))
              for corner, result in runs.items()]
     misses = apart(pairs, S21_MID_DB)
     assert not misses, "predicted s21_mid_db against the bench's:\n" + "\n".join(misses)

@@ -9,7 +9,7 @@ from cartis import bias, design, gmid, model, passives, rf, size, spec
 from cartis.analysis import matrix, taper
 from cartis.spec import Bound
 
-from conftest import BUILD, ROOT
+from conftest import BUILD, ROOT, mixed_netlist
 
 DESIGN = ROOT / "design" / "matrix_da.json"
 PREDICTED = ROOT / "design" / "predicted.csv"
@@ -148,12 +148,18 @@ def worst_corners():
     return sorted(corners)
 
 
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    """The DA's netlist with the extracted columns and bias cell, which the committed prediction models."""
+    return mixed_netlist(tmp_path_factory.mktemp("mixed"))
+
+
 @pytest.mark.parametrize("corner, temperature, vdd", worst_corners())
-def test_prediction_holds_against_the_bench(corner, temperature, vdd, tmp_path):
+def test_prediction_holds_against_the_bench(corner, temperature, vdd, drawn, tmp_path):
     row = next(row for row in predicted_rows(PREDICTED)
                if (row["process"], float(row["temperature"]), float(row["vdd"]), row["hot"]) ==
                (corner, temperature, vdd, "0"))
-    found = rf.run(DESIGN, tmp_path / "run", corner, temperature, vdd).figures
+    found = rf.run_bench(tmp_path / "run", corner, temperature, vdd, netlist=drawn).figures
     for name, (limit, _) in ROWS.items():
         assert float(row[name]) == pytest.approx(found[name], abs=limit), name
 
