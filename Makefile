@@ -25,7 +25,8 @@ TOP_SYMBOLS := $(TOP_VIEWS) $(COLUMN_CELLS) bias_cell
 VIEWS += $(TOP_VIEWS:%=build/xschem/%.sch) $(TOP_SYMBOLS:%=build/xschem/%.sym)
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
 
-.PHONY: all venv sweep size predict adopt views netlists layout extract mixed mismatch parasitics test clean
+.PHONY: all venv sweep size predict adopt views netlists layout extract mixed mismatch corners-extracted parasitics test \
+	clean
 
 all: venv sweep size predict views netlists layout extract
 
@@ -136,6 +137,14 @@ mismatch: build/mixed/matrix_da.spice
 	$(PYTHON) -m cartis.mixed summary --samples $(MISMATCH_SAMPLES) tt_27C_1.2V=build/mismatch/tt \
 		ss_85C_1.08V=build/mismatch/ss > build/mismatch/summary.txt
 	@cat build/mismatch/summary.txt
+
+# the rf bench at every corner of the specification on the netlist with the extracted columns and bias cell,
+# outside all and test; signoff sim exits non-zero when a row misses, so a run counts when it printed its rows
+corners-extracted: build/mixed/matrix_da.spice
+	@mkdir -p build/corners
+	signoff sim $(CONFIG) rf --samples 0 -D matrix_da_netlist=$< --out build/corners/signoff \
+		> build/corners/rf.txt 2>&1; grep -q '^row s21,' build/corners/rf.txt || { tail -n 5 build/corners/rf.txt; exit 1; }
+	@grep '^row' build/corners/rf.txt
 
 # extra capacitance and source resistance of the drawn columns per unit width, refit every time into design/,
 # where it is committed with cartis/parasitics.py; outside all and test, whose pytest refits it and holds the

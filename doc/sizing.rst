@@ -285,4 +285,39 @@ With the extracted columns and bias cell in the DA's netlist and the lines still
      - -13.77 / -9.93 dB
      - 23.61 mA
 
-The least S21 at ss, 85 C, 1.08 V misses the 10.5 dB target by 0.09 dB, and the other corners of the specification are not run on this netlist yet.
+``make corners-extracted`` runs the same netlist at the 45 corners of the specification. The worst corner of every row, against the targets with extracted cells:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 30 22
+
+   * - Row
+     - Worst
+     - Corner
+     - Target
+   * - least S21, 1 to 8 GHz
+     - 10.41 dB
+     - ss, 85 C, 1.08 V
+     - 10.5 dB, missed
+   * - highest S11
+     - -13.75 dB
+     - tt, 85 C, 1.08 V
+     - -11 dB, met
+   * - highest S22
+     - -9.85 dB
+     - ff, 85 C, 1.32 V
+     - -9.5 dB, met
+   * - average NF
+     - 6.96 dB
+     - tt, 85 C, 1.32 V
+     - 7.0 dB, met
+   * - least K, greatest abs(delta)
+     - 33.3, 0.978
+     - ff, -40 C, 1.32 V and tt, 85 C, 1.08 V
+     - over 1, under 1, met
+   * - supply current
+     - 21.94 mA typical, 23.91 mA at worst
+     - tt, 27 C and tt, 85 C, 1.08 V
+     - about 23 and 30 mA, met
+
+At 125 C S21 holds 9.79 dB (ss, 1.08 V). The least S21 misses its target by 0.09 dB at one corner and is listed (``cartis:budget:s21``).

@@ -270,8 +270,8 @@ def test_gm_over_the_supply_range(bench_runs):
     assert bias.spread_misses(bench_runs, bound=math.inf) == []
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: nine-finger replicas at the columns' densities take 3.4 mA at "
-                   "tt, 27 C, and the cell draws about 4.6 mA against the plan's 2.5 mA")
+@pytest.mark.xfail(strict=True, reason="listed miss: nine-finger replicas at the columns' densities take 4.0 mA at "
+                   "tt, 27 C, and the cell draws about 5.1 mA against the plan's 2.5 mA")
 def test_supply_current_within_the_plan(bench_runs):
     assert bias.supply_misses(bench_runs) == []
 

@@ -22,6 +22,7 @@ The package's own commands, run from the repository's root with `.venv/bin/pytho
 | `cartis predict [--parasitics TABLE]` | the matrix model of `design/matrix_da.json` at the 45 corners of the specification and at 125 C, with the worst corner of every row |
 | `make adopt` | copies a new sizing and its predictions into `design/`, where the tests hold them equal to the build |
 | `make mixed` | writes `build/mixed/matrix_da.spice`, the DA's netlist with the extracted columns and bias_cell in place of their schematics (the lines stay schematic) |
+| `make corners-extracted` | runs the rf bench with `signoff sim` at every corner of the specification on `build/mixed/matrix_da.spice` and prints the worst of each row (outside CI) |
 | `make parasitics` | writes `design/parasitics.json`, the capacitance that the extraction adds at each column cell's nodes per um of device width, from .ac runs of the extracted and schematic cells; a test refits it in CI |
 | `make mismatch` | runs the rf bench on that netlist in 30 mismatch samples with `signoff sim`, at tt and at ss, 85 C, 1.08 V, and summarises them in `build/mismatch/summary.txt` (outside CI) |
 | `cartis model run DESIGN [--corner C --temperature T --vdd V]` | the matrix model of a design file: S-parameters, NF, stability, column transconductances, node delays, line levels |
