@@ -18,11 +18,6 @@ CARD_PARAMETERS = ("delvto_mm", "factuo_mm", "dl_mm")
 # as 3% / sqrt(N) for N fingers, each its own instance once extracted, and scaled by 0.13 um / L for longer ones
 L_SHARE = 0.03
 L_REFERENCE_UM = 0.13
-# the column device that each output biases
-BIASED = {"vg1": ("cascaded_cell_0", "m1"),
-          **{f"vb2_{k}": (f"cascaded_cell_{k}", "m2") for k in range(3)},
-          **{f"vb3_{k}": (f"cs_cell_{k}", "m3") for k in range(3)}}
-LOOP = ("mn1", "mn2", "mn3", "mp1", "mp2", "ma1", "ma2")
 
 
 class MismatchError(ValueError):
@@ -129,7 +124,7 @@ def operating(entry, design, tables, corner="tt", temperature=27.0, vdd=1.2, pat
     for port in BIAS_OUTPUTS:
         mirror, replica = bias.BRANCHES[port]
         level = found.levels[port]
-        cell, name = BIASED[port]
+        cell, name = bias.BIASED[port]
         biased, _ = bias.device_of(design, path, cell, name)
         gm_id = nmos.at(entry[replica]["l"], level, level)["gm_id"]
         outputs[port] = {
