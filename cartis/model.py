@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cartis import bias, design, gmid, mixed, rf, spice
+from cartis import bias, design, gmid, mixed, passives, rf, spice
 from cartis.analysis import extracted, matrix
 from cartis.analysis.common import AnalysisError
 from cartis.parasitics import cell_names, check_widths
@@ -48,14 +48,18 @@ class Agreement:
         return max((row for row in self.rows if row[4] is not None), key=lambda row: abs(row[2] - row[3]) / row[4])
 
 
-def simulate(design_path, corner, temperature, vdd=None, supply_inductance=None, tables=TABLES, parasitics=None):
-    """The model of a design at one corner; parasitics, where given, is a table read by cartis.analysis.extracted."""
+def simulate(design_path, corner, temperature, vdd=None, supply_inductance=None, tables=TABLES, parasitics=None,
+             resistors="res_typ", capacitors="cap_typ"):
+    """The model of a design at one corner; parasitics, where given, is a table read by cartis.analysis.extracted.
+    resistors and capacitors are the kit's passive corners, which the bias cell's resistors share."""
     amplifier = design.amplifier(design_path)
     loaded = bias.Tables(tables)
-    conditions = matrix.Conditions(corner, temperature, vdd, supply_inductance)
+    matrix.check_corners(resistors, capacitors)
+    conditions = matrix.Conditions(corner, temperature, vdd, supply_inductance, resistors, capacitors)
     supply = amplifier.vdd if vdd is None else vdd
-    return matrix.simulate(amplifier, loaded("nmos", corner, temperature), conditions,
-                           bias=bias.at_corner(amplifier, loaded, corner, temperature, supply), parasitics=parasitics)
+    solution = bias.at_corner(amplifier, loaded, corner, temperature, supply, resistor_corner=resistors)
+    return matrix.simulate(amplifier, loaded("nmos", corner, temperature), conditions, bias=solution,
+                           parasitics=parasitics)
 
 
 def check_netlist(netlist, amplifier):
@@ -209,6 +213,17 @@ def print_figures(result):
         print(f"margin_{name.replace('.', '_')} = {device.margin:.4f}")
 
 
+def passive_corner(prefix, known):
+    """An argparse type that takes a corner as the kit names it or without its prefix (typ, bcs, wcs)."""
+    def corner(text):
+        name = text if text.startswith(prefix) else prefix + text
+        if name not in known:
+            short = ", ".join(entry.removeprefix(prefix) for entry in known)
+            raise argparse.ArgumentTypeError(f"{text!r} is not one of {', '.join(known)} or {short}")
+        return name
+    return corner
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="cartis model")
     commands = parser.add_subparsers(dest="action", required=True)
@@ -218,6 +233,10 @@ def main(argv=None):
     run.add_argument("--temperature", type=float, default=27.0)
     run.add_argument("--vdd", type=float)
     run.add_argument("--supply-inductance", type=float)
+    run.add_argument("--resistors", default="res_typ", type=passive_corner("res_", passives.RESISTOR_CORNERS),
+                     help="corner of rppd and rhigh, here and in the bias cell")
+    run.add_argument("--capacitors", default="cap_typ", type=passive_corner("cap_", passives.CAPACITOR_CORNERS),
+                     help="corner of cap_cmim")
     run.add_argument("--tables", default=str(TABLES))
     run.add_argument("--touchstone", help="write the S-parameters here")
     agree = commands.add_parser("compare", help="the model against the ngspice bench at the three corners")
@@ -248,7 +267,7 @@ def main(argv=None):
             raise AnalysisError("--per-column and --shunts choose how the --parasitics table is read")
         if args.action == "run":
             result = simulate(args.design, args.corner, args.temperature, args.vdd, args.supply_inductance,
-                              args.tables, table)
+                              args.tables, table, args.resistors, args.capacitors)
             print_figures(result)
             if args.touchstone:
                 matrix.write_touchstone(result, Path(args.touchstone))

@@ -51,13 +51,14 @@ def printed(text):
 
 
 def run_bench(folder, corner="tt", temperature=27.0, vdd=1.2, resistor_corner="res_typ", supply_inductance=None,
-              netlist=NETLIST, bench=deck.RF_BENCH):
+              netlist=NETLIST, bench=deck.RF_BENCH, capacitor_corner="cap_typ"):
     """The committed rf bench on a matrix_da netlist at one corner, as signoff runs it: kit header, .temp,
     inductor2, the netlist and {vdd}. supply_inductance, where given, replaces the bench's own."""
     deck.check(corner, temperature, vdd, 0.0 if supply_inductance is None else supply_inductance)
-    if resistor_corner not in passives.RESISTOR_CORNERS:
-        raise deck.DeckError(f"resistor corner {resistor_corner!r} is not one of "
-                             f"{', '.join(passives.RESISTOR_CORNERS)}")
+    for kind, name, known in (("resistor", resistor_corner, passives.RESISTOR_CORNERS),
+                              ("capacitor", capacitor_corner, passives.CAPACITOR_CORNERS)):
+        if name not in known:
+            raise deck.DeckError(f"{kind} corner {name!r} is not one of {', '.join(known)}")
     bench, netlist = Path(bench), Path(netlist)
     for path in (bench, netlist):
         if not path.is_file():
@@ -68,8 +69,8 @@ def run_bench(folder, corner="tt", temperature=27.0, vdd=1.2, resistor_corner="r
         if count != 1:
             raise spice.SpiceError(f"{bench}: {count} lsupply lines, where exactly one is replaced")
 
-    header = spice.header(corner=corner, res=resistor_corner, vdd=vdd, includes=[deck.INDUCTOR_LIBRARY, netlist],
-                          temperature=temperature)
+    header = spice.header(corner=corner, res=resistor_corner, cap=capacitor_corner, vdd=vdd,
+                          includes=[deck.INDUCTOR_LIBRARY, netlist], temperature=temperature)
     return result(header + ".option seed=1\n" + text, folder, "rf", printed(text))
 
 

@@ -8,6 +8,7 @@ joins them. The bias is the bench's: every gate is set by a diode-connected repl
 the device's design current density, and the cascode gates sit at vdd.
 """
 
+import dataclasses
 import functools
 import math
 from dataclasses import dataclass, field
@@ -47,6 +48,8 @@ class Conditions:
     temperature: float = 27.0
     vdd: float | None = None
     supply_inductance: float | None = None
+    resistors: str = "res_typ"
+    capacitors: str = "cap_typ"
 
 
 @dataclass(frozen=True)
@@ -110,9 +113,9 @@ class Result:
 
 # passive parts of the design
 
-def resistor(name, a, b, part, temperature):
+def resistor(name, a, b, part, temperature, corner="res_typ"):
     value = passives.rppd if part.model == "rppd" else passives.rhigh
-    found = value(part.size["w"], part.size["l"], temperature=temperature)
+    found = value(part.size["w"], part.size["l"], temperature=temperature, corner=corner)
     kelvin = temperature + 273.15
     first, second = found.end_capacitance
     if b == GROUND:
@@ -120,14 +123,14 @@ def resistor(name, a, b, part, temperature):
     return [Pi(name, (a, b), r=found.resistance, l=0.0, ca=first, cb=second, temperature=kelvin)]
 
 
-def resistance(part, temperature):
+def resistance(part, temperature, corner="res_typ"):
     value = passives.rppd if part.model == "rppd" else passives.rhigh
-    return value(part.size["w"], part.size["l"], temperature=temperature).resistance
+    return value(part.size["w"], part.size["l"], temperature=temperature, corner=corner).resistance
 
 
-def capacitor(name, a, b, part, temperature):
+def capacitor(name, a, b, part, temperature, corner="cap_typ"):
     """cap_cmim; to ground it is a bare capacitance, because its 55 mohm is far below any node's impedance."""
-    found = passives.cap_cmim(part.size["w"], part.size["l"], temperature=temperature)
+    found = passives.cap_cmim(part.size["w"], part.size["l"], corner, temperature=temperature)
     if b == GROUND:
         return [Shunt(name, (a,), found.capacitance)]
     return [Branch(name, (a, b), r=found.resistance, c=found.capacitance, temperature=temperature + 273.15)]
@@ -155,10 +158,22 @@ def spiral(name, a, b, part, temperature):
 PARTS = {"res": resistor, "cap": capacitor, "ind": spiral}
 
 
-def passive(name, a, b, part, temperature):
+def passive(name, a, b, part, temperature, resistors="res_typ", capacitors="cap_typ"):
+    """One part of the design, rppd and rhigh at the resistor corner and cap_cmim at the capacitor corner."""
     if a == GROUND:
         a, b = b, a
-    return PARTS[part.kind](name, a, b, part, temperature)
+    build = PARTS[part.kind]
+    corners = {"res": resistors, "cap": capacitors}
+    if part.kind in corners:
+        return build(name, a, b, part, temperature, corners[part.kind])
+    return build(name, a, b, part, temperature)
+
+
+def check_corners(resistors, capacitors):
+    for kind, name, known in (("resistor", resistors, passives.RESISTOR_CORNERS),
+                              ("capacitor", capacitors, passives.CAPACITOR_CORNERS)):
+        if name not in known:
+            raise AnalysisError(f"{kind} corner {name!r} is not one of {', '.join(known)}")
 
 
 # transistors
@@ -219,9 +234,10 @@ def line_levels(top, spirals, taps, currents, temperature):
     return levels
 
 
-def operating_point(amplifier, table, temperature, vdd, bias_levels=None, bias_current=0.0):
+def operating_point(amplifier, table, temperature, vdd, bias_levels=None, bias_current=0.0, resistors="res_typ"):
     """DC levels and every device's point; bias_levels, where given, are the bias cell's outputs (V) by port,
-    and otherwise every gate sits where a diode replica at the device's design density puts it."""
+    and otherwise every gate sits where a diode replica at the device's design density puts it. resistors is
+    the corner of RL and R6."""
     point = OperatingPoint(vdd=vdd, bias_current=bias_current)
     columns = range(amplifier.columns)
     tier1 = [amplifier.column("cascaded_cell", k) for k in columns]
@@ -239,7 +255,7 @@ def operating_point(amplifier, table, temperature, vdd, bias_levels=None, bias_c
 
     for k, cell in enumerate(tier1):
         part = cell["m1"]
-        load = resistance(cell["rl"], temperature)
+        load = resistance(cell["rl"], temperature, resistors)
         w, l = part.size["w"], part.size["l"]
 
         def drain(vds):
@@ -253,7 +269,7 @@ def operating_point(amplifier, table, temperature, vdd, bias_levels=None, bias_c
     central = amplifier.central
     vg2 = [bias_levels[f"vb2_{k}"] if bias_levels else
            table.diode_vgs(cell["m2"].size["l"], cell["m2"].current / cell["m2"].size["w"]) for k, cell in enumerate(tier1)]
-    r6 = resistance(central.ends["r6"], temperature)
+    r6 = resistance(central.ends["r6"], temperature, resistors)
     currents = {k: tier1[k]["m2"].current for k in columns}
     for _ in range(DC_PASSES):
         forward = vdd - r6 * sum(currents.values())
@@ -392,7 +408,7 @@ def read_back(bare, placed, node, target, start, frequency, what):
     return value
 
 
-def tier1_extracted(amplifier, k, point, temperature, parasitics, nodes):
+def tier1_extracted(amplifier, k, point, temperature, parasitics, nodes, resistors="res_typ", capacitors="cap_typ"):
     """The extracted cell's extra capacitance on a tier-1 cell, at the widths of the design being judged.
 
     The input figure is taken at the port with x free, so it holds the capacitance from in to x times
@@ -411,11 +427,12 @@ def tier1_extracted(amplifier, k, point, temperature, parasitics, nodes):
         return ([Branch(f"{name}.extracted_coupling", (where["in"], where["x"]), c=coupling)]
                 + shunts(name, dict(found, **{"in": 0.0, "x": found["x"] - coupling}), where))
 
-    key = (name, parasitics)
+    key = (name, parasitics, resistors, capacitors)
     if key not in point.read_back:
         x = f"{name}.x"
         local = {"in": "in", "x": x, "g2": f"{name}.g2", "out": GROUND}
-        bare = cascaded_cell(amplifier, k, "in", GROUND, GROUND, point, temperature)
+        bare = cascaded_cell(amplifier, k, "in", GROUND, GROUND, point, temperature, resistors=resistors,
+                             capacitors=capacitors)
         gain = drain_gain(bare + shunts(name, {net: found[net] for net in ("x", "g2")}, local), x,
                           parasitics.frequency)
         what = f"{parasitics.path}: input figure of cascaded_cell_{k}"
@@ -427,7 +444,7 @@ def tier1_extracted(amplifier, k, point, temperature, parasitics, nodes):
     return placed(point.read_back[key])
 
 
-def tier2_extracted(amplifier, k, point, temperature, parasitics, nodes):
+def tier2_extracted(amplifier, k, point, temperature, parasitics, nodes, resistors="res_typ", capacitors="cap_typ"):
     """The extracted cell's extra capacitance on a tier-2 cell, at the widths of the design being judged.
 
     The input figure goes on g3 behind CB, where the extraction puts most of it (M3's gate wiring), so
@@ -443,42 +460,49 @@ def tier2_extracted(amplifier, k, point, temperature, parasitics, nodes):
     def placed(value, where=nodes):
         return shunts(name, dict(found, **{"in": value}), dict(where, **{"in": f"{name}.g3"}))
 
-    key = (name, parasitics)
+    key = (name, parasitics, resistors, capacitors)
     if key not in point.read_back:
         local = {"in": "in", "mid": f"{name}.mid", "out": GROUND}
-        bare = cs_cell(amplifier, k, "in", GROUND, point, temperature)
+        bare = cs_cell(amplifier, k, "in", GROUND, point, temperature, resistors=resistors, capacitors=capacitors)
         point.read_back[key] = read_back(bare, lambda value: placed(value, local), "in", found["in"], found["in"],
                                          parasitics.frequency, f"{parasitics.path}: input figure of cs_cell_{k}")
     return placed(point.read_back[key])
 
 
-def cascaded_cell(amplifier, k, gate, out, vdd, point, temperature, parasitics=None):
+def cascaded_cell(amplifier, k, gate, out, vdd, point, temperature, parasitics=None, resistors="res_typ",
+                  capacitors="cap_typ"):
     """Tier-1 cell; parasitics, where given, is the extracted cells' table (cartis.analysis.extracted)."""
     cell = amplifier.column("cascaded_cell", k)
     name = f"cascaded_cell_{k}"
     x, g2 = f"{name}.x", f"{name}.g2"
+
+    def part(label, a, b):
+        return passive(f"{name}.{label}", a, b, cell[label], temperature, resistors, capacitors)
+
     return (transistor_elements(f"{name}.m1", gate, x, GROUND, point.devices[f"{name}.m1"], temperature)
-            + passive(f"{name}.rl", vdd, x, cell["rl"], temperature)
-            + passive(f"{name}.cc", x, g2, cell["cc"], temperature)
-            + passive(f"{name}.rb", g2, GROUND, cell["rb"], temperature)
+            + part("rl", vdd, x) + part("cc", x, g2) + part("rb", g2, GROUND)
             + transistor_elements(f"{name}.m2", g2, out, GROUND, point.devices[f"{name}.m2"], temperature)
-            + tier1_extracted(amplifier, k, point, temperature, parasitics, {"in": gate, "x": x, "g2": g2, "out": out}))
+            + tier1_extracted(amplifier, k, point, temperature, parasitics, {"in": gate, "x": x, "g2": g2, "out": out},
+                              resistors, capacitors))
 
 
-def cs_cell(amplifier, k, central, out, point, temperature, parasitics=None):
+def cs_cell(amplifier, k, central, out, point, temperature, parasitics=None, resistors="res_typ", capacitors="cap_typ"):
     cell = amplifier.column("cs_cell", k)
     name = f"cs_cell_{k}"
     g3, mid, gc = f"{name}.g3", f"{name}.mid", f"{name}.gc"
-    return (passive(f"{name}.cb", central, g3, cell["cb"], temperature)
-            + passive(f"{name}.rb", g3, GROUND, cell["rb"], temperature)
+
+    def part(label, a, b):
+        return passive(f"{name}.{label}", a, b, cell[label], temperature, resistors, capacitors)
+
+    return (part("cb", central, g3) + part("rb", g3, GROUND)
             + transistor_elements(f"{name}.m3", g3, mid, GROUND, point.devices[f"{name}.m3"], temperature)
             + transistor_elements(f"{name}.mc", gc, out, mid, point.devices[f"{name}.mc"], temperature)
-            + passive(f"{name}.rc", gc, GROUND, cell["rc"], temperature)
-            + passive(f"{name}.cd", gc, GROUND, cell["cd"], temperature)
-            + tier2_extracted(amplifier, k, point, temperature, parasitics, {"in": central, "mid": mid, "out": out}))
+            + part("rc", gc, GROUND) + part("cd", gc, GROUND)
+            + tier2_extracted(amplifier, k, point, temperature, parasitics, {"in": central, "mid": mid, "out": out},
+                              resistors, capacitors))
 
 
-def line(name, prefix, line_design, start, end, temperature):
+def line(name, prefix, line_design, start, end, temperature, resistors="res_typ", capacitors="cap_typ"):
     """Spirals and pads of a line from its start node to its end node; taps are PREFIX_k."""
     elements = []
     nodes = [start] + [f"{prefix}_{tap}" for tap in line_design.taps] + [end]
@@ -487,57 +511,63 @@ def line(name, prefix, line_design, start, end, temperature):
             elements += passive(f"{name}.spiral{index}", nodes[index], nodes[index + 1], part, temperature)
     for index, part in enumerate(line_design.pads):
         if part is not None:
-            elements += passive(f"{name}.pad{index}", nodes[index + 1], GROUND, part, temperature)
+            elements += passive(f"{name}.pad{index}", nodes[index + 1], GROUND, part, temperature, resistors,
+                                capacitors)
     return elements
 
 
-def elements(amplifier, point, temperature, supply_inductance, parasitics=None):
+def elements(amplifier, point, temperature, supply_inductance, parasitics=None, resistors="res_typ",
+             capacitors="cap_typ"):
     vdd = "vdd" if supply_inductance > 0 else GROUND
     parts = []
     if supply_inductance > 0:
         parts.append(Branch("supply", ("vdd", GROUND), l=supply_inductance))
 
+    def part(name, a, b, design_part):
+        return passive(name, a, b, design_part, temperature, resistors, capacitors)
+
     # gate line and its termination
     gate = amplifier.gate
     ends = gate.ends
-    parts += passive("gate.block", "rfin", "gate_in", ends["input_block"], temperature)
-    parts += line("gate", "gate", gate, "gate_in", "gate_end", temperature)
+    parts += part("gate.block", "rfin", "gate_in", ends["input_block"])
+    parts += line("gate", "gate", gate, "gate_in", "gate_end", temperature, resistors, capacitors)
     after = "gate_end"
     if ends["r1"] is not None:
-        parts += passive("gate.r1", "gate_end", "term_a", ends["r1"], temperature)
-        parts += passive("gate.l1", "gate_end", "term_a", ends["l1"], temperature)
+        parts += part("gate.r1", "gate_end", "term_a", ends["r1"])
+        parts += part("gate.l1", "gate_end", "term_a", ends["l1"])
         after = "term_a"
-    parts += passive("gate.r2", after, "term_b", ends["r2"], temperature)
-    parts += passive("gate.term_block", "term_b", GROUND, ends["block"], temperature)
-    parts += passive("gate.feed", "gate_end", GROUND, ends["feed"], temperature)
+    parts += part("gate.r2", after, "term_b", ends["r2"])
+    parts += part("gate.term_block", "term_b", GROUND, ends["block"])
+    parts += part("gate.feed", "gate_end", GROUND, ends["feed"])
 
     # central line
     central = amplifier.central
     start = f"central_{central.taps[0]}"
     if central.ends["reverse"] is not None:
         start = "central_rev"
-        parts += passive("central.reverse", "central_rev", "central_rev_b", central.ends["reverse"]["r"], temperature)
-        parts += passive("central.reverse_block", "central_rev_b", GROUND, central.ends["reverse"]["block"],
-                         temperature)
-    parts += line("central", "central", central, start, "central_fwd", temperature)
-    parts += passive("central.r6", "central_fwd", vdd, central.ends["r6"], temperature)
+        parts += part("central.reverse", "central_rev", "central_rev_b", central.ends["reverse"]["r"])
+        parts += part("central.reverse_block", "central_rev_b", GROUND, central.ends["reverse"]["block"])
+    parts += line("central", "central", central, start, "central_fwd", temperature, resistors, capacitors)
+    parts += part("central.r6", "central_fwd", vdd, central.ends["r6"])
     decoupler = central.ends["decoupler"]
     if decoupler is not None:
-        parts += passive("central.decoupler_c", vdd, "decoupler_m", decoupler["c"], temperature)
-        parts += passive("central.decoupler_r", "decoupler_m", GROUND, decoupler["r"], temperature)
+        parts += part("central.decoupler_c", vdd, "decoupler_m", decoupler["c"])
+        parts += part("central.decoupler_r", "decoupler_m", GROUND, decoupler["r"])
 
     # output line
     output = amplifier.output
-    parts += passive("output.reverse", "out_rev", "out_rev_b", output.ends["reverse"]["r"], temperature)
-    parts += passive("output.reverse_block", "out_rev_b", GROUND, output.ends["reverse"]["block"], temperature)
-    parts += line("output", "out", output, "out_rev", "out_fwd", temperature)
-    parts += passive("output.choke", vdd, "out_fwd", output.ends["choke"], temperature)
-    parts += passive("output.block", "out_fwd", "rfout", output.ends["output_block"], temperature)
+    parts += part("output.reverse", "out_rev", "out_rev_b", output.ends["reverse"]["r"])
+    parts += part("output.reverse_block", "out_rev_b", GROUND, output.ends["reverse"]["block"])
+    parts += line("output", "out", output, "out_rev", "out_fwd", temperature, resistors, capacitors)
+    parts += part("output.choke", vdd, "out_fwd", output.ends["choke"])
+    parts += part("output.block", "out_fwd", "rfout", output.ends["output_block"])
 
     # columns
     for k in range(amplifier.columns):
-        parts += cascaded_cell(amplifier, k, f"gate_{k}", f"central_{k}", vdd, point, temperature, parasitics)
-        parts += cs_cell(amplifier, k, f"central_{k}", f"out_{k}", point, temperature, parasitics)
+        parts += cascaded_cell(amplifier, k, f"gate_{k}", f"central_{k}", vdd, point, temperature, parasitics,
+                               resistors, capacitors)
+        parts += cs_cell(amplifier, k, f"central_{k}", f"out_{k}", point, temperature, parasitics, resistors,
+                         capacitors)
     return parts
 
 
@@ -557,14 +587,16 @@ def line_of(amplifier, label):
     return {"gate": amplifier.gate, "central": amplifier.central, "output": amplifier.output}[label]
 
 
-def tap_elements(amplifier, point, temperature, label, tap, node, parasitics=None):
+def tap_elements(amplifier, point, temperature, label, tap, node, parasitics=None, resistors="res_typ",
+                 capacitors="cap_typ"):
     """The cells on one tap of a line, with their far sides at AC ground."""
+    corners = {"resistors": resistors, "capacitors": capacitors}
     if label == "gate":
-        return cascaded_cell(amplifier, tap, node, GROUND, GROUND, point, temperature, parasitics)
+        return cascaded_cell(amplifier, tap, node, GROUND, GROUND, point, temperature, parasitics, **corners)
     if label == "central":
-        return (cascaded_cell(amplifier, tap, GROUND, node, GROUND, point, temperature, parasitics)
-                + cs_cell(amplifier, tap, node, GROUND, point, temperature, parasitics))
-    return cs_cell(amplifier, tap, GROUND, node, point, temperature, parasitics)
+        return (cascaded_cell(amplifier, tap, GROUND, node, GROUND, point, temperature, parasitics, **corners)
+                + cs_cell(amplifier, tap, node, GROUND, point, temperature, parasitics, **corners))
+    return cs_cell(amplifier, tap, GROUND, node, point, temperature, parasitics, **corners)
 
 
 def node_capacitance(elements, node, frequency=1e9):
@@ -574,14 +606,16 @@ def node_capacitance(elements, node, frequency=1e9):
     return float(admittance.imag / (2 * math.pi * frequency))
 
 
-def tap_capacitance(amplifier, point, temperature, label, tap, frequency=1e9, parasitics=None):
+def tap_capacitance(amplifier, point, temperature, label, tap, frequency=1e9, parasitics=None, resistors="res_typ",
+                    capacitors="cap_typ"):
     """Capacitance that the cells put on a tap at 1 GHz, without pads or spirals."""
     node = f"{dict(LINES)[label]}_{tap}"
-    return node_capacitance(tap_elements(amplifier, point, temperature, label, tap, node, parasitics), node,
-                            frequency)
+    attached = tap_elements(amplifier, point, temperature, label, tap, node, parasitics, resistors, capacitors)
+    return node_capacitance(attached, node, frequency)
 
 
-def node_delays(amplifier, point, temperature, frequency=1e9, parasitics=None):
+def node_delays(amplifier, point, temperature, frequency=1e9, parasitics=None, resistors="res_typ",
+                capacitors="cap_typ"):
     """Delay sqrt(L C) and impedance sqrt(L / C) of every tap of the three lines.
 
     C is every capacitance on the node but the spirals' series branches (device, pad and the
@@ -594,9 +628,9 @@ def node_delays(amplifier, point, temperature, frequency=1e9, parasitics=None):
         last = len(line_design.spirals) - 1
         for index, tap in enumerate(line_design.taps):
             node = f"{prefix}_{tap}"
-            attached = tap_elements(amplifier, point, temperature, label, tap, node, parasitics)
+            attached = tap_elements(amplifier, point, temperature, label, tap, node, parasitics, resistors, capacitors)
             if line_design.pads[index] is not None:
-                attached += passive("pad", node, GROUND, line_design.pads[index], temperature)
+                attached += passive("pad", node, GROUND, line_design.pads[index], temperature, resistors, capacitors)
             inductance = 0.0
             for side in (index, index + 1):
                 part = line_design.spirals[side]
@@ -669,13 +703,17 @@ def simulate(amplifier, table, conditions=Conditions(), sp_points=SP_POINTS, noi
     bias cell's solution at this corner (cartis.bias.solve): its output levels set the gates and its
     current joins the supply current. parasitics, where given, is the table of the extracted column
     cells (cartis.analysis.extracted), whose capacitance per um is put on each column's nets at the
-    design's widths."""
+    design's widths. The kit's passives are read at the conditions' resistor and capacitor corners."""
+    resistors, capacitors = conditions.resistors, conditions.capacitors
+    check_corners(resistors, capacitors)
     vdd = amplifier.vdd if conditions.vdd is None else conditions.vdd
     supply = amplifier.supply_inductance if conditions.supply_inductance is None else conditions.supply_inductance
     temperature = conditions.temperature
+    judged = dataclasses.replace(conditions, vdd=vdd, supply_inductance=supply)
+    corners = {"resistors": resistors, "capacitors": capacitors}
     point = operating_point(amplifier, table, temperature, vdd, bias.levels if bias else None,
-                            bias.supply if bias else 0.0)
-    parts = elements(amplifier, point, temperature, supply, parasitics)
+                            bias.supply if bias else 0.0, resistors)
+    parts = elements(amplifier, point, temperature, supply, parasitics, **corners)
 
     # s-parameters over the whole range, noise over the band
     frequency = grid(SP_START, SP_STOP, sp_points) if frequencies is None else skrf.Frequency.from_f(
@@ -688,21 +726,21 @@ def simulate(amplifier, table, conditions=Conditions(), sp_points=SP_POINTS, noi
 
     figures = summary(frequency.f, s, noise_grid.f, nf_db, stability, point)
     if not detail:
-        return Result(conditions=Conditions(conditions.corner, temperature, vdd, supply), frequency=frequency.f, s=s,
-                      k=stability.k, delta=stability.delta, noise_frequency=noise_grid.f, nf_db=nf_db, tier1=None,
-                      tier2=None, delays=(), bias=point, figures=figures)
+        return Result(conditions=judged, frequency=frequency.f, s=s, k=stability.k, delta=stability.delta,
+                      noise_frequency=noise_grid.f, nf_db=nf_db, tier1=None, tier2=None, delays=(), bias=point,
+                      figures=figures)
 
     # each column's transconductance, on the noise grid
     tier1 = np.array([column_transconductance(
-        cascaded_cell(amplifier, k, "in", "out", GROUND, point, temperature, parasitics), "in", "out", noise_grid)
-        for k in range(amplifier.columns)])
+        cascaded_cell(amplifier, k, "in", "out", GROUND, point, temperature, parasitics, **corners), "in", "out",
+        noise_grid) for k in range(amplifier.columns)])
     tier2 = np.array([column_transconductance(
-        cs_cell(amplifier, k, "in", "out", point, temperature, parasitics), "in", "out", noise_grid)
+        cs_cell(amplifier, k, "in", "out", point, temperature, parasitics, **corners), "in", "out", noise_grid)
         for k in range(amplifier.columns)])
-    delays = node_delays(amplifier, point, temperature, parasitics=parasitics)
-    return Result(conditions=Conditions(conditions.corner, temperature, vdd, supply), frequency=frequency.f, s=s,
-                  k=stability.k, delta=stability.delta, noise_frequency=noise_grid.f, nf_db=nf_db, tier1=tier1,
-                  tier2=tier2, delays=delays, bias=point, figures=figures)
+    delays = node_delays(amplifier, point, temperature, parasitics=parasitics, **corners)
+    return Result(conditions=judged, frequency=frequency.f, s=s, k=stability.k, delta=stability.delta,
+                  noise_frequency=noise_grid.f, nf_db=nf_db, tier1=tier1, tier2=tier2, delays=delays, bias=point,
+                  figures=figures)
 
 
 def write_touchstone(result, path):
