@@ -1,4 +1,5 @@
-"""The YAML specification of a block: shape, band, supply, corners, the locked limits and the sizing targets."""
+"""The YAML specification of a block: shape, band, supply, corners, the locked limits, the sizing targets and the
+crossings with the corners of the kit's resistors and capacitors."""
 
 import math
 import re
@@ -13,7 +14,8 @@ from cartis.sweep import TEMPERATURES
 BLOCK = "matrix_da"
 KIT = "ihp-sg13g2"
 SHAPE = {"columns": 3, "tiers": 2, "s": 3}
-KEYS = ("block", "kit", "shape", "band", "z0", "supply", "corners", "limits", "targets")
+KEYS = ("block", "kit", "shape", "band", "z0", "supply", "corners", "limits", "targets", "crossings",
+        "crossing_targets")
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "M": 1e6, "G": 1e9, "T": 1e12}
 # degrees and decibels take no prefix, so "mC" or "kdB" are refused
 UNPREFIXED = ("C", "dB")
@@ -31,8 +33,14 @@ LIMIT_ROWS = {
     "idd_worst_ma": ("max", "A"),
 }
 TARGET_ROWS = {**LIMIT_ROWS, "area_mm2": ("max", "m2")}
+CROSSING_ROWS = {name: LIMIT_ROWS[name] for name in ("s21_min_db", "nf_avg_db")}
 # rows that hold at one corner, named under "at"
 SINGLE_CORNER = ("idd_typical_ma",)
+# the kit's corners of its resistor and capacitor models
+RESISTORS = ("res_bcs", "res_wcs")
+CAPACITORS = ("cap_bcs", "cap_wcs")
+CROSSING_KEYS = ("name", "process", "resistors", "capacitors", "temperature", "supply", "judged")
+SNAKE_CASE = re.compile(r"[a-z][a-z0-9]*(?:_[a-z0-9]+)*")
 MISSING = object()
 
 
@@ -49,6 +57,27 @@ class Corner:
     @property
     def label(self):
         return f"{self.process} {self.temperature:g} C {self.vdd:g} V"
+
+
+@dataclass(frozen=True)
+class Crossing:
+    """A process corner crossed with corners of the resistors and capacitors; judged ones bind the sizing."""
+
+    name: str
+    process: str
+    resistors: str
+    capacitors: str
+    temperature: float
+    vdd: float
+    judged: bool
+
+    @property
+    def corner(self):
+        return Corner(self.process, self.temperature, self.vdd)
+
+    @property
+    def label(self):
+        return f"{self.corner.label} {self.resistors} {self.capacitors}"
 
 
 @dataclass(frozen=True)
@@ -102,6 +131,8 @@ class Spec:
     hot_temperature: float
     limits: dict
     targets: dict
+    crossings: tuple
+    crossing_targets: dict
 
 
 class Reader:
@@ -256,10 +287,61 @@ def load(path):
     corners = (tuple(processes), temperatures, supplies)
     limits = bounds(reader, "limits", LIMIT_ROWS, corners)
     targets = bounds(reader, "targets", TARGET_ROWS, corners)
+
+    # crossings with the passives' corners, optional but only as a pair
+    if "crossings" in data or "crossing_targets" in data:
+        found = crossings(reader, tuple(processes), (vdd_low, vdd_high))
+        crossing_targets = bounds(reader, "crossing_targets", CROSSING_ROWS, corners)
+    else:
+        found, crossing_targets = (), {}
     return Spec(path=str(path), block=block, kit=kit, columns=SHAPE["columns"], tiers=SHAPE["tiers"],
                 s=float(SHAPE["s"]), band=(low, high), z0=z0, vdd=vdd, vdd_low=vdd_low, vdd_high=vdd_high,
                 supply_inductance=inductance, processes=tuple(processes), temperatures=temperatures,
-                supplies=supplies, hot_temperature=hot, limits=limits, targets=targets)
+                supplies=supplies, hot_temperature=hot, limits=limits, targets=targets, crossings=found,
+                crossing_targets=crossing_targets)
+
+
+def crossings(reader, processes, supply):
+    entries = reader.get("crossings")
+    if not isinstance(entries, list) or not entries:
+        raise reader.refused("crossings", entries, "is not a list")
+    coldest, hottest = min(TEMPERATURES), max(TEMPERATURES)
+    low, high = supply
+    found = []
+    for index, entry in enumerate(entries):
+        key = f"crossings[{index}]"
+        if not isinstance(entry, dict):
+            raise reader.refused(key, entry, "is not a table")
+        unknown = [name for name in entry if name not in CROSSING_KEYS]
+        if unknown:
+            raise SpecError(f"{reader.path}: {key}.{unknown[0]} is not a key of a crossing "
+                            f"({', '.join(CROSSING_KEYS)})")
+        missing = [name for name in CROSSING_KEYS if name not in entry and name != "judged"]
+        if missing:
+            raise SpecError(f"{reader.path}: {key}.{missing[0]} is missing")
+
+        name = entry["name"]
+        if not isinstance(name, str) or not SNAKE_CASE.fullmatch(name):
+            raise reader.refused(f"{key}.name", name, "is not a snake_case name")
+        if any(crossing.name == name for crossing in found):
+            raise reader.refused(f"{key}.name", name, "is listed twice")
+        key = f"crossings.{name}"
+        process = reader.word(f"{key}.process", processes, entry["process"])
+        resistors = reader.word(f"{key}.resistors", RESISTORS, entry["resistors"])
+        capacitors = reader.word(f"{key}.capacitors", CAPACITORS, entry["capacitors"])
+        temperature = reader.quantity(f"{key}.temperature", "C", entry["temperature"])
+        if not coldest <= temperature <= hottest:
+            raise reader.refused(f"{key}.temperature", entry["temperature"],
+                                 f"lies outside the swept {coldest} to {hottest} C")
+        vdd = reader.quantity(f"{key}.supply", "V", entry["supply"])
+        if not low - 1e-12 <= vdd <= high + 1e-12:
+            raise reader.refused(f"{key}.supply", entry["supply"],
+                                 f"lies outside supply.low to supply.high ({low:g} to {high:g} V)")
+        judged = entry.get("judged", False)
+        if not isinstance(judged, bool):
+            raise reader.refused(f"{key}.judged", judged, "is not true or false")
+        found.append(Crossing(name, process, resistors, capacitors, temperature, vdd, judged))
+    return tuple(found)
 
 
 def bounds(reader, group, rows, corners):

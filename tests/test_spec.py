@@ -223,3 +223,86 @@ def test_bound_just_past_the_limit(loaded, name, just_met, just_missed):
     bound = loaded.limits[name]
     assert bound.met(just_met)
     assert not bound.met(just_missed)
+
+
+# crossings with the passives' corners
+
+def crossing_setter(index, key, value):
+    def edit(data):
+        data["crossings"][index][key] = copy.deepcopy(value)
+    return edit
+
+
+def crossing_remover(index, key):
+    def edit(data):
+        del data["crossings"][index][key]
+    return edit
+
+
+def test_committed_crossings(loaded):
+    assert len(loaded.crossings) == 7
+    assert [crossing.name for crossing in loaded.crossings if crossing.judged] == ["slow_cold", "slow_hot"]
+    assert loaded.crossings[0] == spec.Crossing("slow_cold", "ss", "res_wcs", "cap_wcs", -40.0, 1.08, True)
+    assert loaded.crossings[0].corner == spec.Corner("ss", -40.0, 1.08)
+    assert loaded.crossing_targets["s21_min_db"] == spec.Bound("s21_min_db", 8.5, None)
+    assert loaded.crossing_targets["nf_avg_db"] == spec.Bound("nf_avg_db", None, 7.5)
+
+
+def test_crossings_are_optional(tmp_path):
+    def edit(data):
+        del data["crossings"]
+        del data["crossing_targets"]
+    found = spec.load(written(tmp_path, edit))
+    assert (found.crossings, found.crossing_targets) == ((), {})
+
+
+@pytest.mark.parametrize("edit, key, value", [
+    (crossing_setter(1, "process", "nokit"), "crossings.slow_hot.process", "nokit"),
+    (crossing_setter(1, "resistors", "nokit"), "crossings.slow_hot.resistors", "nokit"),
+    (crossing_setter(1, "capacitors", "nokit"), "crossings.slow_hot.capacitors", "nokit"),
+    (crossing_setter(1, "resistors", "cap_wcs"), "crossings.slow_hot.resistors", "cap_wcs"),
+    (crossing_remover(1, "capacitors"), "crossings[1].capacitors", "missing"),
+    (crossing_remover(1, "name"), "crossings[1].name", "missing"),
+    (crossing_setter(1, "supply", "1.07 V"), "crossings.slow_hot.supply", "1.07 V"),
+    (crossing_setter(1, "supply", "1.33 V"), "crossings.slow_hot.supply", "1.33 V"),
+    (crossing_setter(1, "temperature", "85 degrees"), "crossings.slow_hot.temperature", "85 degrees"),
+    (crossing_setter(1, "temperature", "126 C"), "crossings.slow_hot.temperature", "126 C"),
+    (crossing_setter(1, "name", "slow_cold"), "crossings[1].name", "slow_cold"),
+    (crossing_setter(1, "name", "Slow Hot"), "crossings[1].name", "Slow Hot"),
+    (crossing_setter(1, "judged", "yes"), "crossings.slow_hot.judged", "yes"),
+    (crossing_setter(1, "corner", "ss"), "crossings[1].corner", "not a key"),
+    (setter("crossings", []), "crossings", "[]"),
+    (setter("crossing_targets.s11_max_db", {"max": "-12 dB"}), "crossing_targets.s11_max_db", "not a key"),
+    (remover("crossing_targets.nf_avg_db"), "crossing_targets.nf_avg_db", "missing"),
+    (remover("crossing_targets"), "crossing_targets", "missing"),
+    (remover("crossings"), "crossings", "missing"),
+])
+def test_refused_crossing_names_file_key_and_value(tmp_path, edit, key, value):
+    with pytest.raises(SpecError) as refused:
+        spec.load(written(tmp_path, edit))
+    message = str(refused.value)
+    assert "edited.yaml" in message and key in message and value in message, message
+
+
+@pytest.mark.parametrize("key, inside, outside", [
+    ("supply", "1.08 V", "1.079 V"),
+    ("supply", "1.32 V", "1.321 V"),
+    ("temperature", "-40 C", "-41 C"),
+    ("temperature", "125 C", "126 C"),
+])
+def test_crossing_just_past_a_range_edge_is_refused(tmp_path, key, inside, outside):
+    spec.load(written(tmp_path, crossing_setter(1, key, inside)))
+    with pytest.raises(SpecError) as refused:
+        spec.load(written(tmp_path, crossing_setter(1, key, outside)))
+    message = str(refused.value)
+    assert "edited.yaml" in message and f"crossings.slow_hot.{key}" in message and outside in message, message
+
+
+@pytest.mark.parametrize("name, just_met, just_missed", [
+    ("s21_min_db", 8.5, 8.49),
+    ("nf_avg_db", 7.5, 7.51),
+])
+def test_crossing_target_just_past_the_bound(loaded, name, just_met, just_missed):
+    bound = loaded.crossing_targets[name]
+    assert bound.met(just_met)
+    assert not bound.met(just_missed)
