@@ -1,6 +1,7 @@
 """Lumped pi model of the kit's inductor2 spiral (SG13_dev PCell), in Python and as an ngspice subcircuit."""
 
 import argparse
+import functools
 import math
 import os
 import sys
@@ -238,7 +239,7 @@ def diameter_for(inductance, w, s, turns):
     return round(best / 100, 2)
 
 
-# segment summation, used only by the tests
+# segment summation
 
 NODES, WEIGHTS = np.polynomial.legendre.leggauss(64)
 
@@ -343,6 +344,161 @@ def inductance_check(w, s, d, turns):
             if other != index:
                 total += filament_mutual(start, end, other_start, other_end)
     return total
+
+
+# coupling of two placed spirals
+
+class Placement(NamedTuple):
+    """A PCell instance as KLayout places it: mirror at the x axis, then rotate counter-clockwise, then shift (um)."""
+    x: float = 0.0
+    y: float = 0.0
+    rotation: int = 0
+    mirror: bool = False
+
+
+class Coupling(NamedTuple):
+    mutual: float
+    coupling: float
+    first_inductance: float
+    second_inductance: float
+
+
+def spiral_geometry(name, value):
+    """(w, s, d, turns) of one spiral, from a sequence or a mapping, checked as spiral() checks it."""
+    if isinstance(value, dict):
+        missing = [key for key in ("w", "s", "d", "turns") if key not in value]
+        if missing:
+            raise InductorError(f"{name} spiral has no {', '.join(missing)}")
+        value = (value["w"], value["s"], value["d"], value["turns"])
+    if isinstance(value, (str, bytes)) or not hasattr(value, "__len__") or len(value) != 4:
+        raise InductorError(f"{name} spiral = {value!r} must be (w, s, d, turns)")
+    try:
+        return check(*value)
+    except InductorError as error:
+        raise InductorError(f"{name} spiral: {error}") from None
+
+
+def placement(name, value):
+    label = f"{name} placement".strip()
+    if value is None:
+        return Placement()
+    if isinstance(value, dict):
+        unknown = sorted(set(value) - set(Placement._fields))
+        if unknown:
+            raise InductorError(f"{label} has no field {', '.join(map(str, unknown))}")
+        value = Placement(**value)
+    if not isinstance(value, Placement):
+        if isinstance(value, (str, bytes)) or not hasattr(value, "__len__") or not 2 <= len(value) <= 4:
+            raise InductorError(f"{label} = {value!r} must be (x, y, rotation, mirror)")
+        value = Placement(*value)
+    for field in ("x", "y"):
+        offset = getattr(value, field)
+        if isinstance(offset, bool) or not isinstance(offset, (int, float)) or not math.isfinite(offset):
+            raise InductorError(f"{label} {field} = {offset!r} is not a number")
+    rotation = value.rotation
+    if isinstance(rotation, bool) or not isinstance(rotation, (int, float)) or rotation % 90 != 0:
+        raise InductorError(f"{label} rotation = {rotation!r} must be a multiple of 90 degrees")
+    if not isinstance(value.mirror, (bool, np.bool_)):
+        raise InductorError(f"{label} mirror = {value.mirror!r} must be True or False")
+    return value
+
+
+def placed_centre_line(w, s, d, turns, where=Placement()):
+    """Centre line (um, LA to LB) of an inductor2 instance placed in the plane of its parent cell."""
+    w, s, d, turns = check(w, s, d, turns)
+    where = placement("", where)
+    points = np.array(centre_line(evaluate(w, s, d, turns)))
+    if where.mirror:
+        points[:, 1] = -points[:, 1]
+    # exact quarter turns, so a rotated spiral keeps its flats on the axes
+    cosine, sine = [(1, 0), (0, 1), (-1, 0), (0, -1)][int(where.rotation // 90) % 4]
+    turned = points @ np.array([[cosine, sine], [-sine, cosine]])
+    return turned + (where.x, where.y)
+
+
+def segment_mutuals(points, other_points):
+    """filament_mutual of every segment of one polyline (um) with every segment of another, as an array (H)."""
+    points, other_points = np.asarray(points, float), np.asarray(other_points, float)
+    start, end = points[:-1], points[1:]
+    other_start, other_end = other_points[:-1], other_points[1:]
+    length = np.linalg.norm(end - start, axis=1)
+    other_length = np.linalg.norm(other_end - other_start, axis=1)
+    along = (end - start) / length[:, None]
+    other_along = (other_end - other_start) / other_length[:, None]
+    cosine = along @ other_along.T
+
+    # gauss points on each segment against the closed-form integral along each other segment
+    nodes = start[:, None, :] + ((NODES + 1) / 2)[None, :, None] * (length[:, None, None] * along[:, None, :])
+    relative = nodes[:, None, :, :] - other_start[None, :, None, :]
+    position = np.einsum("ijkc,jc->ijk", relative, other_along)
+    distance = np.maximum(np.abs(relative[..., 0] * other_along[None, :, None, 1]
+                                 - relative[..., 1] * other_along[None, :, None, 0]), 1e-9)
+    inner = (np.arcsinh((other_length[None, :, None] - position) / distance)
+             + np.arcsinh(position / distance))
+    result = MU0 / (4 * math.pi) * cosine * (inner @ WEIGHTS) * length[:, None] / 2 * 1e-6
+    result[np.abs(cosine) < 1e-12] = 0.0
+    return result
+
+
+def polyline_mutual(points, other_points):
+    """Mutual inductance (H) of two filament polylines (um), each carrying its current from first to last point."""
+    return float(segment_mutuals(points, other_points).sum())
+
+
+def centre_line_distance(points, other_points):
+    """Least distance (um) between two polylines, zero where they cross."""
+    points, other_points = np.asarray(points, float), np.asarray(other_points, float)
+    start, end = points[:-1, None, :], points[1:, None, :]
+    other_start, other_end = other_points[None, :-1, :], other_points[None, 1:, :]
+
+    def cross(first, second):
+        return first[..., 0] * second[..., 1] - first[..., 1] * second[..., 0]
+
+    def to_segment(point, low, high):
+        span = high - low
+        along = np.clip(np.sum((point - low) * span, axis=-1) / np.sum(span * span, axis=-1), 0.0, 1.0)
+        return np.linalg.norm(point - (low + along[..., None] * span), axis=-1)
+
+    least = np.minimum.reduce([to_segment(start, other_start, other_end), to_segment(end, other_start, other_end),
+                               to_segment(other_start, start, end), to_segment(other_end, start, end)])
+    crossing = ((cross(end - start, other_start - start) * cross(end - start, other_end - start) < 0)
+                & (cross(other_end - other_start, start - other_start)
+                   * cross(other_end - other_start, end - other_start) < 0))
+    return float(np.where(crossing, 0.0, least).min())
+
+
+def mutual_inductance(first, second, first_placement=None, second_placement=None):
+    """Signed mutual inductance (H) of two placed inductor2 spirals, current from LA to LB in both.
+
+    Each spiral is (w, s, d, turns) in um, each placement a Placement or (x, y, rotation, mirror).
+    """
+    first, second = spiral_geometry("first", first), spiral_geometry("second", second)
+    first_placement, second_placement = placement("first", first_placement), placement("second", second_placement)
+    points = placed_centre_line(*first, first_placement)
+    other_points = placed_centre_line(*second, second_placement)
+
+    # refuse touching metal, since it shorts the spirals and coincident filaments have no finite mutual
+    apart = centre_line_distance(points, other_points)
+    touching = (evaluate(*first)["wu"] + evaluate(*second)["wu"]) / 2
+    if apart <= touching + 1e-6:
+        raise InductorError(f"the spirals touch or overlap: their centre lines come within {apart:.3f} um, "
+                            f"and their half widths add up to {touching:.3f} um")
+    return polyline_mutual(points, other_points)
+
+
+@functools.lru_cache(maxsize=64)
+def summed_inductance(w, s, d, turns):
+    """inductance_check, cached because a clearance search meets the same two spirals at every step."""
+    return float(inductance_check(w, s, d, turns))
+
+
+def coupling(first, second, first_placement=None, second_placement=None):
+    """Mutual inductance and k = M / sqrt(L1 L2) of two placed spirals, every term from the segment summation."""
+    mutual = mutual_inductance(first, second, first_placement, second_placement)
+    first_inductance = summed_inductance(*spiral_geometry("first", first))
+    second_inductance = summed_inductance(*spiral_geometry("second", second))
+    return Coupling(mutual, mutual / math.sqrt(first_inductance * second_inductance),
+                    first_inductance, second_inductance)
 
 
 # the ngspice subcircuit

@@ -188,9 +188,58 @@ The tests in ``tests/test_inductor.py`` hold the model to the figures below. The
      - 5%
      - within 3.5% at 1, 2 and 3 turns, the difference being the metal past the via centres
 
-The segment summation follows "Design of Planar Rectangular Microelectronic Inductors" (Greenhouse, 1974). It adds Grover's self inductance of every straight segment of the centre line and the mutual inductance of every pair of segments from Neumann's formula for filaments, so the octagon's 45-degree pairs and the lead-to-spiral coupling are included. It is used only by the tests. Because the current-sheet expression treats the turns as thin sheets, the summation with the 3 um TopMetal2 thickness comes out lower. For 1 nH spirals of one and two turns the model is higher by 13 to 17% at w = 3 um, 11 to 13% at w = 5 um and 8 to 10% at w = 8 to 10 um, and with the thickness set near zero the two agree within 2.5%. The model therefore overstates L, most for narrow tracks, and the 10% check holds only for tracks of about 8 um and wider. ``test_narrow_track_against_segment_summation`` keeps two such cases (5 um and 3 um tracks, 11% and 13% above the summation) as listed misses.
+The segment summation follows "Design of Planar Rectangular Microelectronic Inductors" (Greenhouse, 1974). It adds Grover's self inductance of every straight segment of the centre line and the mutual inductance of every pair of segments from Neumann's formula for filaments, so the octagon's 45-degree pairs and the lead-to-spiral coupling are included. It serves the tests and the coupling of two spirals (see Mutual inductance of two spirals). Because the current-sheet expression treats the turns as thin sheets, the summation with the 3 um TopMetal2 thickness comes out lower. For 1 nH spirals of one and two turns the model is higher by 13 to 17% at w = 3 um, 11 to 13% at w = 5 um and 8 to 10% at w = 8 to 10 um, and with the thickness set near zero the two agree within 2.5%. The model therefore overstates L, most for narrow tracks, and the 10% check holds only for tracks of about 8 um and wider. ``test_narrow_track_against_segment_summation`` keeps two such cases (5 um and 3 um tracks, 11% and 13% above the summation) as listed misses.
 
 lEstim and rEstim are fixed defaults of the PCell and do not follow its parameters, so they are compared only at the default geometry. The spiral term alone (35.2 pH) lies within 6% of lEstim, which suggests that lEstim leaves out the leads, but the kit does not say how it was obtained.
+
+Mutual inductance of two spirals
+--------------------------------
+
+``cartis.inductor.coupling`` gives the mutual inductance M of two inductor2 instances placed in one cell and their coupling k = M / sqrt(L1 L2). Each spiral is given by w, s, d and the number of turns, and each placement by the offset of the PCell origin, a rotation by a multiple of 90 degrees and an optional mirror. They are applied as KLayout applies an instance transformation, with the mirror at the x axis first, then the counter-clockwise rotation and then the offset. The PCell origin lies on the spiral's axis at the middle of the pins, 1 um above their edge, with LA at negative x, LB at positive x and the outer turn from y = 30 um. M is Neumann's formula summed over every pair of centre-line segments of the two spirals, with the current running from LA to LB in both, so its sign follows the winding. L1 and L2 are the segment summations of each spiral described above, which puts M and both self inductances on the same footing. Two equal spirals of the same orientation placed side by side couple with a negative M. Spirals whose metal touches or overlaps are refused. A rotation that is not a multiple of 90 degrees and a geometry that ``cartis.inductor.spiral`` refuses are refused as well, with the argument named in the message. M of a pair of 3-turn spirals takes about 0.03 s, and about 0.06 s at 5 turns. The self summations add 0.06 s (3 turns) to 0.25 s (5 turns) a spiral the first time and are then cached.
+
+The tests in ``tests/test_inductor_coupling.py`` hold the summation to the checks below. Their cases, with the worked arithmetic, are in ``tests/cases/inductor_coupling/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 15 30
+
+   * - Check
+     - Limit
+     - Result
+   * - Two parallel 100 um filaments 20 um apart, same and opposite current, against Grover's closed form
+     - 1%
+     - +29.853 pH and -29.853 pH, within 0.001%
+   * - Two coplanar 100 um squares with a 50 um gap, both counter-clockwise, against the sum of Grover's filament pairs
+     - 1%
+     - -4.398 pH, within 0.001%
+   * - Placed centre line against the KLayout-drawn instance under all eight transformations
+     - 0.01 um
+     - every sample on the drawn metal, LA and LB labels in place
+   * - M with the two spirals given in either order, and with both turned by 180 degrees
+     - 1e-9, relative
+     - equal
+
+The coupling figures of the earlier study for two 200 um, 3-turn spirals (w = 8 um, s = 2.1 um) side by side are reproduced when 200 um is read as the outer size, flat to flat over the metal, which makes d = 143.56 um. The gap is the clearance between the outer flats of the two spirals. Read as d = 200 um, the same gaps give a k that is 12% to 45% higher, which does not fit. ``test_side_by_side_figures`` holds k negative and its magnitude within 15% of the study's figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gap
+     - k, study
+     - k, outer size 200 um
+     - k, d = 200 um
+   * - 20 um
+     - 0.038
+     - -0.0377
+     - -0.0424
+   * - 50 um
+     - 0.021
+     - -0.0220
+     - -0.0263
+   * - 100 um
+     - 0.010
+     - -0.0112
+     - -0.0145
 
 Extraction of an inductor-bearing cell
 --------------------------------------
