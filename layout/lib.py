@@ -262,3 +262,8 @@ def guard_ring(drawing, inner, width=0.8):
         for cx in (outer.x1 + middle, inner.x2 + middle):
             drawing.box("Cont", cx, cy, cx + size, cy + size)
     return outer
+
+
+def begin_line(name):
+    """The output path and an empty drawing of a cell sized under matrix in the design file, not under cells."""
+    return os.environ.get("CARTIS_GDS", f"build/gds/{name}.gds"), Drawing(name)
