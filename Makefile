@@ -25,7 +25,7 @@ TOP_SYMBOLS := $(TOP_VIEWS) $(COLUMN_CELLS) bias_cell
 VIEWS += $(TOP_VIEWS:%=build/xschem/%.sch) $(TOP_SYMBOLS:%=build/xschem/%.sym)
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
 
-.PHONY: all venv sweep size predict adopt views netlists layout extract mixed mismatch corners-extracted parasitics test \
+.PHONY: all venv sweep size starts predict adopt views netlists layout extract mixed mismatch corners-extracted crossings parasitics test \
 	clean
 
 all: venv sweep size predict views netlists layout extract
@@ -49,25 +49,36 @@ build/gmid/.swept: cartis/sweep.py $(VENV)/.installed
 # both are written under build/, and the tests hold the committed design/ files equal to them
 MODEL := cartis/analysis/matrix.py cartis/analysis/network.py cartis/analysis/extracted.py cartis/gmid.py cartis/passives.py \
 	cartis/spec.py
+# the build searches from the start that won in make starts alone, because every start takes as long
+# as this one; make starts runs them all outside CI
+SIZE_START := study_termination
 size: build/size/matrix_da.json
 
 build/size/matrix_da.json: specs/matrix_da.yaml build/gmid/.swept cartis/size.py cartis/design.py $(MODEL) \
 	design/parasitics.json
 	$(PYTHON) -m cartis.cli size specs/matrix_da.yaml --design design/matrix_da.json --tables build/gmid \
-		--parasitics design/parasitics.json --output $@ --jobs $(JOBS)
+		--parasitics design/parasitics.json --output $@ --jobs $(JOBS) --start $(SIZE_START)
+
+starts: build/gmid/.swept
+	$(PYTHON) -m cartis.cli size specs/matrix_da.yaml --design design/matrix_da.json --tables build/gmid \
+		--parasitics design/parasitics.json --output build/size/starts.json --jobs $(JOBS) \
+		> build/size/starts.txt 2>&1 || { tail -n 5 build/size/starts.txt; exit 1; }
+	@grep -E '^start .*: cost|: s21_min_db' build/size/starts.txt
 
 predict: build/predict/predicted.csv
 
 build/predict/predicted.csv: design/matrix_da.json specs/matrix_da.yaml build/gmid/.swept cartis/predict.py $(MODEL) \
 	design/parasitics.json
 	$(PYTHON) -m cartis.cli predict --design design/matrix_da.json --spec specs/matrix_da.yaml --tables build/gmid \
-		--parasitics design/parasitics.json --output $@ --jobs $(JOBS)
+		--parasitics design/parasitics.json --output $@ --crossings-output build/predict/predicted_crossings.csv \
+		--jobs $(JOBS)
 
 # take a new sizing and its figures into design/
 adopt: size
 	cp build/size/matrix_da.json design/matrix_da.json
 	$(MAKE) predict
 	cp build/predict/predicted.csv design/predicted.csv
+	cp build/predict/predicted_crossings.csv design/predicted_crossings.csv
 
 # schematics are committed in xschem/; the build writes a second copy that the tests compare
 views: $(VIEWS)
@@ -143,8 +154,30 @@ mismatch: build/mixed/matrix_da.spice
 corners-extracted: build/mixed/matrix_da.spice
 	@mkdir -p build/corners
 	signoff sim $(CONFIG) rf --samples 0 -D matrix_da_netlist=$< --out build/corners/signoff \
-		> build/corners/rf.txt 2>&1; grep -q '^row s21,' build/corners/rf.txt || { tail -n 5 build/corners/rf.txt; exit 1; }
+		> build/corners/rf.txt 2>&1; grep -Eq '^row s21, [^:]*: [-+]?[0-9.]+ dB' build/corners/rf.txt || \
+		{ tail -n 5 build/corners/rf.txt; exit 1; }
 	@grep '^row' build/corners/rf.txt
+
+# the rf bench at the crossings of process and passive corners on the same netlist, outside all and test; a run
+# counts when it printed its figures, and its folder is emptied first to keep a failed run from leaving the
+# figures of an earlier one
+CROSSINGS := slow_cold slow_hot slow_hot_fast_passives fast_hot_low fast_hot_high passives_against_transistors \
+	transistors_against_passives
+CROSSING_RUNS := $(CROSSINGS:%=build/crossings/%.txt)
+
+crossings: $(CROSSING_RUNS)
+	$(PYTHON) -m cartis.crossings summary build/crossings > build/crossings/summary.txt
+	@cat build/crossings/summary.txt
+
+# every make crossings runs the bench afresh
+.PHONY: $(CROSSING_RUNS)
+$(CROSSING_RUNS): build/crossings/%.txt: build/mixed/matrix_da.spice
+	rm -rf build/crossings/$*
+	@mkdir -p build/crossings
+	at=$$($(PYTHON) -m cartis.crossings at $*) || exit 1; \
+		signoff sim signoff/crossings.toml rf --samples 0 --corner $* $$at -D matrix_da_netlist=$< \
+		--out build/crossings/$* > $@ 2>&1; \
+		grep -q '^rf $* temp=[^:]*: [a-z0-9_]*=[-+.0-9]' $@ || { tail -n 5 $@; exit 1; }
 
 # extra capacitance and source resistance of the drawn columns per unit width, refit every time into design/,
 # where it is committed with cartis/parasitics.py; outside all and test, whose pytest refits it and holds the

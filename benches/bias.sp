@@ -3,8 +3,8 @@ vdd vdd 0 {vdd}
 xbias vdd 0 vg1 vb2_0 vb2_1 vb2_2 vb3_0 vb3_1 vb3_2 vcas bias_cell
 
 * M1 on vg1, its drain where its load leaves it at the design current
-vm1 dm1 0 {vdd-0.5654}
-xm1 dm1 vg1 0 0 sg13_lv_nmos w=201u l=0.13u ng=67
+vm1 dm1 0 {vdd-0.4546}
+xm1 dm1 vg1 0 0 sg13_lv_nmos w=192u l=0.13u ng=64
 
 * meters: copies of MN1 and of each replica, set to the cell's levels after the first op
 vmref mref 0 0
@@ -25,7 +25,7 @@ vmvb3_2 mvb3_2 0 0
 xmvb3_2 mvb3_2 mvb3_2 0 0 sg13_lv_nmos w=27u l=0.13u ng=9
 
 * the biased devices of the columns, finger by finger, drains near their levels in the DA
-vbvg1 bvg1 0 {vdd-0.5654}
+vbvg1 bvg1 0 {vdd-0.4546}
 xbvg1_0 bvg1 vg1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvg1_1 bvg1 vg1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvg1_2 bvg1 vg1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
@@ -90,9 +90,6 @@ xbvg1_60 bvg1 vg1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvg1_61 bvg1 vg1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvg1_62 bvg1 vg1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvg1_63 bvg1 vg1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
-xbvg1_64 bvg1 vg1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
-xbvg1_65 bvg1 vg1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
-xbvg1_66 bvg1 vg1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 vbvb2_0 bvb2_0 0 {vdd-0.2}
 xbvb2_0_0 bvb2_0 vb2_0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb2_0_1 bvb2_0 vb2_0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
@@ -110,6 +107,8 @@ xbvb2_0_12 bvb2_0 vb2_0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb2_0_13 bvb2_0 vb2_0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb2_0_14 bvb2_0 vb2_0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb2_0_15 bvb2_0 vb2_0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
+xbvb2_0_16 bvb2_0 vb2_0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
+xbvb2_0_17 bvb2_0 vb2_0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 vbvb2_1 bvb2_1 0 {vdd-0.2}
 xbvb2_1_0 bvb2_1 vb2_1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb2_1_1 bvb2_1 vb2_1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
@@ -127,6 +126,8 @@ xbvb2_1_12 bvb2_1 vb2_1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb2_1_13 bvb2_1 vb2_1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb2_1_14 bvb2_1 vb2_1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb2_1_15 bvb2_1 vb2_1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
+xbvb2_1_16 bvb2_1 vb2_1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
+xbvb2_1_17 bvb2_1 vb2_1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 vbvb2_2 bvb2_2 0 {vdd-0.2}
 xbvb2_2_0 bvb2_2 vb2_2 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb2_2_1 bvb2_2 vb2_2 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
@@ -144,6 +145,8 @@ xbvb2_2_12 bvb2_2 vb2_2 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb2_2_13 bvb2_2 vb2_2 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb2_2_14 bvb2_2 vb2_2 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb2_2_15 bvb2_2 vb2_2 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
+xbvb2_2_16 bvb2_2 vb2_2 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
+xbvb2_2_17 bvb2_2 vb2_2 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 vbvb3_0 bvb3_0 0 0.5
 xbvb3_0_0 bvb3_0 vb3_0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb3_0_1 bvb3_0 vb3_0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
@@ -178,7 +181,6 @@ xbvb3_0_29 bvb3_0 vb3_0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb3_0_30 bvb3_0 vb3_0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb3_0_31 bvb3_0 vb3_0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb3_0_32 bvb3_0 vb3_0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
-xbvb3_0_33 bvb3_0 vb3_0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 vbvb3_1 bvb3_1 0 0.5
 xbvb3_1_0 bvb3_1 vb3_1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb3_1_1 bvb3_1 vb3_1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
@@ -202,7 +204,6 @@ xbvb3_1_18 bvb3_1 vb3_1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb3_1_19 bvb3_1 vb3_1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb3_1_20 bvb3_1 vb3_1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb3_1_21 bvb3_1 vb3_1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
-xbvb3_1_22 bvb3_1 vb3_1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 vbvb3_2 bvb3_2 0 0.5
 xbvb3_2_0 bvb3_2 vb3_2 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb3_2_1 bvb3_2 vb3_2 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
@@ -225,6 +226,7 @@ xbvb3_2_17 bvb3_2 vb3_2 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb3_2_18 bvb3_2 vb3_2 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb3_2_19 bvb3_2 vb3_2 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb3_2_20 bvb3_2 vb3_2 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
+xbvb3_2_21 bvb3_2 vb3_2 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 
 .control
 save all @n.xm1.nsg13_lv_nmos[gm]

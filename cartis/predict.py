@@ -17,6 +17,7 @@ DESIGN = Path("design") / "matrix_da.json"
 SPEC = Path("specs") / "matrix_da.yaml"
 TABLES = Path("build") / "gmid"
 OUTPUT = Path("design") / "predicted.csv"
+CROSSINGS_OUTPUT = Path("design") / "predicted_crossings.csv"
 # least VDS - VDSAT of any device at the low supply
 MARGIN = 0.1
 # a design without a bias cell counts it at 1 mA, as the budget does
@@ -49,15 +50,28 @@ def row(corner, hot, result, allowance=True):
     return values
 
 
-def run_corner(design_path, tables, corner, hot, inductance, parasitics=None):
+def run_corner(design_path, tables, corner, hot, inductance, parasitics=None, resistors="res_typ",
+               capacitors="cap_typ"):
     amplifier = design.amplifier(design_path)
     loaded = bias.Tables(tables)
     table = loaded("nmos", corner.process, corner.temperature)
-    conditions = matrix.Conditions(corner.process, corner.temperature, corner.vdd, inductance)
-    found = bias.at_corner(amplifier, loaded, corner.process, corner.temperature, corner.vdd)
+    conditions = matrix.Conditions(corner.process, corner.temperature, corner.vdd, inductance, resistors=resistors,
+                                   capacitors=capacitors)
+    found = bias.at_corner(amplifier, loaded, corner.process, corner.temperature, corner.vdd,
+                           resistor_corner=resistors)
     table_of_cells = None if parasitics is None else extracted.load(parasitics)
     return row(corner, hot, matrix.simulate(amplifier, table, conditions, bias=found, parasitics=table_of_cells),
                amplifier.bias is None)
+
+
+def run_crossing(design_path, tables, crossing, inductance, parasitics=None):
+    corner = spec.Corner(crossing.process, crossing.temperature, crossing.vdd)
+    values = {"crossing": crossing.name, "resistors": crossing.resistors, "capacitors": crossing.capacitors,
+              "judged": int(crossing.judged)}
+    values.update(run_corner(design_path, tables, corner, False, inductance, parasitics, crossing.resistors,
+                             crossing.capacitors))
+    del values["hot"]
+    return values
 
 
 def corner_name(corner, hot):
@@ -90,26 +104,45 @@ def predict(design_path, specification, tables=TABLES, jobs=4, parasitics=None):
         path = Path(tables) / gmid.table_name("nmos", corner.process, corner.temperature)
         if not path.is_file():
             raise PredictError(f"{path}: no gm/ID table for {corner_name(corner, hot)}; run cartis sweep")
+    jobs_of = [(corner_name(corner, hot), run_corner,
+                (str(design_path), str(tables), corner, hot, specification.supply_inductance, parasitics))
+               for corner, hot in cases]
+    return collected(jobs_of, jobs)
 
+
+def predict_crossings(design_path, specification, tables=TABLES, jobs=4, parasitics=None):
+    """The same rows at the crossings that the sizing judges. The others run on the rf bench alone, because the
+    bias cell's amplifier tail at the fast-resistor crossings sits under the tables' lowest VDS."""
+    amplifier = design.amplifier(design_path)
+    check(amplifier, design_path, specification)
+    judged = [crossing for crossing in specification.crossings if crossing.judged]
+    if not judged:
+        raise PredictError(f"{specification.path}: no judged crossings to predict")
+    jobs_of = [(f"crossing {crossing.name}", run_crossing,
+                (str(design_path), str(tables), crossing, specification.supply_inductance, parasitics))
+               for crossing in judged]
+    return collected(jobs_of, jobs)
+
+
+def collected(cases, jobs):
+    """Every case's row from a pool of processes; a case that fails or gives other columns stops the whole."""
     rows = []
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(run_corner, str(design_path), str(tables), corner, hot,
-                               specification.supply_inductance, parasitics) for corner, hot in cases]
-        for (corner, hot), future in zip(cases, futures):
+        futures = [pool.submit(function, *arguments) for _, function, arguments in cases]
+        for (name, _, _), future in zip(cases, futures):
             try:
                 rows.append(future.result())
             except Exception as error:
                 pool.shutdown(wait=False, cancel_futures=True)
-                raise PredictError(f"{corner_name(corner, hot)}: {error}") from error
+                raise PredictError(f"{name}: {error}") from error
 
     columns = list(rows[0])
-    for (corner, hot), values in zip(cases, rows):
+    for (name, _, _), values in zip(cases, rows):
         if list(values) != columns:
-            raise PredictError(f"{corner_name(corner, hot)}: the model gave columns {list(values)}, "
-                               f"the first corner {columns}")
-        for name, value in values.items():
+            raise PredictError(f"{name}: the model gave columns {list(values)}, the first corner {columns}")
+        for column, value in values.items():
             if isinstance(value, float) and not math.isfinite(value):
-                raise PredictError(f"{corner_name(corner, hot)}: {name} = {value}")
+                raise PredictError(f"{name}: {column} = {value}")
     return rows
 
 
@@ -232,6 +265,18 @@ def report(rows, specification):
     return lines
 
 
+def crossing_report(rows, specification):
+    """Each crossing's least S21 and average NF against the crossings' own targets."""
+    targets = specification.crossing_targets
+    lines = [f"{'crossing':<30} {'passives':<16} {'corner':<20} {'s21 min':>8} {'nf avg':>7}  targets"]
+    for values in rows:
+        judged = [f"{name} {'met' if targets[name].met(values[name]) else 'missed'}" for name in sorted(targets)]
+        lines.append(f"{values['crossing']:<30} {values['resistors'] + '/' + values['capacitors']:<16} "
+                     f"{place(values):<20} {values['s21_min_db']:>8.3f} {values['nf_avg_db']:>7.3f}  "
+                     + ", ".join(judged))
+    return lines
+
+
 # command
 
 def arguments(parser):
@@ -241,6 +286,7 @@ def arguments(parser):
     parser.add_argument("--output", default=str(OUTPUT))
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--parasitics", help="the extracted cells' table (design/parasitics.json) that the model adds")
+    parser.add_argument("--crossings-output", help="where the rows at the crossings that the sizing judges go")
     return parser
 
 
@@ -252,12 +298,21 @@ def run(args):
         specification = spec.load(args.spec)
         rows = predict(args.design, specification, args.tables, args.jobs, args.parasitics)
         lines = report(rows, specification)
+        crossings = []
+        if args.crossings_output:
+            crossings = predict_crossings(args.design, specification, args.tables, args.jobs, args.parasitics)
+            lines += crossing_report(crossings, specification)
         write(rows, args.output, args.design, args.spec, args.tables, specification.supply_inductance,
               args.parasitics)
+        if args.crossings_output:
+            write(crossings, args.crossings_output, args.design, args.spec, args.tables,
+                  specification.supply_inductance, args.parasitics)
     except (PredictError,) + ERRORS as error:
         print(f"cartis predict: {error}", file=sys.stderr)
         return 1
     print(f"wrote {args.output}: {len(rows)} corners")
+    if args.crossings_output:
+        print(f"wrote {args.crossings_output}: {len(crossings)} crossings")
     print("\n".join(lines))
     return 0
 

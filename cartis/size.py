@@ -34,6 +34,7 @@ SPACE_UM = 2.1
 GATE_Z0 = 50.0
 OUTPUT_Z0 = 50.0
 GATE_SPIRAL_UM = 8.0
+TERMINATION_SPIRAL_UM = 8.0
 CENTRAL_SPIRAL_UM = 4.0
 OUTPUT_SPIRAL_UM = 8.0
 FEED = {"w": 0.5, "l": 7.35}
@@ -77,6 +78,21 @@ class Levers:
     output_reverse_block: float = 5e-12
     output_block: float = 4.48e-12
     choke: float = 8e-9
+    # R1 parallel L1 in series with the termination; None leaves them out of the design
+    r1: float | None = None
+    l1: float | None = None
+
+
+# starting points: the whole-DA study's variant, the noise study's region (RL of 260 ohm, M1 of about
+# 220 um, every M2 1.6 times wider), and each of them with the reference's R1, R2 and L1
+REFERENCE_TERMINATION = {"r1": 250.0, "l1": 0.37e-9, "termination": 88.0}
+NOISE_REGION = {"rl": 260.0, "m1_fingers": 73.0, "m2_width": 96.0}
+STARTS = {
+    "study": Levers(),
+    "noise": Levers(**NOISE_REGION),
+    "study_termination": Levers(**REFERENCE_TERMINATION),
+    "noise_termination": Levers(**NOISE_REGION, **REFERENCE_TERMINATION),
+}
 
 
 # parts of the design file
@@ -238,8 +254,10 @@ def construct(levers, table, temperature=27.0, vdd=1.2, supply_inductance=1e-9, 
         "supply": {"vdd": vdd, "inductance": supply_inductance},
         "gate_line": {"input_block": capacitor(GATE_BLOCK), "spirals": [None] * (columns + 1), "taps": taps,
                       "pads": [None] * columns,
-                      "termination": {"r1": None, "l1": None, "r2": resistor(levers.termination),
-                                      "block": capacitor(GATE_BLOCK)},
+                      "termination": {"r1": None if levers.r1 is None else resistor(levers.r1),
+                                      "l1": None if levers.l1 is None else spiral_rounded(levers.l1,
+                                                                                          TERMINATION_SPIRAL_UM),
+                                      "r2": resistor(levers.termination), "block": capacitor(GATE_BLOCK)},
                       "feed": dict(FEED)},
         "central_line": {"reverse": None, "spirals": [None] * (columns + 1), "taps": taps, "pads": [None] * columns,
                          "r6": resistor(50.0), "decoupler": None},
@@ -321,19 +339,42 @@ JUDGE_GRID = np.concatenate(([0.1e9, 0.5e9], np.arange(1e9, 8e9 + 1, 0.25e9), np
 NOISE_POINTS = matrix.NOISE_POINTS
 
 
-def figures_at(amplifier, tables, corner, temperature, vdd, supply_inductance, parasitics=None):
+def figures_at(amplifier, tables, corner, temperature, vdd, supply_inductance, parasitics=None,
+               resistors="res_typ", capacitors="cap_typ"):
     loaded = cached_tables(tables)
     table = loaded("nmos", corner, temperature)
-    solution = bias.at_corner(amplifier, loaded, corner, temperature, vdd)
-    result = matrix.simulate(amplifier, table, matrix.Conditions(corner, temperature, vdd, supply_inductance),
-                             noise_points=NOISE_POINTS, detail=False, frequencies=JUDGE_GRID, bias=solution,
-                             parasitics=cached_parasitics(parasitics))
+    solution = bias.at_corner(amplifier, loaded, corner, temperature, vdd, resistor_corner=resistors)
+    conditions = matrix.Conditions(corner, temperature, vdd, supply_inductance, resistors=resistors,
+                                   capacitors=capacitors)
+    result = matrix.simulate(amplifier, table, conditions, noise_points=NOISE_POINTS, detail=False,
+                             frequencies=JUDGE_GRID, bias=solution, parasitics=cached_parasitics(parasitics))
     found = dict(result.figures)
     if solution is None:
         found["idd_ma"] += BIAS_CELL_MA
     found["idd_typical_ma"] = found["idd_worst_ma"] = found["idd_ma"]
     found["margin_v"] = min(device.margin for device in result.bias.devices.values())
     return found
+
+
+@dataclass(frozen=True)
+class Crossing:
+    """A transistor corner crossed with the kit's passive corners, judged against targets of its own."""
+    label: str
+    process: str
+    temperature: float
+    vdd: float
+    resistors: str
+    capacitors: str
+    targets: tuple
+
+
+def crossings_of(specification):
+    """The crossings that the specification marks as judged, with their own targets."""
+    targets = tuple(sorted(specification.crossing_targets.items()))
+    return tuple(Crossing(f"{crossing.process} {crossing.resistors}/{crossing.capacitors} {crossing.temperature:g} C "
+                          f"{crossing.vdd:g} V", crossing.process, crossing.temperature, crossing.vdd,
+                          crossing.resistors, crossing.capacitors, targets)
+                 for crossing in specification.crossings if crossing.judged)
 
 
 def shortfall(bound, value, scale):
@@ -372,8 +413,10 @@ def applies(bound, corner, temperature, vdd):
     return (bound.at.process, bound.at.temperature, bound.at.vdd) == (corner, temperature, vdd)
 
 
-def judge(levers, tables, limits, targets, supply_inductance, scales=None, parasitics=None):
-    """Cost of a candidate: the squared shortfalls of targets and limits over the judging corners."""
+def judge(levers, tables, limits, targets, supply_inductance, scales=None, parasitics=None, crossings=()):
+    """Cost of a candidate: the squared shortfalls of targets and limits over the judging corners, and at
+    each crossing those of its own targets, of the saturation margin and of every limit that holds at
+    all corners."""
     scales = SCALES if scales is None else scales
     nominal = cached_tables(tables)("nmos", *REFERENCE)
     try:
@@ -389,6 +432,18 @@ def judge(levers, tables, limits, targets, supply_inductance, scales=None, paras
                 if name in limits and applies(limits[name], corner, temperature, vdd):
                     cost += LIMIT_WEIGHT * shortfall(limits[name], found[name], scale) ** 2
             report[f"{corner} {temperature:g} C {vdd:g} V"] = found
+        for crossing in crossings:
+            found = figures_at(amplifier, tables, crossing.process, crossing.temperature, crossing.vdd,
+                               supply_inductance, parasitics, crossing.resistors, crossing.capacitors)
+            own = dict(crossing.targets)
+            if "margin_v" in targets:
+                own["margin_v"] = targets["margin_v"]
+            for name, scale in scales.items():
+                if name in own:
+                    cost += shortfall(own[name], found[name], scale) ** 2
+                if name in limits and limits[name].at is None:
+                    cost += LIMIT_WEIGHT * shortfall(limits[name], found[name], scale) ** 2
+            report[crossing.label] = found
         # among candidates that meet every target the lower current wins
         cost += 1e-3 * report["tt 27 C 1.2 V"]["idd_ma"]
         # six significant digits, so that rounding noise between machines can't change a decision
@@ -415,6 +470,8 @@ RANGES = {
     "output_reverse_block": (1e-12, 20e-12),
     "output_block": (2e-12, 15e-12),
     "choke": (3e-9, 15e-9),
+    "r1": (20.0, 1000.0),
+    "l1": (0.1e-9, 5e-9),
 }
 FIRST_STEP = 0.2
 GROWTH = 1.5
@@ -422,8 +479,12 @@ ROUNDS = 24
 
 
 def moved(levers, name, factor, ranges=None):
+    """The levers with one of them scaled and held in its range; a lever left out of the design stays out."""
+    value = getattr(levers, name)
+    if value is None:
+        return levers
     low, high = (RANGES if ranges is None else ranges)[name]
-    return replace(levers, **{name: min(high, max(low, getattr(levers, name) * factor))})
+    return replace(levers, **{name: min(high, max(low, value * factor))})
 
 
 def judged(arguments):
@@ -431,18 +492,19 @@ def judged(arguments):
 
 
 def search(start, tables, limits, targets, supply_inductance, rounds=ROUNDS, jobs=4, log=print, scales=None,
-           ranges=None, parasitics=None):
+           ranges=None, parasitics=None, crossings=()):
     """Compass search in the logarithm of every lever. Each round tries one step up and one down on
     every lever, then every lever that helped moved together, and keeps the best of them that lowers
     the cost, widening the steps that were taken; a round in which nothing helps halves every step.
     The count of rounds is fixed and ties go to the first candidate, so a run is repeatable."""
     ranges = RANGES if ranges is None else ranges
-    names = list(ranges)
+    names = [name for name in ranges if getattr(start, name) is not None]
     steps = {name: FIRST_STEP for name in names}
     best = start
     for name in names:
         best = moved(best, name, 1.0, ranges)
-    best_cost, best_report, best_built = judge(best, tables, limits, targets, supply_inductance, scales, parasitics)
+    best_cost, best_report, best_built = judge(best, tables, limits, targets, supply_inductance, scales, parasitics,
+                                               crossings)
     if not math.isfinite(best_cost):
         raise AnalysisError(f"the starting point can't be built: {best_report['error']}")
     history = [(0, best_cost, "start", best)]
@@ -455,7 +517,7 @@ def search(start, tables, limits, targets, supply_inductance, rounds=ROUNDS, job
                     candidate = moved(best, name, math.exp(sign * steps[name]), ranges)
                     if candidate != best:
                         candidates.append((name, sign, candidate))
-            arguments = [(candidate, tables, limits, targets, supply_inductance, scales, parasitics)
+            arguments = [(candidate, tables, limits, targets, supply_inductance, scales, parasitics, crossings)
                          for _, _, candidate in candidates]
             results = list(pool.map(judged, arguments))
             index = min(range(len(results)), key=lambda i: (results[i][0], i)) if results else None
@@ -471,7 +533,7 @@ def search(start, tables, limits, targets, supply_inductance, rounds=ROUNDS, job
                 for name, (sign, _) in helped.items():
                     together = moved(together, name, math.exp(sign * steps[name]), ranges)
                 combined = (together, judge(together, tables, limits, targets, supply_inductance, scales,
-                                            parasitics))
+                                            parasitics, crossings))
 
             if combined is not None and combined[1][0] < min(best_cost, results[index][0]):
                 best = combined[0]
@@ -533,17 +595,28 @@ def write(path, text):
     os.replace(temporary, path)
 
 
-def sized(specification, tables, rounds, jobs, keep, log=print, attempt=None, parasitics=None):
-    """The design file's text: the search from the whole-DA study's variant, then the full design."""
+def sized(specification, tables, rounds, jobs, keep, log=print, attempt=None, parasitics=None, starts=None):
+    """The design file's text: the search from each start in turn, then the full design of the best. Ties go
+    to the start named first."""
     from cartis.spec import SpecError
 
     if (specification.columns, specification.s) != (3, 3.0):
         raise SpecError(f"{specification.path}: the sizing knows the 3x2 matrix with S = 3 only")
+    starts = list(STARTS) if starts is None else list(starts)
+    unknown = [name for name in starts if name not in STARTS]
+    if not starts or unknown:
+        raise ValueError(f"start {', '.join(unknown) or '(none)'} is not one of {', '.join(STARTS)}")
     limits, targets = bounds_of(specification)
     targets, scales, ranges = attempt_setup(attempt, limits, targets)
-    best, cost, report, built, history = search(Levers(), tables, limits, targets, specification.supply_inductance,
-                                                rounds=rounds, jobs=jobs, log=log, scales=scales, ranges=ranges,
-                                                parasitics=parasitics)
+    crossings = crossings_of(specification)
+    results = {}
+    for name in starts:
+        log(f"start {name}")
+        results[name] = search(STARTS[name], tables, limits, targets, specification.supply_inductance,
+                               rounds=rounds, jobs=jobs, log=log, scales=scales, ranges=ranges,
+                               parasitics=parasitics, crossings=crossings)
+    chosen = min(starts, key=lambda name: (results[name][1], starts.index(name)))
+    best, cost, report, built, history = results[chosen]
     nominal = gmid.load(tables, "nmos", *REFERENCE)
     entry, built = construct(best, nominal, vdd=specification.vdd, supply_inductance=specification.supply_inductance,
                              tables=cached_tables(tables),
@@ -553,8 +626,10 @@ def sized(specification, tables, rounds, jobs, keep, log=print, attempt=None, pa
     text = json.dumps({
         "about": f"generated by cartis size from {specification.path}; lengths and widths in um, currents in A. "
                  f"cascaded_cell, cs_cell and spiral_test are the drawn unit cells and are kept as they were",
-        "sizing": {"attempt": attempt, "parasitics": parasitics, "levers": asdict(best), "cost": cost, "rounds": rounds, "tau_s": built["tau"],
-                   "z0c_ohm": built["z0c"], "judged": report},
+        "sizing": {"attempt": attempt, "parasitics": parasitics, "start": chosen, "levers": asdict(best), "cost": cost,
+                   "rounds": rounds, "tau_s": built["tau"], "z0c_ohm": built["z0c"], "judged": report,
+                   "starts": {name: {"cost": results[name][1], "levers": asdict(results[name][0]),
+                                     "judged": results[name][2]} for name in starts}},
         "cells": cells,
         "matrix": entry["matrix"],
     }, indent=2) + "\n"
@@ -573,6 +648,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--attempt", choices=sorted(ATTEMPTS), help="an attempt on the rows at risk, written apart")
     parser.add_argument("--parasitics", help="the extracted cells' table (design/parasitics.json) that the judge adds")
+    parser.add_argument("--start", action="append", choices=list(STARTS),
+                        help="a starting point of the search, repeated for more; every start by default")
     args = parser.parse_args(argv)
     if args.rounds < 0 or args.jobs < 1:
         print("cartis size: --rounds must be 0 or more and --jobs 1 or more", file=sys.stderr)
@@ -584,12 +661,15 @@ def main(argv=None):
         if args.parasitics is not None:
             cached_parasitics(args.parasitics)
         text, report = sized(specification, args.tables, args.rounds, args.jobs, keep, attempt=args.attempt,
-                             parasitics=args.parasitics)
+                             parasitics=args.parasitics, starts=args.start)
         design.amplifier_from(json.loads(text), args.output)
         write(args.output, text)
     except (specs.SpecError, *ERRORS) as error:
         print(f"cartis size: {error}", file=sys.stderr)
         return 1
+    sizing = json.loads(text)["sizing"]
+    for name, result in sizing["starts"].items():
+        print(f"start {name}: cost {result['cost']:.6g}{', chosen' if name == sizing['start'] else ''}")
     for corner, found in report.items():
         print(f"{corner}: " + ", ".join(f"{name} {found[name]:.4g}" for name in
                                          ("s21_min_db", "s11_max_db", "s22_max_db", "nf_avg_db", "k_min", "delta_max",

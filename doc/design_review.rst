@@ -187,7 +187,7 @@ A whole-DA simulation of the first-budget cells showed the upper band collapsing
 Review of the change after the extracted-cell and mismatch runs
 ---------------------------------------------------------------
 
-With the extracted columns and bias cell in the DA's netlist the sized design lost 3.4 dB of least S21, and in 30 mismatch samples its S21 at 4 GHz spread from -5.7 to 16.9 dB at tt. The plan gained a mismatch budget for the bias cell, a sizing loop on extracted cells, the lines as cells of their own and a floorplan, and one reviewer who had no part in the change read the requirements and the changed plan and ran single-device and coupling checks in ngspice. The rows below are those of the bias cell and of the sizing on extracted cells. E6 and E7 come with the lines and E8 with the passive corners, and are not built yet.
+With the extracted columns and bias cell in the DA's netlist the sized design lost 3.4 dB of least S21, and in 30 mismatch samples its S21 at 4 GHz spread from -5.7 to 16.9 dB at tt. The plan gained a mismatch budget for the bias cell, a sizing loop on extracted cells, the lines as cells of their own and a floorplan, and one reviewer who had no part in the change read the requirements and the changed plan and ran single-device and coupling checks in ngspice. The rows below are those of the bias cell, of the sizing on extracted cells and of the passive corners. E6 and E7 come with the lines and are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -223,3 +223,8 @@ With the extracted columns and bias cell in the DA's netlist the sized design lo
      - low
      - A row of the project's own, s21_mismatch_slow, takes 30 samples at ss, 85 C, 1.08 V.
      - The row runs in ``signoff run`` on the schematic until matrix_da is laid out, and ``make mismatch`` runs the same samples on the netlist with the extracted columns and bias cell. The schematic holds 10.38 dB at least and the netlist with the extracted cells 7.71 dB.
+   * - E8
+     - The slow-passive crossings are not judged, and the constant-gm bias follows rppd, which tracks RL but not the 50 ohm lines.
+     - high
+     - The matrix model and the rf bench take the kit's resistor and capacitor corners, the specification lists the seven crossings with their own targets (8.5 dB of least S21, 7.5 dB of NF), and the sizing judges the two crossings of ss with res_wcs and cap_wcs at 85 C and -40 C, 1.08 V.
+     - ``tests/test_passive_corners.py`` holds the model to the rf bench at ss, 85 C, 1.08 V with wcs passives on the schematic and on the netlist with the extracted cells (S21 and NF within 0.5 dB, the move from typical passives within 0.3 dB and of the same sense). ``tests/test_size.py`` gives the judge crossing figures just past each target. ``make crossings`` runs the rf bench at the seven crossings on the netlist with the extracted columns and bias cell, and the table is in Sizing (section Corner crossings).

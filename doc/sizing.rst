@@ -21,7 +21,9 @@ Levers and rules
    * - m3_width, m3_density, m3_reverse_density
      - column 0's M3 and MC, the density of columns 0 and 1, and the density of column 2 (40 uA/um at most, design review A6); column 2 is made wide enough that its transconductance stays on the taper
    * - termination
-     - the gate line's end resistor, returned to vss through 20 pF (design reviews R1, A1)
+     - the gate line's end resistor R2, returned to vss through 20 pF (design reviews R1, A1)
+   * - r1, l1
+     - R1 (rppd) in parallel with L1 (inductor2 of w 8 um) in series with R2, where the start holds them; a start without them keeps the termination to R2 alone
    * - r6_factor
      - R6 over the central line's Z0c
    * - line_speed
@@ -44,14 +46,33 @@ The tier-1 and tier-2 node capacitances are taken from the model at the typical 
 Judging and search
 ------------------
 
-Every candidate runs in the model at tt, 27 C, 1.2 V, at ss, 85 C, 1.08 V (which binds S21 and NF), at ss, -40 C, 1.08 V (M1's and M3's headroom) and at ff, -40 C, 1.32 V (stability and current), on 53 points from 0.1 to 30 GHz that hold both band edges and 0.25 GHz steps inside the band, with NF on the specification's 15 points. Its cost is the sum over these corners of the squared shortfalls past every target of the budget and, ten times heavier, past every limit of the specification, each in its own unit: 1 dB of S21, 0.05 dB of NF, 2 dB of S11, 0.5 dB of S22, 0.05 of abs(delta), 0.05 of K, 1 mA of supply current (the bias cell's own included) and 20 mV of saturation margin against 100 mV. NF is the row most at risk, so it weighs most. abs(delta) sits near 0.95 above the lines' cutoff whatever the levers do, so its unit is wide.
+Every candidate runs in the model at tt, 27 C, 1.2 V, at ss, 85 C, 1.08 V (which binds S21 and NF), at ss, -40 C, 1.08 V (M1's and M3's headroom) and at ff, -40 C, 1.32 V (stability and current), and at the two crossings that the specification marks as judged, ss with res_wcs and cap_wcs at 85 C and at -40 C, 1.08 V (see Corner crossings), on 53 points from 0.1 to 30 GHz that hold both band edges and 0.25 GHz steps inside the band, with NF on the specification's 15 points. Its cost is the sum over these corners of the squared shortfalls past every target of the budget and, ten times heavier, past every limit of the specification, each in its own unit: 1 dB of S21, 0.05 dB of NF, 2 dB of S11, 0.5 dB of S22, 0.05 of abs(delta), 0.05 of K, 1 mA of supply current (the bias cell's own included) and 20 mV of saturation margin against 100 mV. NF is the row most at risk, so it weighs most. abs(delta) sits near 0.95 above the lines' cutoff whatever the levers do, so its unit is wide. At a crossing the targets are the specification's crossing targets (8.5 dB of least S21 and 7.5 dB of NF) and the saturation margin, and every limit that holds at all corners is judged as at the other corners.
 
-The search is a compass search in the logarithm of the levers, starting from the variant of the whole-DA study. Each round tries one step up and one down on every lever and then all the levers that helped moved together, keeps the best of them, and halves every step when nothing helps. It runs 24 rounds, and costs are rounded to six digits before they are compared, so two runs give the same file.
+The search is a compass search in the logarithm of the levers. Each round tries one step up and one down on every lever and then all the levers that helped moved together, keeps the best of them, and halves every step when nothing helps. It runs 24 rounds, and costs are rounded to six digits before they are compared, so two runs give the same file.
+
+The search runs from each of four starts, and the start of least cost wins (the first named on a tie). The design file records every start's cost, levers and judged figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Start
+     - Levers
+   * - study
+     - the variant of the whole-DA study, termination R2 alone
+   * - noise
+     - the noise study's region: RL 260 ohm, M1 of 73 fingers (219 um), M2 96 um (1.6 times the study's)
+   * - study_termination
+     - the study's variant with the reference's R1 = 250 ohm, L1 = 0.37 nH and R2 = 88 ohm
+   * - noise_termination
+     - the noise study's region with the same termination
+
+``make starts`` runs all four (``cartis size`` without ``--start``). Every start takes as long as one sizing, so ``make`` searches from the start that won alone (``SIZE_START`` in the Makefile) and reproduces the committed design.
 
 The sized design
 ----------------
 
-``cartis size specs/matrix_da.yaml --parasitics design/parasitics.json`` (24 rounds, 9 minutes with 8 workers, the third pass of the loop below) chose the levers below, with the bias cell sized for mismatch (see Bias cell) and its current counted in the supply current of every candidate, and with the extracted cells' capacitance in every column. The gate line runs at tau = 38.2 ps a node, and the central line's tightest node set Z0c = 59.7 ohm.
+``cartis size specs/matrix_da.yaml --parasitics design/parasitics.json --start study_termination`` (24 rounds, about 20 minutes with 8 workers, the second pass of the loop below) chose the levers below, with the bias cell sized for mismatch (see Bias cell) and its current counted in the supply current of every candidate, with the extracted cells' capacitance in every column, and with the two slow-passive crossings in the judge. The gate line runs at tau = 34.2 ps a node, and the central line's tightest node set Z0c = 54.6 ohm.
 
 .. list-table::
    :header-rows: 1
@@ -60,25 +81,25 @@ The sized design
    * - Lever
      - Value
    * - M1
-     - 67 fingers of 3 um, 13.5 uA/um in its replica
+     - 64 fingers of 3 um (192 um), 13.2 uA/um in its replica
    * - RL
-     - 208.4 ohm in every column
+     - 179.8 ohm in every column
    * - M2
-     - 48 um (16 fingers) in every column, 23.5 uA/um in column 0, each column's current trimmed until its transconductance follows a_k within 0.2% at 1 GHz
+     - 54 um (18 fingers) in every column, 23.5 uA/um in column 0, each column's current trimmed until its transconductance follows a_k within 0.2% at 1 GHz
    * - M3 and MC
-     - column 0 102 um at 10.9 uA/um, column 2 at 34.4 uA/um, columns 1 and 2 trimmed as tier 1
+     - column 0 99 um at 10.9 uA/um, column 2 at 29.5 uA/um, columns 1 and 2 trimmed as tier 1
    * - gate-line termination
-     - 23.6 ohm and 20 pF
+     - R2 20.0 ohm in series with R1 1000 ohm parallel L1 1.04 nH (two turns, d 115.4 um), and 20 pF
    * - R6
-     - 0.573 x Z0c
+     - 0.607 x Z0c
    * - central and output line delay
-     - 0.838 of the gate line's
+     - 0.882 of the gate line's
    * - output end
-     - reverse termination 95.6 ohm with 8.2 pF, rfout block 11.3 pF, choke 6.55 nH
+     - reverse termination 99.3 ohm with 9.2 pF, rfout block 11.6 pF, choke 6.55 nH
 
-The bias cell of nine-finger replicas draws 5.1 mA at tt, 27 C, where the former cell drew 0.7 mA, and the search took the difference from the columns: M1 runs at 13.5 uA/um instead of 16.5 and every M2 at about two thirds of its former density. With the extracted cells in the judge, RL rose from 97.3 to 208.4 ohm towards the noise study's 260 ohm, the lines run faster than the gate line to make up for the columns' added capacitance, and the termination fell to 23.6 ohm, which costs S11 (-13.7 dB) but lowers the termination's noise.
+Two levers sit on the edges of their ranges: R2 on its floor of 20 ohm and R1 on its ceiling of 1 kohm, so the termination acts as R2 in series with L1, a low resistance at the low band edge that rises with frequency (about 56 ohm at 8 GHz). The low R2 lowers the termination's noise, and L1 restores the match at the top of the band. Wider ranges were not tried.
 
-``cartis predict --parasitics design/parasitics.json`` ran the model with the extracted cells at the 45 corners of the specification (``design/predicted.csv``). The worst corner of every row:
+``cartis predict --parasitics design/parasitics.json --crossings-output design/predicted_crossings.csv`` ran the model with the extracted cells at the 45 corners of the specification, at 125 C (``design/predicted.csv``) and at the two judged crossings (``design/predicted_crossings.csv``). The worst corner of every row:
 
 .. list-table::
    :header-rows: 1
@@ -91,61 +112,105 @@ The bias cell of nine-finger replicas draws 5.1 mA at tt, 27 C, where the former
      - Limit
      - Target met
    * - least S21, 1 to 8 GHz
-     - 10.45 dB
-     - ss, 85 C, 1.08 V, 6.3 GHz
+     - 10.26 dB
+     - ss, 85 C, 1.08 V, 5.3 GHz
      - 10.5 dB
      - 7 dB
      - no
    * - highest S11
-     - -13.74 dB
+     - -12.87 dB
      - ss, 85 C, 1.08 V, 1.8 GHz
      - -12 dB
      - -10 dB
      - yes
    * - highest S22
-     - -9.93 dB
-     - ff, 85 C, 1.08 V, 5.5 GHz
+     - -9.86 dB
+     - ff, 85 C, 1.08 V, 6.1 GHz
      - -10 dB
      - -8 dB
      - no
    * - average NF
-     - 7.02 dB
+     - 7.00 dB
      - tt, 85 C, 1.08 V
      - 7.0 dB
      - 8 dB
-     - no
+     - yes
    * - least K, 0.1 to 30 GHz
-     - 31.9
+     - 26.0
      - ff, -40 C, 1.32 V
      - 1
      - 1
      - yes
    * - greatest abs(delta)
-     - 0.978
+     - 0.972
      - ff, -40 C, 1.08 V, 30 GHz
      - 0.9
      - 1
      - no
    * - supply current, tt, bias cell included
-     - 22.03 mA
+     - 22.07 mA
      - tt, 27 C, 1.2 V
      - 22 mA
      - 25 mA
      - no
    * - supply current, worst
-     - 24.05 mA
+     - 24.18 mA
      - tt, 85 C, 1.08 V
      - 30 mA
      - 35 mA
      - yes
    * - least saturation margin at 1.08 V
-     - 128 mV
+     - 150 mV
      - ss, 85 C, 1.08 V, M3 of column 2
      - 100 mV
      - 
      - yes
+   * - least S21 at the crossings
+     - 8.50 dB
+     - ss, res_wcs, cap_wcs, 85 C, 1.08 V
+     - 8.5 dB
+     - 
+     - no, by 1 mdB
+   * - average NF at the crossings
+     - 7.41 dB
+     - ss, res_wcs, cap_wcs, 85 C, 1.08 V
+     - 7.5 dB
+     - 
+     - yes
 
-Every limit of the specification holds at every corner in the model with the extracted cells. The least S21, S22, NF and the typical current miss their targets by 0.07 dB, 0.07 dB, 0.02 dB and 0.03 mA, and abs(delta) as before, and are listed (``cartis:budget:*``). At 125 C, the stretch row's corner, S21 falls to 9.72 dB at ss, 1.08 V and NF rises to 7.57 dB at tt, 1.08 V.
+Every limit of the specification holds at every corner in the model with the extracted cells. The least S21, S22 and the typical current miss their targets by 0.24 dB, 0.14 dB and 0.07 mA, and abs(delta) as before, and are listed (``cartis:budget:*``). At 125 C, the stretch row's corner, S21 falls to 9.54 dB at ss, 1.08 V and NF rises to 7.51 dB at tt, 1.08 V.
+
+Starts
+------
+
+``make starts`` ran the four starts with the table of the first pass below (24 rounds each, the four at once with 2 workers each, about 60 minutes). The figures are the model's with the extracted cells on the judging grid.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 36 36
+
+   * - Start
+     - Cost
+     - Levers reached
+     - least S21 / NF at ss, 85 C, 1.08 V, and at the crossing ss, wcs, 85 C, 1.08 V
+   * - study
+     - 16.34
+     - RL 116.8 ohm, M1 201 um at 16.5 uA/um, R2 35.5 ohm
+     - 9.81 / 7.02 dB, 7.91 / 7.43 dB, 24.7 mA at tt
+   * - noise
+     - 9.24
+     - RL 238.2 ohm, M1 180 um at 14.9 uA/um, R2 35.2 ohm
+     - 10.47 / 7.00 dB, 8.60 / 7.40 dB, 22.2 mA at tt
+   * - study_termination
+     - 8.31
+     - RL 179.8 ohm, M1 192 um at 13.2 uA/um, R2 20 ohm, R1 827 ohm, L1 1.04 nH
+     - 10.28 / 6.99 dB, 8.46 / 7.42 dB, 22.1 mA at tt
+   * - noise_termination
+     - 8.53
+     - RL 209.9 ohm, M1 180 um at 14.9 uA/um, R2 20 ohm, R1 300 ohm, L1 2.50 nH
+     - 10.46 / 6.70 dB, 8.68 / 7.12 dB, 21.9 mA at tt
+
+Both starts with R1 and L1 end with a lower cost than the same start without them, so the search found use for the termination's knee, and the sized design keeps it. study_termination won on cost. Most of every cost is the abs(delta) target of 0.9, which no candidate approaches (0.970 to 0.976), and 0.0007 of abs(delta) outweighed noise_termination's 0.18 dB more S21 and 0.29 dB less NF at the binding corner, where it also meets the crossing targets. The choice between starts is therefore steered by a target that is out of reach, and this is listed (``cartis:chain:start_choice``).
 
 Rows at risk and attempts
 -------------------------
@@ -176,7 +241,7 @@ More current buys S21 but not NF, because the termination and M1 shares do not f
 Extracted parasitics
 --------------------
 
-``make parasitics`` (``python -m cartis.parasitics fit``, about 2 s with 8 jobs) writes ``design/parasitics.json``, the capacitance and source resistance that the drawing adds to each column cell, per um of device width. Every cell's schematic netlist (``build/netlist``) and its extraction (``build/extracted``) are run in .ac at tt, 27 C, 1.2 V with the bias of ``benches/columns.sp``, and both draw the same DC current to within 1 nA. An input or output figure is the change in the imaginary part of the port's admittance at 1 GHz over 2 pi f, with the other ports at AC ground and the internal nets left free as they are in the DA. An internal net is made an extra port of the subcircuit and driven through 1 uF with every other net of the cell at AC ground, so that its figure holds only what the extraction adds on that net. Each figure is divided by the width of its device, and one figure per tier is fitted through the origin by least squares over the three columns. The table below is the one that the committed design was sized with, refitted from the drawing of the loop's second pass (see The sizing loop).
+``make parasitics`` (``python -m cartis.parasitics fit``, about 2 s with 8 jobs) writes ``design/parasitics.json``, the capacitance and source resistance that the drawing adds to each column cell, per um of device width. Every cell's schematic netlist (``build/netlist``) and its extraction (``build/extracted``) are run in .ac at tt, 27 C, 1.2 V with the bias of ``benches/columns.sp``, and both draw the same DC current to within 1 nA. An input or output figure is the change in the imaginary part of the port's admittance at 1 GHz over 2 pi f, with the other ports at AC ground and the internal nets left free as they are in the DA. An internal net is made an extra port of the subcircuit and driven through 1 uF with every other net of the cell at AC ground, so that its figure holds only what the extraction adds on that net. Each figure is divided by the width of its device, and one figure per tier is fitted through the origin by least squares over the three columns. The table below is the one that the committed design was sized with, refitted from the drawing of the loop's fourth pass (see The sizing loop).
 
 .. list-table::
    :header-rows: 1
@@ -192,44 +257,44 @@ Extracted parasitics
      - input
      - in
      - M1
-     - 0.5103
-     - 0.5103, 0.5104, 0.5103
+     - 0.4897
+     - 0.4897, 0.4898, 0.4897
    * - 1
      - output
      - out
      - M2
-     - 0.3619
-     - 0.3633, 0.3243, 0.3982
+     - 0.3692
+     - 0.3706, 0.3292, 0.4079
    * - 1
      - M1 drain
      - x
      - M1
-     - 0.2928
-     - 0.2928, 0.2928, 0.2928
+     - 0.2961
+     - 0.2961, 0.2961, 0.2961
    * - 1
      - M2 gate
      - g2
      - M2
-     - 0.3575
-     - 0.3560, 0.3740, 0.3424
+     - 0.3301
+     - 0.3286, 0.3466, 0.3150
    * - 2
      - input
      - in
      - M3
-     - 0.4357
-     - 0.3929, 0.4158, 0.5717
+     - 0.4436
+     - 0.3996, 0.4279, 0.5581
    * - 2
      - output
      - out
      - MC
-     - 0.1339
-     - 0.1356, 0.1345, 0.1289
+     - 0.1333
+     - 0.1375, 0.1308, 0.1264
    * - 2
      - M3 drain
      - mid
      - M3
-     - 0.4102
-     - 0.4167, 0.4135, 0.3892
+     - 0.4099
+     - 0.4163, 0.4129, 0.3922
 
 The source resistance of M1 and M3 is 0 in the table. The extraction holds capacitance only, every finger has its source on the vss port, and the only resistors are the 1e15 ohm ties that Magic hangs on floating nets. The fit refuses an extraction with any other resistor or with a finger whose source is off vss, because it would otherwise write 0 for resistance that it does not measure.
 
@@ -259,11 +324,25 @@ The sizing loop
      - the refit of pass 2
      - 10.45 dB; only R6 moved, by 2.1%, which leaves every column cell as drawn in pass 2, so the drawing and its refit are those of pass 2
 
-The loop ended after three passes with R6 0.1% past the 2% step. The committed design is that of pass 3 and the committed table the refit of pass 2, which is also the refit of pass 3's drawing (``python -m cartis.parasitics check`` reports that every figure holds).
+The loop ended after three passes with R6 0.1% past the 2% step. The judge then gained the two slow-passive crossings, R1 and L1 and the four starts, and the loop was run again from the table of pass 2.
 
-The search started from one point in every pass. The starts from the noise study's region, the termination's R1 and L1 as levers, and the kit's resistor and capacitor corners in the judge are not built, and are listed.
+.. list-table::
+   :header-rows: 1
+   :widths: 10 34 56
 
-With the extracted columns and bias cell in the DA's netlist and the lines still schematic, the rf bench gives (``make mismatch``, its nominal runs):
+   * - Pass
+     - Table judged with
+     - Result
+   * - 4
+     - the refit of pass 2
+     - the four starts of Starts above; study_termination won (least S21 at ss, 85 C, 1.08 V 10.28 dB in the model), RL 208.4 to 179.8 ohm, M1 67 to 64 fingers, M2 49.1 to 54.3 um, R2 23.6 to 20 ohm, and R1 827 ohm with L1 1.04 nH added. The refit of its drawing moved the tier-1 input figure by -4.0%, the M2 gate figure by -7.7% and column figures of tier 2 by up to 2.9%
+   * - 5
+     - the refit of pass 4
+     - study_termination alone, 10.27 dB; R1 moved from 827 ohm to its ceiling of 1 kohm (+21%) and no other lever moved. No column cell changed, and the refit of the fifth drawing holds every figure of the table (``python -m cartis.parasitics check``)
+
+R1 is part of the gate line, which is still schematic, so the fifth drawing is the fourth. A sixth pass would judge with the same table, and the search gives the same file from the same inputs (``test_sizing_is_repeatable``), so it would move no lever. It was not run. The committed design is that of pass 5 and the committed table the refit of pass 4, which is also the refit of pass 5's drawing.
+
+With the extracted columns and bias cell in the DA's netlist and the lines still schematic, the rf bench gives (``make corners-extracted``, against the model with the extracted cells of ``design/predicted.csv``):
 
 .. list-table::
    :header-rows: 1
@@ -275,49 +354,162 @@ With the extracted columns and bias cell in the DA's netlist and the lines still
      - highest S11 / S22
      - supply current
    * - tt, 27 C, 1.2 V
-     - 11.61 dB (model 11.82)
-     - 6.20 dB
-     - -13.89 / -9.92 dB
-     - 21.94 mA
+     - 11.31 dB (model 11.41)
+     - 6.23 dB (model 6.26)
+     - -13.44 / -9.80 dB
+     - 21.97 mA (model 22.07)
    * - ss, 85 C, 1.08 V
-     - 10.41 dB (model 10.45)
-     - 6.93 dB (model 7.00)
-     - -13.77 / -9.93 dB
-     - 23.61 mA
+     - 10.28 dB (model 10.26)
+     - 6.92 dB (model 6.98)
+     - -12.89 / -9.81 dB
+     - 23.71 mA (model 23.85)
+   * - ff, -40 C, 1.32 V
+     - 11.80 dB (model 11.96)
+     - 5.34 dB (model 5.36)
+     - -13.94 / -9.80 dB
+     - 20.04 mA (model 20.14)
 
-``make corners-extracted`` runs the same netlist at the 45 corners of the specification. The worst corner of every row, against the targets with extracted cells:
+``make corners-extracted`` runs the same netlist at the 45 corners of the specification. The worst corner of every row, against the targets with extracted cells and the model's worst corner:
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 18 30 22
+   :widths: 24 18 26 16 16
 
    * - Row
-     - Worst
+     - Worst, rf bench
      - Corner
+     - Model's worst
      - Target
    * - least S21, 1 to 8 GHz
-     - 10.41 dB
+     - 10.28 dB
      - ss, 85 C, 1.08 V
+     - 10.26 dB, ss, 85 C, 1.08 V
      - 10.5 dB, missed
    * - highest S11
-     - -13.75 dB
+     - -12.88 dB
      - tt, 85 C, 1.08 V
+     - -12.87 dB, ss, 85 C, 1.08 V
      - -11 dB, met
    * - highest S22
-     - -9.85 dB
+     - -9.73 dB
      - ff, 85 C, 1.32 V
+     - -9.86 dB, ff, 85 C, 1.08 V
      - -9.5 dB, met
    * - average NF
      - 6.96 dB
      - tt, 85 C, 1.32 V
+     - 7.00 dB, tt, 85 C, 1.08 V
      - 7.0 dB, met
-   * - least K, greatest abs(delta)
-     - 33.3, 0.978
-     - ff, -40 C, 1.32 V and tt, 85 C, 1.08 V
-     - over 1, under 1, met
+   * - least K
+     - 27.2
+     - ff, -40 C, 1.32 V
+     - 26.0, ff, -40 C, 1.32 V
+     - over 1, met
+   * - greatest abs(delta)
+     - 0.972
+     - ff, -40 C, 1.08 V
+     - 0.972, ff, -40 C, 1.08 V
+     - under 1, met
    * - supply current
-     - 21.94 mA typical, 23.91 mA at worst
+     - 21.97 mA typical, 24.03 mA at worst
      - tt, 27 C and tt, 85 C, 1.08 V
+     - 22.07 and 24.18 mA
      - about 23 and 30 mA, met
 
-At 125 C S21 holds 9.79 dB (ss, 1.08 V). The least S21 misses its target by 0.09 dB at one corner and is listed (``cartis:budget:s21``).
+At 125 C S21 holds 9.66 dB (ss, 1.08 V). The least S21 misses its target by 0.22 dB at one corner and is listed (``cartis:budget:s21``); the former design held 10.41 dB there, and the two crossings cost the difference.
+
+Mismatch
+--------
+
+``make mismatch`` (30 samples, signoff's seeds 1 to 30) and ``signoff sim signoff/matrix_da.toml rf --samples 100`` at three corners, on the same netlist:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Corner
+     - S21 at 4 GHz, least to greatest, sigma
+     - least S21, 1 to 8 GHz
+     - supply current
+   * - tt, 27 C, 1.2 V, 30 samples
+     - 12.84 to 16.49 dB, sigma 0.79 dB
+     - 8.68 dB
+     - 18.51 to 24.79 mA
+   * - tt, 27 C, 1.2 V, 100 samples
+     - 12.84 to 16.73 dB, sigma 0.81 dB
+     - 8.68 dB
+     - 18.51 to 25.33 mA, sigma 1.35 mA
+   * - ss, 85 C, 1.08 V, 30 samples
+     - 12.39 to 15.25 dB, sigma 0.62 dB
+     - 8.03 dB
+     - 20.43 to 26.37 mA
+   * - ss, 85 C, 1.08 V, 100 samples
+     - 12.39 to 15.45 dB, sigma 0.63 dB
+     - 8.03 dB, sigma 0.80 dB
+     - 20.43 to 26.93 mA
+   * - ff, -40 C, 1.32 V, 100 samples
+     - 12.74 to 17.66 dB, sigma 1.03 dB
+     - 8.66 dB
+     - 16.17 to 23.62 mA
+
+Every sample keeps the least S21 over 7 dB at the three corners. In 100 samples at tt one sample draws 25.33 mA, past the typical limit of 25 mA, and the mean plus three sigma of the supply current is 25.9 mA (26.56 mA with the former design). At ss, 85 C, 1.08 V the mean less three sigma of the least S21 is 7.85 dB (7.63 dB before) against the 8.5 dB that the plan asks while the lines are schematic. S21's sigma at 4 GHz at tt, 0.81 dB, misses its 0.5 dB target. All three are set by the bias cell's error common to every column and are listed (``cartis:target:*``); the means and sigmas of the 100-sample runs were taken from the run logs of the samples and the nominal run.
+
+Corner crossings
+----------------
+
+``make crossings`` runs the rf bench with ``signoff sim signoff/crossings.toml`` at the seven crossings of the specification on the same netlist, and ``python -m cartis.crossings summary`` reads every run. The model's figure at the two judged crossings is from ``design/predicted_crossings.csv``. The model refuses the crossings with fast resistors: there the bias cell's amplifier tail sits under the gm/ID tables' lowest VDS of 0.25 V (design review F1), so they are run on the bench alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 12 16 14 16
+
+   * - Crossing
+     - Corner and passives
+     - least S21
+     - average NF
+     - highest S22
+     - supply current
+   * - slow_cold (judged)
+     - ss, wcs, -40 C, 1.08 V
+     - 9.05 dB (model 9.04)
+     - 5.68 dB (model 5.72)
+     - -9.23 dB
+     - 17.11 mA
+   * - slow_hot (judged)
+     - ss, wcs, 85 C, 1.08 V
+     - 8.54 dB (model 8.50)
+     - 7.36 dB (model 7.41)
+     - -9.19 dB
+     - 20.66 mA
+   * - slow_hot_fast_passives
+     - ss, bcs, 85 C, 1.08 V
+     - 11.80 dB
+     - 6.48 dB
+     - -9.90 dB
+     - 27.62 mA
+   * - fast_hot_low
+     - ff, bcs, 85 C, 1.08 V
+     - 12.47 dB
+     - 6.46 dB
+     - -9.88 dB
+     - 27.60 mA
+   * - fast_hot_high
+     - ff, bcs, 85 C, 1.32 V
+     - 13.06 dB
+     - 6.49 dB
+     - -9.88 dB
+     - 27.25 mA
+   * - passives_against_transistors
+     - ss, bcs, 27 C, 1.2 V
+     - 12.96 dB
+     - 5.79 dB
+     - -9.92 dB
+     - 25.02 mA
+   * - transistors_against_passives
+     - ff, wcs, 27 C, 1.2 V
+     - 9.58 dB
+     - 6.60 dB
+     - -9.16 dB
+     - 19.09 mA
+
+Every crossing meets both crossing targets on the bench, the slow hot one by 0.04 dB of S21. S22 stays under the specification's -8 dB at every crossing, and the supply current under 35 mA. With fast passives the supply current reaches 27.6 mA, which is past the 25 mA that the specification gives for tt alone, so signoff sim prints the row idd_typical as missed at those crossings.

@@ -287,10 +287,6 @@ def hand_sigma():
     return {port: item["total"] for port, item in mismatch.budget(found["cells"]["bias_cell"], found, TABLES).items()}
 
 
-# Seeds 1 to 30 draw a low set on this extraction: 5.1 to 6.1% against 7.2 to 8.1% over seeds 1 to 100, so the
-# hand budget reads 1.30 to 1.54 times the 30 samples.
-@pytest.mark.xfail(strict=True, reason="listed miss: 30 fixed samples of the extracted cell give 5.06% for vg1 and "
-                   "5.16% for vb2_0, under the hand 7.78% by more than a factor of 1.5")
 def test_hand_sigma_against_the_samples(sample_runs):
     assert bias.sigma_misses(hand_sigma(), bias.sampled_sigma(sample_runs)) == []
 

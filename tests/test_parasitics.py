@@ -1,3 +1,4 @@
+import json
 import math
 
 import pytest
@@ -88,7 +89,9 @@ def test_stale_extraction_fails(tmp_path):
         return text.replace(line, line.replace(" w=3u ", " w=2u "), 1)
 
     folder = copied_extraction(tmp_path / "extracted", "cs_cell_2", narrower)
-    with pytest.raises(parasitics.ParasiticsError, match="cs_cell_2.spice: m3 is 62 um wide"):
+    # one 3 um finger drawn 2 um wide
+    drawn = json.loads(DESIGN.read_text())["cells"]["cs_cell_2"]["m3"]["w"] - 1.0
+    with pytest.raises(parasitics.ParasiticsError, match=f"cs_cell_2.spice: m3 is {drawn:g} um wide"):
         parasitics.fit(DESIGN, BUILD / "netlist", folder, tmp_path / "runs")
 
 
@@ -129,9 +132,13 @@ def test_wiring_resistor_is_refused(tmp_path):
 
 
 def test_weak_tie_is_wiring(tmp_path):
-    lines, path = lines_of(tmp_path, lambda text: text.replace("Rfloat0 net_10_27_6_1 0 1e15",
-                                                               "Rfloat0 net_10_27_6_1 0 1e9", 1))
-    with pytest.raises(parasitics.ParasiticsError, match="resistor rfloat0 between net_10_27_6_1 and 0"):
+    def weakened(text):
+        tie = next(line for line in text.splitlines() if line.startswith("Rfloat0 "))
+        return text.replace(tie, tie.replace(" 1e15", " 1e9"), 1)
+
+    lines, path = lines_of(tmp_path, weakened)
+    net = next(line for line in path.read_text().splitlines() if line.startswith("Rfloat0 ")).split()[1]
+    with pytest.raises(parasitics.ParasiticsError, match=f"resistor rfloat0 between {net} and 0"):
         parasitics.source_resistance("cascaded_cell_0", lines, path, SOURCE)
 
 

@@ -222,3 +222,56 @@ def test_report_without_the_typical_corner_fails():
     rows = [row for row in hand_rows() if row["process"] != "tt"]
     with pytest.raises(PredictError, match="tt 27 C 1.2 V"):
         predict.verdicts(rows, spec.load(SPEC))
+
+
+# crossings with the passive corners
+
+@pytest.fixture(scope="module")
+def crossed(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("crossings")
+    output, crossings = folder / "predicted.csv", folder / "crossings.csv"
+    assert predict.main(arguments(output) + ["--crossings-output", str(crossings)]) == 0
+    return read(output)[1], read(crossings)[1]
+
+
+def test_crossings_are_written_apart(crossed):
+    rows, crossings = crossed
+    assert len(rows) == 60
+    loaded = spec.load(SPEC)
+    judged = [crossing for crossing in loaded.crossings if crossing.judged]
+    assert [row["crossing"] for row in crossings] == [crossing.name for crossing in judged] == ["slow_cold", "slow_hot"]
+    for row, crossing in zip(crossings, judged):
+        assert (row["process"], float(row["temperature"]), float(row["vdd"]), row["resistors"], row["capacitors"],
+                row["judged"]) == (crossing.process, crossing.temperature, crossing.vdd, crossing.resistors,
+                                   crossing.capacitors, str(int(crossing.judged)))
+
+
+@pytest.mark.parametrize("name, corner", [("slow_hot", ("ss", 85.0, 1.08)), ("slow_cold", ("ss", -40.0, 1.08))])
+def test_slow_passives_lower_the_supply_current(crossed, name, corner):
+    # the constant-gm bias follows rppd, so slow resistors cut every column's current
+    rows, crossings = crossed
+    typical = next(row for row in rows if (row["process"], float(row["temperature"]), float(row["vdd"]),
+                                           row["hot"]) == (*corner, "0"))
+    crossing = next(row for row in crossings if row["crossing"] == name)
+    assert float(crossing["idd_ma"]) < float(typical["idd_ma"])
+
+
+def test_crossing_report_just_past_the_targets():
+    loaded = spec.load(SPEC)
+    rows = [{"crossing": "at_target", "resistors": "res_wcs", "capacitors": "cap_wcs", "process": "ss",
+             "temperature": 85.0, "vdd": 1.08, "s21_min_db": 8.5, "nf_avg_db": 7.5},
+            {"crossing": "past_target", "resistors": "res_wcs", "capacitors": "cap_wcs", "process": "ss",
+             "temperature": 85.0, "vdd": 1.08, "s21_min_db": 8.49, "nf_avg_db": 7.51}]
+    lines = predict.crossing_report(rows, loaded)
+    assert "nf_avg_db met" in lines[1] and "s21_min_db met" in lines[1]
+    assert "nf_avg_db missed" in lines[2] and "s21_min_db missed" in lines[2]
+
+
+def test_spec_without_crossings_is_refused_for_them(tmp_path, capsys):
+    text = SPEC.read_text()
+    specification = tmp_path / "plain.yaml"
+    specification.write_text(text[:text.index("\n# process corners crossed")] + "\n")
+    output, crossings = tmp_path / "predicted.csv", tmp_path / "crossings.csv"
+    assert predict.main(arguments(output, specification=specification) + ["--crossings-output", str(crossings)]) == 1
+    assert "no judged crossings" in capsys.readouterr().err
+    assert not crossings.exists() and not output.exists()

@@ -63,12 +63,25 @@ def test_committed_predictions_are_current():
                 assert float(new[key]) == pytest.approx(float(old[key]), rel=1e-6, abs=1e-9), key
 
 
+def test_committed_crossing_predictions_are_current():
+    fresh = predicted_rows(built(BUILD / "predict" / "predicted_crossings.csv"))
+    committed = predicted_rows(ROOT / "design" / "predicted_crossings.csv")
+    assert len(fresh) == len(committed) == len([crossing for crossing in spec.load(SPEC).crossings if crossing.judged])
+    for new, old in zip(fresh, committed):
+        assert new.keys() == old.keys()
+        for key in new:
+            if key in ("crossing", "process", "resistors", "capacitors"):
+                assert new[key] == old[key]
+            else:
+                assert float(new[key]) == pytest.approx(float(old[key]), rel=1e-6, abs=1e-9), key
+
+
 def test_sizing_is_repeatable(tmp_path):
     outputs = []
     for run in ("first", "second"):
         output = tmp_path / f"{run}.json"
         assert size.main([str(SPEC), "--design", str(DESIGN), "--output", str(output), "--tables", str(TABLES),
-                          "--rounds", "1", "--jobs", "4"]) == 0
+                          "--rounds", "1", "--jobs", "4", "--start", "noise_termination"]) == 0
         outputs.append(output.read_bytes())
     assert outputs[0] == outputs[1]
 
@@ -237,3 +250,79 @@ def test_missing_tables_are_named(tmp_path, capsys):
                       "--rounds", "0", "--jobs", "1"]) == 1
     assert "nmos_tt_27.csv" in capsys.readouterr().err
     assert not (tmp_path / "out.json").exists()
+
+
+# starts, the termination's levers and the crossings
+
+@pytest.mark.parametrize("costs, chosen", [
+    ({"study": 2.0, "noise": 1.0}, "noise"),
+    ({"study": 1.0, "noise": 2.0}, "study"),
+    ({"study": 1.0, "noise": 1.0}, "study"),
+])
+def test_sizing_keeps_the_best_start(costs, chosen, monkeypatch):
+    def fake(start, *arguments, **options):
+        name = next(name for name, levers in size.STARTS.items() if levers == start)
+        return start, costs[name], {"tt 27 C 1.2 V": {}}, {"tau": 1.0, "z0c": 1.0}, []
+
+    monkeypatch.setattr(size, "search", fake)
+    text, _ = size.sized(spec.load(SPEC), str(TABLES), 0, 1, {}, log=lambda text: None, starts=list(costs))
+    sizing = json.loads(text)["sizing"]
+    assert sizing["start"] == chosen
+    assert sizing["levers"] == size.asdict(size.STARTS[chosen])
+    assert set(sizing["starts"]) == set(costs)
+
+
+def test_sizing_refuses_a_start_it_does_not_know():
+    with pytest.raises(ValueError, match="nokit"):
+        size.sized(spec.load(SPEC), str(TABLES), 0, 1, {}, log=lambda text: None, starts=["nokit"])
+
+
+def test_termination_levers_build_r1_and_l1():
+    nominal = tables()
+    plain, _ = size.construct(size.STARTS["study"], nominal)
+    assert plain["matrix"]["gate_line"]["termination"]["r1"] is None
+    entry, _ = size.construct(size.STARTS["study_termination"], nominal)
+    termination = entry["matrix"]["gate_line"]["termination"]
+    assert passives.rppd(termination["r1"]["w"], termination["r1"]["l"]).resistance == pytest.approx(250.0, rel=0.01)
+    assert passives.rppd(termination["r2"]["w"], termination["r2"]["l"]).resistance == pytest.approx(88.0, rel=0.01)
+    spiral = termination["l1"]
+    model = matrix.spiral_of(spiral["w"], spiral["s"], spiral["d"], int(spiral["nr_r"]))
+    assert model.inductance == pytest.approx(0.37e-9, rel=0.01)
+
+
+def test_search_leaves_absent_levers_out():
+    start = size.STARTS["study"]
+    assert size.moved(start, "r1", 2.0) == start
+    assert size.moved(size.STARTS["study_termination"], "r1", 100.0).r1 == size.RANGES["r1"][1]
+
+
+def test_judged_crossings_come_from_the_specification():
+    specification = spec.load(SPEC)
+    crossings = size.crossings_of(specification)
+    assert [(crossing.process, crossing.temperature, crossing.vdd, crossing.resistors, crossing.capacitors)
+            for crossing in crossings] == [("ss", -40.0, 1.08, "res_wcs", "cap_wcs"),
+                                           ("ss", 85.0, 1.08, "res_wcs", "cap_wcs")]
+    targets = dict(crossings[0].targets)
+    assert targets["s21_min_db"].minimum == pytest.approx(8.5)
+    assert targets["nf_avg_db"].maximum == pytest.approx(7.5)
+
+
+@pytest.mark.parametrize("s21, nf, costly", [(8.5, 7.5, False), (8.49, 7.5, True), (8.5, 7.51, True)])
+def test_crossing_targets_just_past(s21, nf, costly, monkeypatch):
+    specification = spec.load(SPEC)
+    limits, targets = size.bounds_of(specification)
+    crossing = size.crossings_of(specification)[1]
+    good = {"s21_min_db": 12.0, "nf_avg_db": 6.0, "s11_max_db": -15.0, "s22_max_db": -12.0, "delta_max": 0.5,
+            "k_min": 5.0, "idd_ma": 21.0, "idd_typical_ma": 21.0, "idd_worst_ma": 21.0, "margin_v": 0.2}
+
+    def fake(amplifier, tables, corner, temperature, vdd, inductance, parasitics=None, resistors="res_typ",
+             capacitors="cap_typ"):
+        if resistors == "res_typ":
+            return dict(good)
+        return dict(good, s21_min_db=s21, nf_avg_db=nf)
+
+    monkeypatch.setattr(size, "figures_at", fake)
+    plain, *_ = size.judge(size.STARTS["study"], str(TABLES), limits, targets, 1e-9)
+    crossed, report, _ = size.judge(size.STARTS["study"], str(TABLES), limits, targets, 1e-9, crossings=(crossing,))
+    assert crossing.label in report
+    assert (crossed > plain) == costly
