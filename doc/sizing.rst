@@ -183,7 +183,7 @@ Every limit of the specification holds at every corner in the model with the ext
 Starts
 ------
 
-``make starts`` ran the four starts with the table of the first pass below (24 rounds each, the four at once with 2 workers each, about 60 minutes). The figures are the model's with the extracted cells on the judging grid.
+The four starts were run with the table of pass 4 below as four ``cartis size --start NAME`` processes at once, 2 workers each (24 rounds each, about 60 minutes). ``make starts`` runs the same four in turn in one process. The figures are the model's with the extracted cells on the judging grid.
 
 .. list-table::
    :header-rows: 1
