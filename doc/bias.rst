@@ -210,7 +210,7 @@ The loop's devices give 7.2% of sigma common to every output, against a budget o
 Figures
 -------
 
-The figures below come from ``python -m cartis.bias sweep`` on the netlist that ``signoff`` extracted (``build/extracted/bias_cell.spice``, bench ``benches/bias.sp``), at the five process corners, -40, 27, 85 and 125 C, and 1.08, 1.2 and 1.32 V, run on the committed design.
+The figures below come from ``python -m cartis.bias sweep`` on the netlist that ``signoff`` extracted (``build/extracted/bias_cell.spice``, bench ``benches/bias.sp``), at the five process corners, -40, 27, 85 and 125 C, and 1.08, 1.2 and 1.32 V, run on the committed design (pass 5 of the sizing loop).
 
 .. list-table::
    :header-rows: 1
@@ -218,14 +218,14 @@ The figures below come from ``python -m cartis.bias sweep`` on the netlist that 
 
    * - Figure
      - Value
-   * - gm of M1 (201 um) on vg1, tt, 27 C, 1.2 V
-     - 32.81 mS
+   * - gm of M1 (192 um) on vg1, tt, 27 C, 1.2 V
+     - 32.13 mS
    * - spread over corners and temperature, each supply
-     - -1.6% (tt, 125 C, 1.08 V) to +1.2% (ff, -40 C, 1.08 V); the design's bound is 2.5%
+     - -1.5% (tt, 125 C, 1.08 V) to +1.1% (ff, -40 C, 1.08 V); the design's bound is 2.5%
    * - change from 1.08 to 1.32 V, tt, 27 C
-     - +1.2% (32.55 to 32.93 mS) against the bound of 1%, a listed miss (``test_gm_over_the_supply_range``): RL of 208 ohm leaves M1's drain lower, so its current follows vdd more than MN3 cancels
+     - +0.34% (32.04 to 32.15 mS) against the bound of 1% (``test_gm_over_the_supply_range``). With RL of 208 ohm in an earlier sizing it moved +1.2% and was a listed miss; the present RL of 179.8 ohm leaves M1's drain higher
    * - supply current of the cell
-     - 5.14 mA at tt, 27 C, 1.2 V, 6.41 mA at most, against 2.5 mA in the plan (``test_supply_current_within_the_plan``, a listed miss)
+     - 4.99 mA at tt, 27 C, 1.2 V, 6.22 mA at most (ss, 125 C, 1.08 V), against 2.5 mA in the plan (``test_supply_current_within_the_plan``, a listed miss)
    * - gm against the hand value 2 (1 - sqrt((1 + s) / K)) / ((1 + s)(1 + t) R_B) times the width ratio
      - within 10% at tt, 27 C, where s is the shunt's share and t the twin's (test_gm_against_hand_calculation)
 

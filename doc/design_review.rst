@@ -202,12 +202,12 @@ With the extracted columns and bias cell in the DA's netlist the sized design lo
      - A flat 2% target for every output current costs more current than the budget holds.
      - high
      - Each output's sigma is budgeted by hand from the kit's mismatch card against about 3% for the error common to every column, and the bias cell's current counts in the supply current that the sizing judges.
-     - ``test_hand_sigma_against_100_samples`` holds the hand sigma of each output within a factor of 1.5 of 100 mismatch samples of the extracted cell (0.96 to 1.04 times), and ``test_hand_sigma_against_the_samples`` does so for 30, where seeds 1 to 30 read low and vg1 and vb2_0 fall past the factor (a listed miss). The 3% budget is missed (7.6 to 8.0%, ``test_output_sigma_within_the_budget``), and so is the plan's 2.5 mA for the cell (5.14 mA, ``test_supply_current_within_the_plan``), both listed. The supply current of every tt sample is run by ``make mismatch`` (17.72 to 24.56 mA).
+     - ``test_hand_sigma_against_100_samples`` holds the hand sigma of each output within a factor of 1.5 of 100 mismatch samples of the extracted cell (0.96 to 1.04 times), and ``test_hand_sigma_against_the_samples`` does so for 30, where seeds 1 to 30 read low and vg1 and vb2_0 fall past the factor (a listed miss). The 3% budget is missed (7.6 to 8.0%, ``test_output_sigma_within_the_budget``), and so is the plan's 2.5 mA for the cell (4.99 mA at tt, 27 C, 1.2 V on the pass-5 sizing, ``test_supply_current_within_the_plan``), both listed. The supply current of every tt sample is run by ``make mismatch`` (17.72 to 24.56 mA).
    * - E2
      - A longer channel on the loop's pair breaks constant-gm tracking.
      - high
      - MN1 and MN2 keep 0.13 um with K = 4, MN1 at M1's density, and only the mirrors are longer (0.26 um).
-     - ``test_gm_spread_over_corners_and_temperature`` on the extracted cell with the new sizes: M1's gm spreads -1.6% to +1.2% over 5 corners and -40 to 125 C against 2.5%. Its move of +1.2% from 1.08 to 1.32 V misses the 1% bound (``test_gm_over_the_supply_range``, listed).
+     - ``test_gm_spread_over_corners_and_temperature`` on the extracted cell with the new sizes: M1's gm spreads -1.5% to +1.1% over 5 corners and -40 to 125 C against 2.5%, and moves +0.34% from 1.08 to 1.32 V against the 1% bound (``test_gm_over_the_supply_range``), on the pass-5 sizing.
    * - E3
      - sigma(L) of every instance is missing from the hand calculation.
      - medium

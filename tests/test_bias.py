@@ -264,8 +264,6 @@ def test_gm_spread_over_corners_and_temperature(bench_runs):
     assert bias.spread_misses(bench_runs, supply_bound=math.inf) == []
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: gm of M1 moves +1.2% from 1.08 to 1.32 V at tt, 27 C against "
-                   "1%; RL of 208 ohm leaves M1's drain lower, and its current follows vdd more than MN3 cancels")
 def test_gm_over_the_supply_range(bench_runs):
     assert bias.spread_misses(bench_runs, bound=math.inf) == []
 
