@@ -7,15 +7,17 @@ JOBS ?= $(shell nproc)
 # the column cells of the matrix, drawn by their base cell's script
 COLUMN_CELLS := cascaded_cell_0 cascaded_cell_1 cascaded_cell_2 cs_cell_0 cs_cell_1 cs_cell_2
 CELLS := cascaded_cell cs_cell spiral_test $(COLUMN_CELLS) bias_cell
+# the three lines, drawn from the design by their own scripts; their schematics are views of the top
+LINE_CELLS := gate_line central_line output_line
 # cells that signoff extracts; the others hold an inductor2 and get the project's own extraction
 MAGIC_CELLS := cascaded_cell cs_cell $(COLUMN_CELLS) bias_cell
-OWN_CELLS := spiral_test
+OWN_CELLS := spiral_test $(LINE_CELLS)
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 export KLAYOUT_PATH
 
-GDS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+GDS := $(CELLS:%=build/gds/%.gds) $(LINE_CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(LINE_CELLS:%=build/netlist/%.spice)
 VIEWS := $(CELLS:%=build/xschem/%.sch)
 EXTRACTED := $(MAGIC_CELLS:%=build/extracted/%.spice)
 OWN_EXTRACTED := $(OWN_CELLS:%=build/pex/%.spice)
@@ -25,7 +27,8 @@ TOP_SYMBOLS := $(TOP_VIEWS) $(COLUMN_CELLS) bias_cell
 VIEWS += $(TOP_VIEWS:%=build/xschem/%.sch) $(TOP_SYMBOLS:%=build/xschem/%.sym)
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
 
-.PHONY: all venv sweep size starts predict adopt views netlists layout extract mixed mismatch corners-extracted crossings parasitics test \
+.PHONY: all venv sweep size starts predict adopt views netlists layout extract mixed mismatch corners-extracted lines-extracted \
+	crossings parasitics test \
 	clean
 
 all: venv sweep size predict views netlists layout extract
@@ -102,19 +105,24 @@ build/netlist/%.spice: xschem/%.sch
 
 layout: $(GDS)
 
-build/gds/%.gds: layout/%.py layout/lib.py design/matrix_da.json
+# the kit's PCell library writes a preprocessed module to the temporary folder and deletes it after loading, so
+# two KLayout runs at once (the sign-off's fault builds) each get a folder of their own
+
+build/gds/%.gds: layout/%.py layout/lib.py design/matrix_da.json cartis/passives.py
 	@mkdir -p build/gds
-	klayout -zz -r $<
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch klayout -zz -r $< && rm -rf $$scratch
 	@test -s $@ || { echo "klayout wrote no layout for $*"; exit 1; }
 
-build/gds/cascaded_cell_%.gds: layout/cascaded_cell.py layout/lib.py design/matrix_da.json
+$(LINE_CELLS:%=build/gds/%.gds): layout/floorplan.py cartis/inductor.py cartis/views/deck.py
+
+build/gds/cascaded_cell_%.gds: layout/cascaded_cell.py layout/lib.py design/matrix_da.json cartis/passives.py
 	@mkdir -p build/gds
-	CARTIS_CELL=cascaded_cell_$* klayout -zz -r $<
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch CARTIS_CELL=cascaded_cell_$* klayout -zz -r $< && rm -rf $$scratch
 	@test -s $@ || { echo "klayout wrote no layout for cascaded_cell_$*"; exit 1; }
 
-build/gds/cs_cell_%.gds: layout/cs_cell.py layout/lib.py design/matrix_da.json
+build/gds/cs_cell_%.gds: layout/cs_cell.py layout/lib.py design/matrix_da.json cartis/passives.py
 	@mkdir -p build/gds
-	CARTIS_CELL=cs_cell_$* klayout -zz -r $<
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch CARTIS_CELL=cs_cell_$* klayout -zz -r $< && rm -rf $$scratch
 	@test -s $@ || { echo "klayout wrote no layout for cs_cell_$*"; exit 1; }
 
 extract: $(EXTRACTED) $(OWN_EXTRACTED)
@@ -124,6 +132,16 @@ $(EXTRACTED) &: $(GDS) $(NETLISTS) $(CONFIG)
 
 build/pex/spiral_test.spice: build/gds/spiral_test.gds cartis/extract.py cartis/inductor.py extract/strip_inductors.py
 	$(PYTHON) -m cartis.extract spiral_test --gds $< --ports "p m vss" --output $@
+
+# each line twice: as signoff takes it, and with the series inductance of every lead for the benches
+PORTS_gate_line := rfin gate_0 gate_1 gate_2 vg1 vss
+PORTS_central_line := central_0 central_1 central_2 vdd vss
+PORTS_output_line := out_0 out_1 out_2 rfout vdd vss
+
+$(LINE_CELLS:%=build/pex/%.spice): build/pex/%.spice: build/gds/%.gds cartis/extract.py cartis/inductor.py \
+	extract/strip_inductors.py $(VENV)/.installed
+	$(PYTHON) -m cartis.extract $* --gds $< --ports "$(PORTS_$*)" --leads build/gds/$*.leads.csv \
+		--with-leads build/pex/leads/$*.spice --output $@
 
 # the whole DA with the extracted columns and bias cell, the lines still from their schematics, and the rf
 # bench's mismatch samples on it; neither is part of all or test. signoff sim exits non-zero when a row misses,
@@ -157,6 +175,20 @@ corners-extracted: build/mixed/matrix_da.spice
 		> build/corners/rf.txt 2>&1; grep -Eq '^row s21, [^:]*: [-+]?[0-9.]+ dB' build/corners/rf.txt || \
 		{ tail -n 5 build/corners/rf.txt; exit 1; }
 	@grep '^row' build/corners/rf.txt
+
+# the whole DA with every cell and line extracted, and the rf bench at every corner of the specification on it,
+# outside all and test until the top is drawn; a run counts when it printed its rows
+lines-extracted: build/lines/matrix_da.spice
+	@mkdir -p build/lines
+	signoff sim $(CONFIG) rf --samples 0 -D matrix_da_netlist=$< --out build/lines/signoff \
+		> build/lines/rf.txt 2>&1; grep -Eq '^row s21, [^:]*: [-+]?[0-9.]+ dB' build/lines/rf.txt || \
+		{ tail -n 5 build/lines/rf.txt; exit 1; }
+	@grep '^row' build/lines/rf.txt
+
+build/lines/matrix_da.spice: build/netlist/matrix_da.spice $(MIXED_CELLS:%=build/extracted/%.spice) \
+	$(LINE_CELLS:%=build/pex/%.spice) cartis/mixed.py $(VENV)/.installed
+	$(PYTHON) -m cartis.mixed netlist --netlist build/netlist/matrix_da.spice --extracted build/extracted \
+		--lines build/pex/leads --output $@
 
 # the rf bench at the crossings of process and passive corners on the same netlist, outside all and test; a run
 # counts when it printed its figures, and its folder is emptied first to keep a failed run from leaving the

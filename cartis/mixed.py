@@ -1,5 +1,6 @@
 """The netlist of the whole DA with the column cells and the bias cell taken from their extraction, the lines
-still from their schematics, and the figures of the rf bench's mismatch samples run on it."""
+from their schematics or from the project's own extraction, and the figures of the rf bench's mismatch samples
+run on it."""
 
 import argparse
 import os
@@ -13,6 +14,7 @@ from cartis import spice
 from cartis.cells import COLUMN_BASES, COLUMNS
 
 CELLS = (*(f"{base}_{index}" for base in COLUMN_BASES for index in range(COLUMNS)), "bias_cell")
+LINES = ("gate_line", "central_line", "output_line")
 SAMPLE = re.compile(r"_sample_(\d+)$")
 FIGURES = ("s21_4g_db", "s21_min_db", "idd_ma")
 
@@ -93,20 +95,26 @@ def extracted(cell, path, schematic_ports):
     return lines[definition.start:definition.end + 1]
 
 
-def mixed(netlist, folder, cells=CELLS):
-    """The top netlist's text with the definition of each cell swapped for FOLDER/CELL.spice."""
+def mixed(netlist, folder, cells=CELLS, lines_folder=None, line_cells=LINES):
+    """The top netlist's text with the definition of each cell swapped for FOLDER/CELL.spice, and of each line
+    for LINES_FOLDER/LINE.spice where that folder is given."""
+    sources = {cell: Path(folder) for cell in cells}
+    if lines_folder is not None:
+        sources.update({line: Path(lines_folder) for line in line_cells})
     lines = read(netlist)
     found = definitions(lines, netlist)
-    missing = [cell for cell in cells if cell not in found]
+    missing = [cell for cell in sources if cell not in found]
     if missing:
         raise MixedError(f"{netlist}: no subcircuit {', '.join(missing)}")
     replaced = {}
-    for cell in cells:
-        path = Path(folder) / f"{cell}.spice"
+    for cell, source in sources.items():
+        path = source / f"{cell}.spice"
         replaced[found[cell].first] = (found[cell], [f"* {cell} from {path}", *extracted(cell, path, found[cell].ports)])
-    kept = [name for name in found if name not in cells]
-    output = [f"* {' '.join(cells)} from {folder}, {' '.join(kept)} from {netlist}; "
-              "written by python -m cartis.mixed netlist"]
+    kept = [name for name in found if name not in sources]
+    taken = f"{' '.join(cells)} from {folder}"
+    if lines_folder is not None:
+        taken += f", {' '.join(line_cells)} from {lines_folder}"
+    output = [f"* {taken}, {' '.join(kept)} from {netlist}; written by python -m cartis.mixed netlist"]
     number = 0
     while number < len(lines):
         if number in replaced:
@@ -119,8 +127,8 @@ def mixed(netlist, folder, cells=CELLS):
     return "\n".join(output) + "\n"
 
 
-def write(netlist, folder, output, cells=CELLS):
-    text = mixed(netlist, folder, cells)
+def write(netlist, folder, output, cells=CELLS, lines_folder=None):
+    text = mixed(netlist, folder, cells, lines_folder)
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
     temporary = output.with_suffix(".part")
@@ -183,13 +191,14 @@ def main(argv=None):
     netlist.add_argument("--netlist", default="build/netlist/matrix_da.spice")
     netlist.add_argument("--extracted", default="build/extracted")
     netlist.add_argument("--output", default="build/mixed/matrix_da.spice")
+    netlist.add_argument("--lines", default=None, help="folder of the lines' own extraction; schematic lines if left out")
     spread = commands.add_parser("summary", help="S21 and supply current over the mismatch samples of rf runs")
     spread.add_argument("runs", nargs="+", metavar="NAME=FOLDER", help="a name and the --out folder of signoff sim")
     spread.add_argument("--samples", type=int, default=30)
     args = parser.parse_args(argv)
     try:
         if args.command == "netlist":
-            write(args.netlist, args.extracted, args.output)
+            write(args.netlist, args.extracted, args.output, lines_folder=args.lines)
             print(f"wrote {args.output}")
         else:
             sys.stdout.write(table(args.runs, args.samples))

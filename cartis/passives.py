@@ -566,6 +566,31 @@ def capacitor_values(w, l, corner, temperature):
                      capacitance=drawn * factor * instance["scale"] * instance["m"], resistance=resistance)
 
 
+# the kit's largest MIM device is 5625 um2 (MIM.g); a larger cap_cmim is drawn and netlisted as equal units
+CMIM_LARGEST_SIDE = 75.0
+GRID_UM = 0.005
+
+
+def cmim_units(w, l):
+    """Columns, rows and unit w and l (um) of a cap_cmim of w x l, as equal parallel units on the 5 nm grid
+    where one device would be larger than the kit allows."""
+    w = positive("cap_cmim", "w", w)
+    l = positive("cap_cmim", "l", l)
+    columns, rows = (math.ceil(round(side / CMIM_LARGEST_SIDE, 6)) for side in (w, l))
+    unit_w, unit_l = (round(math.floor(round(side / count / GRID_UM, 6)) * GRID_UM, 6)
+                      for side, count in ((w, columns), (l, rows)))
+    return columns, rows, unit_w, unit_l
+
+
+def cmim_array(w, l, corner="cap_typ", *, temperature=27.0):
+    """A cap_cmim of w x l as the units that cmim_units gives, in parallel."""
+    columns, rows, unit_w, unit_l = cmim_units(w, l)
+    unit = cap_cmim(unit_w, unit_l, corner, temperature=temperature)
+    count = columns * rows
+    return Capacitor(w=w, l=l, temperature=unit.temperature, corner=unit.corner,
+                     capacitance=unit.capacitance * count, resistance=unit.resistance / count)
+
+
 def cmim_side(capacitance, corner="cap_typ"):
     """The side (um, on the 5 nm grid) of a square cap_cmim of that capacitance at 27 C."""
     target = positive("cap_cmim", "capacitance", capacitance)

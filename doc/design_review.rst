@@ -187,7 +187,7 @@ A whole-DA simulation of the first-budget cells showed the upper band collapsing
 Review of the change after the extracted-cell and mismatch runs
 ---------------------------------------------------------------
 
-With the extracted columns and bias cell in the DA's netlist the sized design lost 3.4 dB of least S21, and in 30 mismatch samples its S21 at 4 GHz spread from -5.7 to 16.9 dB at tt. The plan gained a mismatch budget for the bias cell, a sizing loop on extracted cells, the lines as cells of their own and a floorplan, and one reviewer who had no part in the change read the requirements and the changed plan and ran single-device and coupling checks in ngspice. The rows below are those of the bias cell, of the sizing on extracted cells and of the passive corners. E6 and E7 come with the lines and are not built yet.
+With the extracted columns and bias cell in the DA's netlist the sized design lost 3.4 dB of least S21, and in 30 mismatch samples its S21 at 4 GHz spread from -5.7 to 16.9 dB at tt. The plan gained a mismatch budget for the bias cell, a sizing loop on extracted cells, the lines as cells of their own and a floorplan, and one reviewer who had no part in the change read the requirements and the changed plan and ran single-device and coupling checks in ngspice. The rows below are those of the bias cell, of the sizing on extracted cells, of the lines and of the passive corners.
 
 .. list-table::
    :header-rows: 1
@@ -223,6 +223,16 @@ With the extracted columns and bias cell in the DA's netlist the sized design lo
      - low
      - A row of the project's own, s21_mismatch_slow, takes 30 samples at ss, 85 C, 1.08 V.
      - The row runs in ``signoff run`` on the schematic until matrix_da is laid out, and ``make mismatch`` runs the same samples on the netlist with the extracted columns and bias cell. The schematic holds 10.38 dB at least and the netlist with the extracted cells 7.71 dB.
+   * - E6
+     - The output-line short has no shield to short to, since the shield lies under the gate line only.
+     - low
+     - The fault output_shorted bridges the line's reverse end out_rev in Metal1, under the bus, to the ground drop of its own reverse-termination block (``tests/cases/faults/output_shorted.patch``).
+     - The [[fault]] entry output_shorted in ``signoff run``, which lvs must catch on output_line. In a trial run of the patched script lvs failed on the joined out_rev and vss while drc passed. The fault rl_open (R1 left off the gate line's bus) is caught by lvs on gate_line in the same way.
+   * - E7
+     - A fixed coupling bound of 0.01 on one pitch costs area.
+     - low
+     - Each pair of spirals of a line has its own bound, 4.742 times its drawn k (two significant figures), from a study with the computed couplings as top-level K elements at tt 27 C 1.2 V, ss 85 C 1.08 V and ff -40 C 1.32 V. The drawn couplings cost 0.042 dB of least S21 at each corner, and every pair at its bound 0.197 dB at most (``doc/review/coupling_study``).
+     - ``tests/test_coupling.py`` computes every pair's k from the drawn GDS of each line against ``design/coupling_bounds.toml``, with a k just past its bound, a missing pair and a garbled file. Pairs across lines need the top layout and are not computed (``cartis:coupling:across_lines``). ``signoff sim`` drops a top-level K, so the study runs its own deck (``cartis:chain:coupling_in_signoff``).
    * - E8
      - The slow-passive crossings are not judged, and the constant-gm bias follows rppd, which tracks RL but not the 50 ohm lines.
      - high

@@ -198,6 +198,55 @@ The reference is ``benches/rf.sp`` on ``build/mixed/matrix_da.spice`` (``make mi
 
 Without the table the model reads S21 0.3 to 3.6 dB above the bench on the extracted cells, and with it within 0.29 dB (ff, 6 GHz). The levels of the bias cell solved on the tables lie within 2.5 mV of the extracted bias cell's. ``make mixed`` has to follow the build for the comparison, and ``cartis model compare`` refuses a netlist whose column widths are not those of the design. With ``--per-column``, each column's own figures, S21 parts from the fit by up to 0.37 dB at 8 GHz on the committed design, past the 0.25 dB that ``test_fitted_figures_against_each_columns_own`` allows (a listed miss), because the tier-2 input figure spreads from 0.39 to 0.57 fF/um over the columns.
 
+Line figures
+------------
+
+The delay and impedance at the nodes of one line are held to a bench of that line's netlist alone (``python -m cartis.lines NETLIST``), so that a drawn line can be judged before the whole DA is run on it. The test runs it on the drawn line as the project's extraction writes it with the inductance of its leads (``build/pex/leads/CELL.spice``), and it runs as well on the schematic's netlist (``build/netlist/CELL.spice``). A drawn line is known only at its ports, so every figure is one that the ports give. A port is placed on every node in the order the wave runs: rfin and the gate taps, the central taps from the open reverse end, and the output taps and rfout. An .sp sweep from 0.25 to 8 GHz in 32 points gives S, which is turned into the impedance matrix with rfin and rfout held in 50 ohm, as in the amplifier, and every tap loaded by its columns alone. The figures are read at 1, 4 and 8 GHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Definition
+   * - delay_NODE
+     - -arg(v_NODE / v_first) / omega for every node after the first, with a current into the first node, unwrapped from 0.25 GHz. It is the phase delay that lines up the columns' currents.
+   * - impedance_TAP
+     - the driving-point impedance at the tap, compared as a complex number, so that 5% holds its magnitude within 5% and its phase within about 3 degrees
+
+The sqrt(L C) and sqrt(L / C) of each tap (see Figures) are not used, because a drawn line has no share of series inductance to read.
+
+The columns sit as in the DA at tt, 27 C and 1.2 V. They are the cells of ``build/extracted``, biased by the extracted bias cell on an ideal supply. A column pin on another line is held at AC ground by 1 F and takes its DC level through 1 kH from a copy of that line from ``build/netlist``, so every column carries its current of the DA. The model's figures come from ``line_model``: the same line with the ends of the whole model, the columns with the fitted figures of ``design/parasitics.json`` and their far sides, vdd and the bias ports at AC ground, and the bias cell solved on the tables. ``tests/test_line_figures.py`` holds every figure within 5%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 24 24 12
+
+   * - Line
+     - Netlist
+     - Worst delay
+     - Worst impedance
+     - ngspice (s)
+   * - gate_line
+     - build/netlist
+     - 0.68% (gate_2, 8 GHz)
+     - 0.63% (gate_2, 8 GHz)
+     - 9.2 to 12.2
+   * - central_line
+     - build/netlist
+     - 2.15% (central_0, 8 GHz)
+     - 7.74% (central_0, 4 GHz)
+     - 7.0 to 7.4
+   * - output_line
+     - build/netlist
+     - 0.31% (out_1, 8 GHz)
+     - 0.80% (out_2, 8 GHz)
+     - 8.0 to 10.1
+
+On the schematic lines (the table above) four impedances of the central line lie 5.1 to 7.7% from the model. On the drawn lines 44 of the 51 figures lie past 5%, up to 60%, because the model has none of the drawn lines' lead inductance and wiring capacitance, and they are the listed misses of the test (see The three lines as cells). With the line taken out, the columns on the central taps show 10 to 25% more conductance at 4 and 8 GHz in the extracted cells than in the model. Column 2 also shows 243 fF there at 1 GHz against 228 fF with the fit and 238 fF with its own figures, which is the spread of the tier-2 input figure (see With the extracted cells). The cause of the extra loss was not traced.
+
+One spiral of the gate line's ends (0.855 nH) between two capacitors of 130 fF, with its own 85 fF, has a sqrt(L C) of 17.2 ps. The bench gives 16.9, 17.3 and 18.4 ps at 1, 4 and 8 GHz, and the test holds it within 10%.
+
 Hand-worked cases
 -----------------
 

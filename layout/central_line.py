@@ -63,7 +63,7 @@ if line.ends["decoupler"] is not None:
     top, bottom = cell.cap("decoupler_c", snap(right + cell.BLOCK_GAP), snap(far.y1 - 1.0), part)
     height = min(LEAD, top.y2 - far.y1)
     drawing.box("TopMetal1", far.x1, far.y1, top.x1 + LEAD, far.y1 + height)
-    cell.lead(supply, top.x1 - r6_x, height)
+    cell.lead(supply, (r6_x, far.y1 + height / 2), (top.x1, far.y1 + height / 2), height)
     cell.took("decoupler_c", (supply, middle))
     vdd_pin = Box(top.x2 - cell.PIN, top.cy - cell.PIN / 2, top.x2, top.cy + cell.PIN / 2)
 

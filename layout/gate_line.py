@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import floorplan  # noqa: E402
 from lib import LAYERS, NM, Box, LayoutError, begin_line, design_file, nm, snap  # noqa: E402
 
-from cartis import design, inductor  # noqa: E402
+from cartis import design, inductor, passives  # noqa: E402
 from cartis.views import deck  # noqa: E402
 
 NAME = "gate_line"
@@ -35,8 +35,6 @@ TAB = 3.0
 PIN = 2.0
 RFIN_LEAD = 10.0
 BLOCK_GAP = 6.0
-# the kit's largest MIM device is 5625 um2 (MIM.g), so a larger cap_cmim is drawn as parallel units
-MIM_SIDE = 75.0
 MIM_GAP = 1.0
 
 # ground shield: Metal1 strips across the line, slots of the kit's least slit width (Slt.a) and 52% of metal,
@@ -71,9 +69,15 @@ except (design.DesignError, floorplan.FloorplanError) as error:
 parts = {element.name: element for element in elements}
 
 
-def lead(net, length, width, layer="TopMetal1"):
+def lead(net, start, end, width, layer="TopMetal1"):
+    """A straight lead along x or y, from start to end (um) on its centre line."""
+    (x1, y1), (x2, y2) = start, end
+    if abs(x2 - x1) > 1e-6 and abs(y2 - y1) > 1e-6:
+        fail(f"a lead of {net} runs from {start} to {end}, along neither axis")
+    length = abs(x2 - x1) + abs(y2 - y1)
     if length > 1e-6:
-        leads.append({"net": net, "layer": layer, "length_um": round(length, 3), "width_um": round(width, 3)})
+        leads.append({"net": net, "layer": layer, "length_um": round(length, 3), "width_um": round(width, 3),
+                      "x1_um": round(x1, 3), "y1_um": round(y1, 3), "x2_um": round(x2, 3), "y2_um": round(y2, 3)})
 
 
 def took(name, nets):
@@ -162,10 +166,7 @@ def spiral(name, x):
 def cap(name, x, y, part):
     """A cap_cmim with its lower left corner at x, y, as parallel units where it is larger than the kit's
     largest device; returns the top plate's TopMetal1 and the bottom plate's Metal5."""
-    width, length = part.size["w"], part.size["l"]
-    columns, rows = (math.ceil(round(side / MIM_SIDE, 6)) for side in (width, length))
-    unit_width, unit_length = (math.floor(round(side / count / 0.005, 6)) * 0.005
-                               for side, count in ((width, columns), (length, rows)))
+    columns, rows, unit_width, unit_length = passives.cmim_units(part.size["w"], part.size["l"])
     tops, bottoms = [], []
     for column in range(columns):
         for row in range(rows):
@@ -217,7 +218,7 @@ def riser(net, x, edge, via):
     y = box.y1 if box.cy < edge else box.y2
     drawing.box("TopMetal1", x - LEAD / 2, edge, x + LEAD / 2, y)
     attach(net, x - LEAD / 2, x + LEAD / 2)
-    lead(net, abs(BUS_Y - box.cy), LEAD)
+    lead(net, (x, BUS_Y), (x, box.cy), LEAD)
 
 
 spirals = {}
@@ -242,7 +243,8 @@ rfin_x = snap(bottom.x1 - RFIN_LEAD)
 rfin_low, rfin_high = max(BUS_BOTTOM, top.y1), min(BUS_TOP, top.y2)
 drawing.box("TopMetal1", rfin_x, rfin_low, top.x1 + LEAD, rfin_high)
 drawing.port("TopMetal1", rfin, Box(rfin_x, rfin_low, rfin_x + PIN, rfin_high))
-lead(rfin, top.x1 - (rfin_x + PIN / 2), rfin_high - rfin_low)
+rfin_y = (rfin_low + rfin_high) / 2
+lead(rfin, (rfin_x + PIN / 2, rfin_y), (top.x1, rfin_y), rfin_high - rfin_low)
 took("input_block", (rfin, start))
 shield_left = snap(bottom.x2 + SHIELD_MARGIN)
 
@@ -265,7 +267,7 @@ for index, part in enumerate(line.pads):
     top, bottom = cap(name, snap(x + LEAD / 2 + PAD_GAP), snap(BUS_BOTTOM - PAD_DROP - 0.6 - part.size["l"]), part)
     height = min(LEAD, top.y2 - top.y1)
     drawing.box("TopMetal1", x, top.cy - height / 2, top.x2, top.cy + height / 2)
-    lead(net, top.cx - x, height)
+    lead(net, (x, top.cy), (top.cx, top.cy), height)
     via = via_stack("Metal1", "Metal5", strip_x(bottom.x2 + 1.5), snap(top.cy), 3)
     drawing.box("Metal5", bottom.x2 - 0.1, top.cy - 1.0, via["Metal5"].x2, top.cy + 1.0)
     took(name, (net, ground))
@@ -291,10 +293,10 @@ if "term_l1" in parts:
     far = r1["far"]["TopMetal1"]
     band_x = snap(lb.x1 + LEAD / 2)
     band = drawing.box("TopMetal1", far.x1, far.y2 - LEAD, band_x + LEAD / 2, far.y2)
-    lead(r1["nets"][1], band_x - r1_x, LEAD)
+    lead(r1["nets"][1], (r1_x, band.cy), (band_x, band.cy), LEAD)
     drawing.box("TopMetal1", band_x - LEAD / 2, band.y1, band_x + LEAD / 2, BUS_BOTTOM)
     attach(r1["nets"][1], band_x - LEAD / 2, band_x + LEAD / 2)
-    lead(r1["nets"][1], BUS_Y - band.cy, LEAD)
+    lead(r1["nets"][1], (band_x, band.cy), (band_x, BUS_Y), LEAD)
     took("term_r1", r1["nets"])
     keep_outs.append(r1["outline"])
     bottoms += [r1["outline"].y1, band.y1]
@@ -328,7 +330,7 @@ far = r2["far"]["TopMetal1"]
 top, bottom = cap("term_block", snap(max(r2["outline"].x2, far.x2) + BLOCK_GAP), snap(far.y1 - 1.0), part)
 height = min(LEAD, top.y2 - far.y1)
 drawing.box("TopMetal1", far.x1, far.y1, top.x1 + LEAD, far.y1 + height)
-lead(net, top.x1 - r2_x, height)
+lead(net, (r2_x, far.y1 + height / 2), (top.x1, far.y1 + height / 2), height)
 block_via = via_stack("Metal1", "Metal5", snap(bottom.x2 + TAB + 0.8), snap(top.cy))
 drawing.box("Metal5", bottom.x2 - 0.1, top.cy - 1.0, block_via["Metal5"].x2, top.cy + 1.0)
 took("term_block", (net, ground))
@@ -341,7 +343,7 @@ for net, points in attachments.items():
     drawing.box("TopMetal1", x1, BUS_BOTTOM, x2, BUS_TOP)
     pieces.append((x1, x2, net))
     for (here, *_), (there, *_) in zip(points, points[1:]):
-        lead(net, there - here, LEAD)
+        lead(net, (here, BUS_Y), (there, BUS_Y), LEAD)
 pieces.sort()
 for (_, end_x, net), (start_x, _, other) in zip(pieces, pieces[1:]):
     if start_x - end_x < TM1_SPACE - 1e-6:
@@ -381,7 +383,7 @@ for column in line.taps:
     net = f"gate_{column}"
     drawing.box("TopMetal1", x - LEAD / 2, cell_bottom, x + LEAD / 2, BUS_BOTTOM)
     drawing.port("TopMetal1", net, Box(x - LEAD / 2, cell_bottom, x + LEAD / 2, cell_bottom + PIN))
-    lead(net, BUS_Y - (cell_bottom + PIN / 2), LEAD)
+    lead(net, (x, BUS_Y), (x, cell_bottom + PIN / 2), LEAD)
 
 undrawn = sorted(set(parts) - set(drawn))
 if undrawn:
@@ -403,7 +405,8 @@ print(f"{NAME}: {outline.width():.2f} x {outline.height():.2f} um")
 leads_path = os.path.splitext(output_path)[0] + ".leads.csv"
 os.makedirs(os.path.dirname(leads_path) or ".", exist_ok=True)
 with open(leads_path + ".part", "w", newline="") as handle:
-    writer = csv.DictWriter(handle, fieldnames=("net", "layer", "length_um", "width_um"))
+    writer = csv.DictWriter(handle, fieldnames=("net", "layer", "length_um", "width_um", "x1_um", "y1_um", "x2_um",
+                                                "y2_um"))
     writer.writeheader()
     writer.writerows(leads)
 os.replace(leads_path + ".part", leads_path)

@@ -2,8 +2,15 @@ import csv
 import json
 import math
 import os
+import sys
 
 import pya
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+if ROOT not in sys.path:
+    sys.path.insert(0, ROOT)
+
+from cartis import passives  # noqa: E402
 
 LAYERS = {
     "Activ": (1, 0),
@@ -298,8 +305,6 @@ class LineCell:
     TAB = 3.0
     PIN = 2.0
     BLOCK_GAP = 6.0
-    # the kit's largest MIM device is 5625 um2 (MIM.g), so a larger cap_cmim is drawn as parallel units
-    MIM_SIDE = 75.0
     MIM_GAP = 1.0
     # the cmim PCell's bottom plate reaches this far past its top plate's nominal edge
     MIM_MARGIN = 0.6
@@ -320,9 +325,21 @@ class LineCell:
     def fail(self, message):
         raise LayoutError(f"{self.name}: {message}")
 
-    def lead(self, net, length, width, layer="TopMetal1"):
+    def lead(self, net, start, end, width, layer="TopMetal1"):
+        """A straight lead along x or y, from start to end (um) on its centre line."""
+        (x1, y1), (x2, y2) = start, end
+        if abs(x2 - x1) > 1e-6 and abs(y2 - y1) > 1e-6:
+            self.fail(f"a lead of {net} runs from {start} to {end}, along neither axis")
+        length = abs(x2 - x1) + abs(y2 - y1)
         if length > 1e-6:
-            self.leads.append({"net": net, "layer": layer, "length_um": round(length, 3), "width_um": round(width, 3)})
+            self.leads.append({"net": net, "layer": layer, "length_um": round(length, 3), "width_um": round(width, 3),
+                               "x1_um": round(x1, 3), "y1_um": round(y1, 3), "x2_um": round(x2, 3),
+                               "y2_um": round(y2, 3)})
+
+    def mirror_leads(self):
+        """The recorded leads as the cell is mirrored at the x axis."""
+        for row in self.leads:
+            row["y1_um"], row["y2_um"] = 0.0 - row["y1_um"], 0.0 - row["y2_um"]
 
     def took(self, name, nets):
         """Record a drawn element; its nets must be the schematic's."""
@@ -416,13 +433,8 @@ class LineCell:
     # capacitors
 
     def grid(self, part):
-        """Columns, rows and unit sides (um) of a cap_cmim, as parallel units where it is larger than the kit's
-        largest device."""
-        width, length = part.size["w"], part.size["l"]
-        columns, rows = (math.ceil(round(side / self.MIM_SIDE, 6)) for side in (width, length))
-        unit_width, unit_length = (math.floor(round(side / count / 0.005, 6)) * 0.005
-                                   for side, count in ((width, columns), (length, rows)))
-        return columns, rows, unit_width, unit_length
+        """Columns, rows and unit sides (um) of a cap_cmim, as the schematic writes its units."""
+        return passives.cmim_units(part.size["w"], part.size["l"])
 
     def extent(self, part):
         """Width and height (um) of a cap_cmim's bottom plate as cap() draws it."""
@@ -466,7 +478,7 @@ class LineCell:
                                    snap(self.BUS_BOTTOM - self.PAD_DROP - self.MIM_MARGIN - part.size["l"]), part)
             height = min(self.LEAD, top.y2 - top.y1)
             self.drawing.box("TopMetal1", x, top.cy - height / 2, top.x2, top.cy + height / 2)
-            self.lead(net, top.cx - x, height)
+            self.lead(net, (x, top.cy), (top.cx, top.cy), height)
             via = self.via_stack("Metal1", "Metal5", snap(bottom.x2 + self.TAB + 0.8), snap(top.cy), 3)
             self.drawing.box("Metal5", bottom.x2 - 0.1, top.cy - 1.0, via["Metal5"].x2, top.cy + 1.0)
             self.took(name, (net, ground))
@@ -517,7 +529,7 @@ class LineCell:
         y = box.y1 if box.cy < edge else box.y2
         self.drawing.box("TopMetal1", x - self.LEAD / 2, edge, x + self.LEAD / 2, y)
         self.attach(net, x - self.LEAD / 2, x + self.LEAD / 2)
-        self.lead(net, abs(self.BUS_Y - box.cy), self.LEAD)
+        self.lead(net, (x, self.BUS_Y), (x, box.cy), self.LEAD)
 
     # reverse termination
 
@@ -538,7 +550,7 @@ class LineCell:
         top, bottom = self.cap(block, snap(right - width + self.MIM_MARGIN), snap(far.y1 - 1.0), part)
         height = min(self.LEAD, top.y2 - far.y1)
         self.drawing.box("TopMetal1", top.x2 - self.LEAD, far.y1, far.x2, far.y1 + height)
-        self.lead(net, x - top.x2, height)
+        self.lead(net, (top.x2, far.y1 + height / 2), (x, far.y1 + height / 2), height)
         via = self.via_stack("Metal1", "Metal5", snap(bottom.x1 - self.TAB - 0.8), snap(top.cy))
         self.drawing.box("Metal5", via["Metal5"].x1, top.cy - 1.0, bottom.x1 + 0.1, top.cy + 1.0)
         self.took(block, (net, ground))
@@ -555,7 +567,7 @@ class LineCell:
             self.drawing.box("TopMetal1", x1, self.BUS_BOTTOM, x2, self.BUS_TOP)
             pieces.append((x1, x2, net))
             for (here, *_), (there, *_) in zip(points, points[1:]):
-                self.lead(net, there - here, self.LEAD)
+                self.lead(net, (here, self.BUS_Y), (there, self.BUS_Y), self.LEAD)
         pieces.sort()
         for (_, end_x, net), (start_x, _, other) in zip(pieces, pieces[1:]):
             if start_x - end_x < self.TM1_SPACE - 1e-6:
@@ -584,7 +596,7 @@ class LineCell:
         self.drawing.box("TopMetal1", x - self.LEAD / 2, edge, x + self.LEAD / 2, end)
         pin = Box(x - self.LEAD / 2, end - direction * self.PIN, x + self.LEAD / 2, end)
         self.drawing.port("TopMetal1", net, pin)
-        self.lead(net, abs(pin.cy - self.BUS_Y), self.LEAD)
+        self.lead(net, (x, self.BUS_Y), (x, pin.cy), self.LEAD)
 
     # output
 
@@ -598,7 +610,8 @@ class LineCell:
         leads_path = os.path.splitext(output_path)[0] + ".leads.csv"
         os.makedirs(os.path.dirname(leads_path) or ".", exist_ok=True)
         with open(leads_path + ".part", "w", newline="") as handle:
-            writer = csv.DictWriter(handle, fieldnames=("net", "layer", "length_um", "width_um"))
+            writer = csv.DictWriter(handle, fieldnames=("net", "layer", "length_um", "width_um", "x1_um", "y1_um",
+                                                        "x2_um", "y2_um"))
             writer.writeheader()
             writer.writerows(self.leads)
         os.replace(leads_path + ".part", leads_path)

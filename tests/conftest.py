@@ -45,3 +45,9 @@ def klayout(script, env_extra, cwd=ROOT):
     env["KLAYOUT_PATH"] = str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout")
     env.update(env_extra)
     return subprocess.run(["klayout", "-zz", "-r", str(script)], cwd=cwd, env=env, capture_output=True, text=True)
+
+
+def schematic_caps(cell):
+    """cap_cmim instances of a committed line schematic, each unit of a split block counted."""
+    text = (ROOT / "xschem" / f"{cell}.sch").read_text()
+    return sum(1 for line in text.splitlines() if line.startswith("C {sg13g2_pr/cap_cmim.sym}"))

@@ -8,7 +8,7 @@ import pytest
 
 from cartis import design
 
-from conftest import ROOT, klayout
+from conftest import ROOT, klayout, schematic_caps
 
 DESIGN = ROOT / "design" / "matrix_da.json"
 SCRIPT = ROOT / "layout" / "central_line.py"
@@ -195,13 +195,8 @@ def test_every_lead_is_listed_with_its_size(committed):
 
 # devices and keep-outs
 
-@pytest.mark.xfail(strict=True, reason="decoupler_c of 316.175 um is past the kit's largest MIM of 5625 um2 (MIM.g) "
-                   "and is drawn as 5 x 5 units of 63.235 um, which signoff lvs does not merge into the schematic's "
-                   "single cap_cmim")
-def test_every_cap_is_one_device_as_in_the_schematic(committed):
-    line = json.loads(DESIGN.read_text())["matrix"]["central_line"]
-    expected = sum(pad is not None for pad in line["pads"]) + int(line["decoupler"] is not None)
-    assert committed["gds"]["devices"]["cmim"] == expected
+def test_every_cap_unit_of_the_schematic_is_drawn(committed):
+    assert committed["gds"]["devices"]["cmim"] == schematic_caps("central_line")
 
 
 def test_committed_design_is_drawn_whole(committed):

@@ -8,7 +8,7 @@ import pytest
 
 from cartis import design
 
-from conftest import ROOT, klayout
+from conftest import ROOT, klayout, schematic_caps
 
 DESIGN = ROOT / "design" / "matrix_da.json"
 SCRIPT = ROOT / "layout" / "gate_line.py"
@@ -168,11 +168,8 @@ def test_bus_leads_meet_at_the_taps(committed):
     assert sum(sorted(bus)[-2:]) == pytest.approx(pitch - (8.0 + 2.1), abs=0.01)
 
 
-@pytest.mark.xfail(strict=True, reason="input_block and term_block of 115.415 um are past the kit's largest MIM of "
-                   "5625 um2 (MIM.g) and are drawn as 2 x 2 units of 57.705 um, which signoff lvs does not merge into "
-                   "the schematic's single cap_cmim")
-def test_every_cap_is_one_device_as_in_the_schematic(committed):
-    assert committed["gds"]["devices"]["cmim"] == 4
+def test_every_cap_unit_of_the_schematic_is_drawn(committed):
+    assert committed["gds"]["devices"]["cmim"] == schematic_caps("gate_line")
 
 
 # the termination

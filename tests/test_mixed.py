@@ -164,3 +164,16 @@ def test_summary_needs_two_samples():
 def test_summary_refuses_run_without_folder():
     with pytest.raises(mixed.MixedError, match="'tt' is not NAME=FOLDER"):
         mixed.table(["tt"], 30)
+
+
+def test_extracted_line_replaces_its_schematic():
+    text = mixed.mixed(TOP, CASES / "extracted", CELLS, CASES / "lines", ("line",))
+    assert block(text, "line") == block((CASES / "lines" / "line.spice").read_text(), "line")
+    assert "** sch_path: xschem/line.sch" not in text
+    assert " line from " in text.splitlines()[0]
+    assert block(text, "top") == block(TOP.read_text(), "top")
+
+
+def test_missing_extracted_line():
+    with pytest.raises(mixed.MixedError, match=r"extracted/line\.spice: no such netlist"):
+        mixed.mixed(TOP, CASES / "extracted", CELLS, CASES / "extracted", ("line",))

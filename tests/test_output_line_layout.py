@@ -9,7 +9,7 @@ import pytest
 
 from cartis import design
 
-from conftest import ROOT, klayout
+from conftest import ROOT, klayout, schematic_caps
 
 DESIGN = ROOT / "design" / "matrix_da.json"
 SCRIPT = ROOT / "layout" / "output_line.py"
@@ -179,12 +179,8 @@ def test_rfout_leaves_the_block_within_a_short_lead(committed):
 
 # devices and keep-outs
 
-@pytest.mark.xfail(strict=True, reason="out_rev_block of 78.37 um and output_block of 87.825 um are past the kit's "
-                   "largest MIM of 5625 um2 (MIM.g) and are drawn as 2 x 2 units of 39.185 and 43.91 um, which "
-                   "signoff lvs does not merge into the schematic's single cap_cmim")
-def test_every_cap_is_one_device_as_in_the_schematic(committed):
-    line = json.loads(DESIGN.read_text())["matrix"]["output_line"]
-    assert committed["gds"]["devices"]["cmim"] == sum(pad is not None for pad in line["pads"]) + 2
+def test_every_cap_unit_of_the_schematic_is_drawn(committed):
+    assert committed["gds"]["devices"]["cmim"] == schematic_caps("output_line")
 
 
 def test_committed_design_is_drawn_whole(committed):

@@ -342,3 +342,46 @@ def test_missing_pdk_root_is_refused(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(passives.PassiveError, match="PDK_ROOT is not set"):
         passives.rppd(4.0, 1.0)
+
+
+# cap_cmim past the kit's largest device
+
+@pytest.mark.parametrize("side, units", [(75.0, 1), (75.005, 2), (150.0, 2), (150.005, 3)])
+def test_cmim_is_split_just_past_the_largest_device(side, units):
+    columns, rows, unit_w, unit_l = passives.cmim_units(side, side)
+    assert (columns, rows) == (units, units)
+    assert unit_w <= passives.CMIM_LARGEST_SIDE and unit_w * columns <= side + 1e-9
+
+
+def test_cmim_units_differ_along_w_and_l():
+    assert passives.cmim_units(80.0, 20.0)[:2] == (2, 1)
+    assert passives.cmim_units(20.0, 80.0)[:2] == (1, 2)
+
+
+@pytest.mark.parametrize("w", [None, -1.0, float("nan"), "75"])
+def test_cmim_units_refuse_a_garbled_side(w):
+    with pytest.raises(passives.PassiveError):
+        passives.cmim_units(w, 10.0)
+
+
+def test_cmim_array_is_its_units_in_parallel():
+    # 2 x 2 units of 57.705 um against one unit by hand: four times the capacitance, a quarter of the resistance
+    unit = passives.cap_cmim(57.705, 57.705)
+    whole = passives.cmim_array(115.415, 115.415)
+    assert whole.capacitance == pytest.approx(4 * unit.capacitance, rel=1e-12)
+    assert whole.resistance == pytest.approx(unit.resistance / 4, rel=1e-12)
+    # area term of about 1.5 fF/um2 over the four units, within the perimeter term
+    assert whole.capacitance == pytest.approx(1.5e-15 * 4 * 57.705 ** 2, rel=0.1)
+
+
+def test_units_of_every_block_hold_the_capacitance_of_one_device():
+    # the matrix model takes each block as one cap_cmim of its whole size
+    from cartis import design
+    from cartis.views import top
+    amplifier = design.amplifier(str(ROOT / "design" / "matrix_da.json"))
+    blocks = [element.part for _, elements in top.lines(amplifier).values() for element in elements
+              if element.part.kind == "cap"]
+    assert any(passives.cmim_units(part.size["w"], part.size["l"])[:2] != (1, 1) for part in blocks)
+    for part in blocks:
+        whole = passives.cap_cmim(part.size["w"], part.size["l"]).capacitance
+        assert passives.cmim_array(part.size["w"], part.size["l"]).capacitance == pytest.approx(whole, rel=0.002)

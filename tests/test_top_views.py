@@ -296,3 +296,18 @@ def test_garbled_line_fails_on_the_command_line(tmp_path, capsys):
 def test_cells_only_leaves_the_top_out(tmp_path):
     assert schematic.write(DESIGN, tmp_path, ["cs_cell_1"]) == ["cs_cell_1.sch"]
     assert sorted(path.name for path in tmp_path.iterdir()) == ["cs_cell_1.sch"]
+
+
+# cap_cmim blocks past the kit's largest device
+
+def test_large_cap_is_written_as_its_units():
+    part = design.Part("cap", "cap_cmim", {"w": 316.17, "l": 316.17})
+    found = deck.written([deck.Element("decoupler_c", part, ("vdd", "decoupler"))])
+    assert [element.name for element in found] == [f"decoupler_c_{index}" for index in range(1, 26)]
+    assert {element.nets for element in found} == {("vdd", "decoupler")}
+    assert {(element.part.size["w"], element.part.size["l"]) for element in found} == {(63.23, 63.23)}
+
+
+def test_cap_at_the_largest_device_is_written_whole():
+    part = design.Part("cap", "cap_cmim", {"w": 75.0, "l": 75.0})
+    assert deck.written([deck.Element("block", part, ("a", "vss"))]) == [deck.Element("block", part, ("a", "vss"))]

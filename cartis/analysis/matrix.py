@@ -130,6 +130,8 @@ def resistance(part, temperature, corner="res_typ"):
 
 def capacitor(name, a, b, part, temperature, corner="cap_typ"):
     """cap_cmim; to ground it is a bare capacitance, because its 55 mohm is far below any node's impedance."""
+    # a block past the kit's largest device is netlisted and drawn as its units, which hold 0.08 to 0.14% more
+    # capacitance on the sized design; the model keeps one device because a 0.1% step in a block moves the search
     found = passives.cap_cmim(part.size["w"], part.size["l"], corner, temperature=temperature)
     if b == GROUND:
         return [Shunt(name, (a,), found.capacitance)]
@@ -644,6 +646,64 @@ def node_delays(amplifier, point, temperature, frequency=1e9, parasitics=None, r
             delays.append(NodeDelay(label, node, tap, inductance, capacitance, math.sqrt(inductance * capacitance),
                                     math.sqrt(inductance / capacitance)))
     return tuple(delays)
+
+
+# one line with its columns, as the line bench runs it
+
+LINE_START, LINE_STOP, LINE_POINTS = 0.25e9, 8e9, 32
+LINE_SPOTS = (1e9, 4e9, 8e9)
+RF_PORTS = ("rfin", "rfout")
+
+
+def line_nodes(amplifier, label):
+    """The ports of a line in the order its wave runs: its rf port where it has one, and every tap."""
+    taps = [f"{dict(LINES)[label]}_{tap}" for tap in line_of(amplifier, label).taps]
+    return {"gate": ["rfin", *taps], "central": taps, "output": [*taps, "rfout"]}[label]
+
+
+def line_sparameters(amplifier, point, temperature, label, frequency, parasitics=None, resistors="res_typ",
+                     capacitors="cap_typ"):
+    """S at the line_nodes of one line, with its ends as in the amplifier and the columns on its taps. The
+    columns' far sides, vdd and the bias ports sit at AC ground."""
+    corners = {"resistors": resistors, "capacitors": capacitors}
+    parts = [part for part in elements(amplifier, point, temperature, 0.0, **corners)
+             if part.name.startswith(f"{label}.")]
+    prefix = dict(LINES)[label]
+    for tap in line_of(amplifier, label).taps:
+        parts += tap_elements(amplifier, point, temperature, label, tap, f"{prefix}_{tap}", parasitics, **corners)
+    return network.circuit(parts, line_nodes(amplifier, label), frequency).s_external
+
+
+def line_figures(nodes, frequency, s, spots=LINE_SPOTS):
+    """Phase delay (s) from the first node to each later one and impedance (ohm) at each tap, by name and spot.
+
+    rfin and rfout sit in 50 ohm, as in the amplifier, and each tap holds its columns alone. The delay is
+    -arg(v_node / v_first) / omega with the first node driven, unwrapped from the lowest frequency, so the
+    grid must start where the phase is still small."""
+    frequency = np.asarray(frequency, dtype=float)
+    y = skrf.network.s2y(np.asarray(s), network.Z0)
+    held = np.diag([1 / network.Z0 if node in RF_PORTS else 0.0 for node in nodes])
+    z = np.linalg.inv(y + held)
+    figures = {}
+    for index, node in enumerate(nodes[1:], 1):
+        phase = np.unwrap(np.angle(z[:, index, 0] / z[:, 0, 0]))
+        if abs(phase[0]) > math.pi / 2 or np.any(np.abs(np.diff(phase)) > math.pi / 2):
+            raise AnalysisError(f"phase to {node} moves by more than 90 degrees on the grid, so it can't be unwrapped")
+        delay = -phase / (2 * math.pi * frequency)
+        for spot in spots:
+            figures[("delay", node, spot)] = float(at(frequency, delay, spot))
+    for index, node in enumerate(nodes):
+        if node not in RF_PORTS:
+            for spot in spots:
+                figures[("impedance", node, spot)] = complex(at(frequency, z[:, index, index], spot))
+    return figures
+
+
+def line_model(amplifier, point, temperature, label, parasitics=None, resistors="res_typ", capacitors="cap_typ"):
+    """line_figures of one line in the model, on the grid that the line bench sweeps."""
+    frequency = grid(LINE_START, LINE_STOP, LINE_POINTS)
+    s = line_sparameters(amplifier, point, temperature, label, frequency, parasitics, resistors, capacitors)
+    return line_figures(line_nodes(amplifier, label), frequency.f, s)
 
 
 # the whole amplifier

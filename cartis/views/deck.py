@@ -1,12 +1,12 @@
 """ngspice netlist of the whole matrix DA and its rf bench, written from the design file."""
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from cartis import spice
+from cartis import passives, spice
 from cartis.cells import CELLS
 from cartis.design import DesignError, Part
 
@@ -145,8 +145,24 @@ def output_line(line):
     return elements, end
 
 
+def written(elements):
+    """The elements as netlisted, where a cap_cmim past the kit's largest device becomes its equal units, named
+    NAME_1 up, as the layout draws them."""
+    found = []
+    for element in elements:
+        part = element.part
+        if part.kind == "cap":
+            columns, rows, w, l = passives.cmim_units(part.size["w"], part.size["l"])
+            if columns * rows > 1:
+                unit = replace(part, size={**part.size, "w": w, "l": l})
+                found += [Element(f"{element.name}_{index}", unit, element.nets) for index in range(1, columns * rows + 1)]
+                continue
+        found.append(element)
+    return found
+
+
 def instances(elements):
-    return [instance(element.name, element.nets, element.part) for element in elements]
+    return [instance(element.name, element.nets, element.part) for element in written(elements)]
 
 
 def ends(amplifier):

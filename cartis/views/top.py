@@ -77,7 +77,8 @@ def placed_parts(parts):
 def line_schematic(ports, elements, note):
     # the spiral's symbol has the substrate as its third pin
     parts = [(element.name, SYMBOLS[element.part.kind, element.part.model], element.part,
-              (*element.nets, "vss") if element.part.kind == "ind" else element.nets) for element in elements]
+              (*element.nets, "vss") if element.part.kind == "ind" else element.nets)
+             for element in deck.written(elements)]
     return "\n".join(header(note) + ports_column(ports) + placed_parts(parts)) + "\n"
 
 

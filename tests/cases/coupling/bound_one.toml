@@ -1,0 +1,5 @@
+[[pair]]
+line = "gate_line"
+first = "gate_l0"
+second = "gate_l1"
+bound = 1.0

@@ -1,0 +1,2 @@
+[[pair]
+line = "gate_line"

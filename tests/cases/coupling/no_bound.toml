@@ -1,0 +1,4 @@
+[[pair]]
+line = "gate_line"
+first = "gate_l0"
+second = "gate_l1"

@@ -1,0 +1,2 @@
+# bounds with no [[pair]] entry
+scale = 4.742

@@ -2,7 +2,7 @@
 
 Cartis sizes tapered matrix distributed amplifiers on the IHP SG13G2 kit. It is proved on one block, the 3x2 broadband front end (1 to 8 GHz, 50 ohm) that a wake-up or RFID receiver places ahead of its detector, built from sg13_lv_nmos and sg13_lv_pmos at 1.2 V. The tool reads a YAML specification, ngspice gm/ID sweeps at each corner of cornerMOSlv and a matrix shape, and writes the sized schematic, benches, layout scripts and the other views of the block.
 
-The first release is being built. Today the two gain cells, the six sized columns and the constant-gm bias cell are drawn from the design file, netlisted by xschem, laid out by KLayout scripts and pass drc, lvs and pex in the sign-off (`doc/block.rst`, `doc/bias.rst`). The gm/ID tables of the kit's lv devices, a model of the whole matrix over frequency and an ngspice bench of the whole DA written from the same design file are built, and the model is held to the bench (`doc/matrix_model.rst`). The sizing step writes the design file of the whole DA, bias cell included, from the specification (`specs/matrix_da.yaml`), judging with the capacitance that the extraction adds to the drawn columns (`design/parasitics.json`), and `design/predicted.csv` holds its figures at every corner (`doc/sizing.rst`). The bias cell is sized for mismatch, with a hand budget of every output current held to mismatch samples of its extraction (`doc/bias.rst`). The whole DA exists as an xschem schematic with its symbol, and the sign-off runs its rf bench (`benches/rf.sp`) at every corner of the specification and its two-tone bench (`benches/twotone.sp`) at tt, on the schematic until the layout exists. Everything still missing is listed in `signoff/pending`.
+The first release is being built. Today the two gain cells, the six sized columns and the constant-gm bias cell are drawn from the design file, netlisted by xschem, laid out by KLayout scripts and pass drc, lvs and pex in the sign-off (`doc/block.rst`, `doc/bias.rst`). The three lines, with every spiral, pad, termination and block, are drawn as cells of their own and pass drc, lvs and pex on the project's own extraction (`doc/lines.rst`). The gm/ID tables of the kit's lv devices, a model of the whole matrix over frequency and an ngspice bench of the whole DA written from the same design file are built, and the model is held to the bench (`doc/matrix_model.rst`). The sizing step writes the design file of the whole DA, bias cell included, from the specification (`specs/matrix_da.yaml`), judging with the capacitance that the extraction adds to the drawn columns (`design/parasitics.json`), and `design/predicted.csv` holds its figures at every corner (`doc/sizing.rst`). The bias cell is sized for mismatch, with a hand budget of every output current held to mismatch samples of its extraction (`doc/bias.rst`). The whole DA exists as an xschem schematic with its symbol, and the sign-off runs its rf bench (`benches/rf.sp`) at every corner of the specification and its two-tone bench (`benches/twotone.sp`) at tt, on the schematic until the layout exists. Everything still missing is listed in `signoff/pending`.
 
 ## Commands
 
@@ -24,6 +24,10 @@ The package's own commands, run from the repository's root with `.venv/bin/pytho
 | `make mixed` | writes `build/mixed/matrix_da.spice`, the DA's netlist with the extracted columns and bias_cell in place of their schematics (the lines stay schematic) |
 | `make corners-extracted` | runs the rf bench with `signoff sim` at every corner of the specification on `build/mixed/matrix_da.spice` and prints the worst of each row (outside CI) |
 | `make parasitics` | writes `design/parasitics.json`, the capacitance that the extraction adds at each column cell's nodes per um of device width, from .ac runs of the extracted and schematic cells; a test refits it in CI |
+| `make lines-extracted` | runs the rf bench at every corner of the specification on `build/lines/matrix_da.spice`, the DA's netlist with every column, the bias cell and the three lines extracted, the lines with the inductance of their leads (outside CI) |
+| `python -m cartis.extract CELL --gds GDS --ports "..." --output NETLIST [--leads CSV --with-leads NETLIST]` | the project's extraction of a cell that holds inductor2: Magic's wiring, each spiral put back with its shunt capacitance as capacitors, and each lead's series inductance in the second netlist |
+| `python -m cartis.coupling pairs` / `study` / `bounds` / `check` | k of every pair of drawn spirals of a line, the study of their effect on S21, and the bound of each pair (`doc/review/coupling_study`) |
+| `python -m cartis.lines NETLIST` | the line bench: delay and impedance at every tap of one line with its columns in place, against the matrix model (`doc/matrix_model.rst`, Line figures) |
 | `make mismatch` | runs the rf bench on that netlist in 30 mismatch samples with `signoff sim`, at tt and at ss, 85 C, 1.08 V, and summarises them in `build/mismatch/summary.txt` (outside CI) |
 | `cartis model run DESIGN [--corner C --temperature T --vdd V]` | the matrix model of a design file: S-parameters, NF, stability, column transconductances, node delays, line levels |
 | `cartis model compare DESIGN ...` | the model against the ngspice bench at tt 27 C 1.2 V, ss 85 C 1.08 V and ff -40 C 1.32 V; every comparison that ran is printed, each refused design is named, and the exit is non-zero when any design was refused or missed |
@@ -62,7 +66,7 @@ Every ngspice run gets a folder of its own with a `.spiceinit` copied at run tim
 | `design/` | the design file with every device size and current of the whole DA, written by `cartis size`, and its predicted figures |
 | `specs/` | the specification that the sizing reads |
 | `xschem/` | schematics and symbols of the cells, the lines and the whole DA, written by `cartis views` from the design file |
-| `layout/` | KLayout scripts of the cells |
+| `layout/` | KLayout scripts of the cells and the three lines, with the floorplan of their pitch |
 | `benches/` | ngspice benches run by `signoff` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest suite; decks and planted faults in `tests/cases/` |
