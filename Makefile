@@ -217,11 +217,15 @@ $(CROSSING_RUNS): build/crossings/%.txt: build/mixed/matrix_da.spice
 parasitics: $(COLUMN_CELLS:%=build/extracted/%.spice) $(COLUMN_CELLS:%=build/netlist/%.spice) $(VENV)/.installed
 	$(PYTHON) -m cartis.parasitics fit --table design/parasitics.json --jobs $(JOBS)
 
+# pytest runs one test at a time, so the sign-off runs beside it; neither writes what the other reads, and
+# the sign-off's verdict is printed after the tests
 test: all
-	$(PYTHON) -m pytest -q
-	signoff run $(CONFIG)
-	@echo "open items (signoff/pending):"
-	@cat signoff/pending
+	$(PYTHON) -m pytest -q > build/pytest.txt 2>&1 & tests=$$!; \
+		signoff run $(CONFIG) > build/signoff.txt 2>&1; verdict=$$?; \
+		wait $$tests; status=$$?; \
+		cat build/pytest.txt build/signoff.txt; \
+		echo "open items (signoff/pending):"; cat signoff/pending; \
+		test $$status -eq 0 && test $$verdict -eq 0
 
 clean:
 	rm -rf build

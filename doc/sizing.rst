@@ -212,7 +212,7 @@ The four starts were run with the table of pass 4 below as four ``cartis size --
 
 Both starts with R1 and L1 end with a lower cost than the same start without them, so the search found use for the termination's knee, and the sized design keeps it. study_termination won on cost. Most of every cost is the abs(delta) target of 0.9, which no candidate approaches (0.970 to 0.976), and 0.0007 of abs(delta) outweighed noise_termination's 0.18 dB more S21 and 0.29 dB less NF at the binding corner, where it also meets the crossing targets. The choice between starts is therefore steered by a target that is out of reach, and this is listed (``cartis:chain:start_choice``).
 
-The search is sensitive to small steps in a part. When the model took each block past the kit's largest MIM as its units (0.08 to 0.14% more capacitance than one device of the same area), ``cartis size --start study_termination`` left the committed path at round 3 and stood at a cost of 10.00 by round 17, against 8.32 for the committed design (the run was stopped there). The model therefore keeps one device a block, and the netlists and layouts draw the units. This is listed (``cartis:chain:search_path``).
+The search follows small steps in a part. When the model took each block past the kit's largest MIM as its units (0.08 to 0.14% more capacitance than one device of the same area), ``cartis size --start study_termination`` took another step than the committed search at round 8. It was stopped at round 17 with a cost of 10.00, where the committed search stood at 10.03 before it ended at 8.32 in round 24, so whether the units give a better or a worse design was not found. The model keeps one device a block so that the committed sizing, and the drawing and extraction that follow it, stay as they are, and the netlists and layouts draw the units. This is listed (``cartis:chain:search_path``).
 
 Rows at risk and attempts
 -------------------------

@@ -131,7 +131,8 @@ def resistance(part, temperature, corner="res_typ"):
 def capacitor(name, a, b, part, temperature, corner="cap_typ"):
     """cap_cmim; to ground it is a bare capacitance, because its 55 mohm is far below any node's impedance."""
     # a block past the kit's largest device is netlisted and drawn as its units, which hold 0.08 to 0.14% more
-    # capacitance on the sized design; the model keeps one device because a 0.1% step in a block moves the search
+    # capacitance on the sized design; the model keeps one device because that step moves the search off the
+    # committed sizing
     found = passives.cap_cmim(part.size["w"], part.size["l"], corner, temperature=temperature)
     if b == GROUND:
         return [Shunt(name, (a,), found.capacitance)]

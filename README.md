@@ -9,7 +9,7 @@ The first release is being built. Today the two gain cells, the six sized column
 | Command | What it does |
 |---|---|
 | `make` | creates `.venv`, installs the package, sweeps the gm/ID tables into `build/gmid`, sizes the DA into `build/size/matrix_da.json` and predicts the committed design at every corner into `build/predict/predicted.csv`, both with the extracted columns' capacitance of `design/parasitics.json`, writes the schematics from `design/matrix_da.json` into `build/xschem`, netlists `xschem/*.sch` into `build/netlist`, draws `build/gds/*.gds` and extracts the cells with `signoff extract` |
-| `make test` | runs pytest, then `signoff run signoff/matrix_da.toml`, and prints `signoff/pending` |
+| `make test` | runs pytest and, beside it, `signoff run signoff/matrix_da.toml`, prints both, the verdict last, and then `signoff/pending` |
 
 CI runs both with an empty HOME (`.ci/run`).
 
