@@ -173,8 +173,8 @@ def test_study_without_the_run_without_k_fails(tmp_path):
 
 
 @pytest.mark.parametrize("name, message", [
-    ("missing_inductor.log", "a K names an inductor that the netlist does not hold"),
-    ("no_figure.log", "no s21_min_db in the run log"),
+    ("missing_inductor.txt", "a K names an inductor that the netlist does not hold"),
+    ("no_figure.txt", "no s21_min_db in the run log"),
     ("absent.log", "no run log"),
 ])
 def test_bad_run_log_fails(name, message):

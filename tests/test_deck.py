@@ -69,11 +69,18 @@ def design_parts(amp):
             elif entry is not None:
                 yield entry
 
+    def units(part):
+        # a cap_cmim past the kit's largest device is netlisted as its equal units
+        if part.kind != "cap":
+            return [part]
+        columns, rows, w, l = passives.cmim_units(part.size["w"], part.size["l"])
+        return [design.Part(part.kind, part.model, {**part.size, "w": w, "l": l})] * (columns * rows)
+
     parts = [part for cell in amp.cells.values() for part in cell.values()]
     for line in (amp.gate, amp.central, amp.output):
         parts += [part for part in (*line.spirals, *line.pads) if part is not None]
         parts += list(walk(line.ends))
-    return parts
+    return [unit for part in parts for unit in units(part)]
 
 
 def key_of_part(part):
