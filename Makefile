@@ -28,7 +28,7 @@ VIEWS += $(TOP_VIEWS:%=build/xschem/%.sch) $(TOP_SYMBOLS:%=build/xschem/%.sym)
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
 
 .PHONY: all venv sweep size starts predict adopt views netlists layout extract mixed mismatch corners-extracted lines-extracted \
-	crossings parasitics test \
+	crossings crossings-lines parasitics line-parasitics test \
 	clean
 
 all: venv sweep size predict views netlists layout extract
@@ -51,29 +51,32 @@ build/gmid/.swept: cartis/sweep.py $(VENV)/.installed
 # the sizing and the figures of the design at every corner of the specification, from the matrix model;
 # both are written under build/, and the tests hold the committed design/ files equal to them
 MODEL := cartis/analysis/matrix.py cartis/analysis/network.py cartis/analysis/extracted.py cartis/gmid.py cartis/passives.py \
-	cartis/spec.py
-# the build searches from the start that won in make starts alone, because every start takes as long
-# as this one; make starts runs them all outside CI
-SIZE_START := study_termination
+	cartis/spec.py cartis/line_parasitics.py
+# the build searches from the levers of the loop's last pass alone, because every start takes as long as this
+# one; make starts runs them all outside CI
+SIZE_START := last_pass
 size: build/size/matrix_da.json
 
 build/size/matrix_da.json: specs/matrix_da.yaml build/gmid/.swept cartis/size.py cartis/design.py $(MODEL) \
-	design/parasitics.json
+	design/parasitics.json design/line_parasitics.json
 	$(PYTHON) -m cartis.cli size specs/matrix_da.yaml --design design/matrix_da.json --tables build/gmid \
-		--parasitics design/parasitics.json --output $@ --jobs $(JOBS) --start $(SIZE_START)
+		--parasitics design/parasitics.json --line-parasitics design/line_parasitics.json --output $@ --jobs $(JOBS) \
+		--start $(SIZE_START)
 
 starts: build/gmid/.swept
 	$(PYTHON) -m cartis.cli size specs/matrix_da.yaml --design design/matrix_da.json --tables build/gmid \
-		--parasitics design/parasitics.json --output build/size/starts.json --jobs $(JOBS) \
+		--parasitics design/parasitics.json --line-parasitics design/line_parasitics.json \
+		--output build/size/starts.json --jobs $(JOBS) \
 		> build/size/starts.txt 2>&1 || { tail -n 5 build/size/starts.txt; exit 1; }
 	@grep -E '^start .*: cost|: s21_min_db' build/size/starts.txt
 
 predict: build/predict/predicted.csv
 
 build/predict/predicted.csv: design/matrix_da.json specs/matrix_da.yaml build/gmid/.swept cartis/predict.py $(MODEL) \
-	design/parasitics.json
+	design/parasitics.json design/line_parasitics.json
 	$(PYTHON) -m cartis.cli predict --design design/matrix_da.json --spec specs/matrix_da.yaml --tables build/gmid \
-		--parasitics design/parasitics.json --output $@ --crossings-output build/predict/predicted_crossings.csv \
+		--parasitics design/parasitics.json --line-parasitics design/line_parasitics.json --output $@ \
+		--crossings-output build/predict/predicted_crossings.csv \
 		--jobs $(JOBS)
 
 # take a new sizing and its figures into design/
@@ -201,21 +204,40 @@ crossings: $(CROSSING_RUNS)
 	$(PYTHON) -m cartis.crossings summary build/crossings > build/crossings/summary.txt
 	@cat build/crossings/summary.txt
 
-# every make crossings runs the bench afresh
-.PHONY: $(CROSSING_RUNS)
-$(CROSSING_RUNS): build/crossings/%.txt: build/mixed/matrix_da.spice
-	rm -rf build/crossings/$*
-	@mkdir -p build/crossings
+# the same crossings on the DA with every cell and line extracted
+LINE_CROSSING_RUNS := $(CROSSINGS:%=build/crossings/lines/%.txt)
+
+crossings-lines: $(LINE_CROSSING_RUNS)
+	$(PYTHON) -m cartis.crossings summary build/crossings/lines > build/crossings/lines/summary.txt
+	@cat build/crossings/lines/summary.txt
+
+# one crossing's run into the folder beside its log; every make runs the bench afresh
+define crossing_run
+	rm -rf $(@D)/$*
+	@mkdir -p $(@D)
 	at=$$($(PYTHON) -m cartis.crossings at $*) || exit 1; \
 		signoff sim signoff/crossings.toml rf --samples 0 --corner $* $$at -D matrix_da_netlist=$< \
-		--out build/crossings/$* > $@ 2>&1; \
+		--out $(@D)/$* > $@ 2>&1; \
 		grep -q '^rf $* temp=[^:]*: [a-z0-9_]*=[-+.0-9]' $@ || { tail -n 5 $@; exit 1; }
+endef
+
+.PHONY: $(CROSSING_RUNS) $(LINE_CROSSING_RUNS)
+$(CROSSING_RUNS): build/crossings/%.txt: build/mixed/matrix_da.spice
+	$(crossing_run)
+
+$(LINE_CROSSING_RUNS): build/crossings/lines/%.txt: build/lines/matrix_da.spice
+	$(crossing_run)
 
 # extra capacitance and source resistance of the drawn columns per unit width, refit every time into design/,
 # where it is committed with cartis/parasitics.py; outside all and test, whose pytest refits it and holds the
 # committed table to it within 2%
 parasitics: $(COLUMN_CELLS:%=build/extracted/%.spice) $(COLUMN_CELLS:%=build/netlist/%.spice) $(VENV)/.installed
 	$(PYTHON) -m cartis.parasitics fit --table design/parasitics.json --jobs $(JOBS)
+
+# the drawn lines' wiring capacitance and lead inductance on the schematic's nodes, refit into design/ like the
+# columns' table; outside all and test, whose pytest refits it and holds the committed table to it within 2%
+line-parasitics: $(OWN_EXTRACTED) $(LINE_CELLS:%=build/netlist/%.spice) $(VENV)/.installed
+	$(PYTHON) -m cartis.line_parasitics fit --table design/line_parasitics.json
 
 # pytest runs one test at a time, so the sign-off runs beside it; neither writes what the other reads, and
 # the sign-off's verdict is printed after the tests

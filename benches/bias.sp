@@ -3,7 +3,7 @@ vdd vdd 0 {vdd}
 xbias vdd 0 vg1 vb2_0 vb2_1 vb2_2 vb3_0 vb3_1 vb3_2 vcas bias_cell
 
 * M1 on vg1, its drain where its load leaves it at the design current
-vm1 dm1 0 {vdd-0.4546}
+vm1 dm1 0 {vdd-0.4306}
 xm1 dm1 vg1 0 0 sg13_lv_nmos w=192u l=0.13u ng=64
 
 * meters: copies of MN1 and of each replica, set to the cell's levels after the first op
@@ -25,7 +25,7 @@ vmvb3_2 mvb3_2 0 0
 xmvb3_2 mvb3_2 mvb3_2 0 0 sg13_lv_nmos w=27u l=0.13u ng=9
 
 * the biased devices of the columns, finger by finger, drains near their levels in the DA
-vbvg1 bvg1 0 {vdd-0.4546}
+vbvg1 bvg1 0 {vdd-0.4306}
 xbvg1_0 bvg1 vg1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvg1_1 bvg1 vg1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvg1_2 bvg1 vg1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
@@ -226,7 +226,6 @@ xbvb3_2_17 bvb3_2 vb3_2 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb3_2_18 bvb3_2 vb3_2 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb3_2_19 bvb3_2 vb3_2 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 xbvb3_2_20 bvb3_2 vb3_2 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
-xbvb3_2_21 bvb3_2 vb3_2 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 
 .control
 save all @n.xm1.nsg13_lv_nmos[gm]

@@ -7,54 +7,54 @@
 vdd vdd 0 {vdd}
 
 * gate line level, one replica for every M1
-ig1 vdd vg1 dc 0.0003950005144
+ig1 vdd vg1 dc 0.0003852479169
 xg1 vg1 vg1 0 0 sg13_lv_nmos w=30u l=0.13u ng=10 m=1
 
 * column 0
-ib2_0 vdd vb2_0 dc 0.0007049271784
+ib2_0 vdd vb2_0 dc 0.0006875224644
 xb2_0 vb2_0 vb2_0 0 0 sg13_lv_nmos w=30u l=0.13u ng=10 m=1
-ib3_0 vdd vb3_0 dc 0.0003266735705
+ib3_0 vdd vb3_0 dc 0.0003375703445
 xb3_0 vb3_0 vb3_0 0 0 sg13_lv_nmos w=30u l=0.13u ng=10 m=1
 eg_0 gdc_0 0 vg1 0 1
 vg_0 g_0 gdc_0 dc 0 ac 1
 vrl_0 vdd rl_0 dc 0
-vc_0 vdd c_0 dc 0.145863
+vc_0 vdd c_0 dc 0.174131
 xcascaded_0 g_0 c_0 vb2_0 rl_0 0 cascaded_cell_0
-vcdc_0 vdd cdc_0 dc 0.145863
+vcdc_0 vdd cdc_0 dc 0.174131
 vin_0 in_0 cdc_0 dc 0 ac 1
-vo_0 vdd o_0 dc 0.0262156
+vo_0 vdd o_0 dc 0.0279753
 vs_0 s_0 0 dc 0
 xcs_0 in_0 o_0 vb3_0 vdd s_0 cs_cell_0
 
 * column 1
-ib2_1 vdd vb2_1 dc 0.0003597160111
+ib2_1 vdd vb2_1 dc 0.0003513014095
 xb2_1 vb2_1 vb2_1 0 0 sg13_lv_nmos w=30u l=0.13u ng=10 m=1
-ib3_1 vdd vb3_1 dc 0.0003266735705
+ib3_1 vdd vb3_1 dc 0.0003375703445
 xb3_1 vb3_1 vb3_1 0 0 sg13_lv_nmos w=30u l=0.13u ng=10 m=1
 eg_1 gdc_1 0 vg1 0 1
 vg_1 g_1 gdc_1 dc 0 ac 1
 vrl_1 vdd rl_1 dc 0
-vc_1 vdd c_1 dc 0.160394
+vc_1 vdd c_1 dc 0.188636
 xcascaded_1 g_1 c_1 vb2_1 rl_1 0 cascaded_cell_1
-vcdc_1 vdd cdc_1 dc 0.160394
+vcdc_1 vdd cdc_1 dc 0.188636
 vin_1 in_1 cdc_1 dc 0 ac 1
-vo_1 vdd o_1 dc 0.0331539
+vo_1 vdd o_1 dc 0.0354511
 vs_1 s_1 0 dc 0
 xcs_1 in_1 o_1 vb3_1 vdd s_1 cs_cell_1
 
 * column 2
-ib2_2 vdd vb2_2 dc 0.001165820493
+ib2_2 vdd vb2_2 dc 0.00113470387
 xb2_2 vb2_2 vb2_2 0 0 sg13_lv_nmos w=30u l=0.13u ng=10 m=1
-ib3_2 vdd vb3_2 dc 0.000976573973
+ib3_2 vdd vb3_2 dc 0.001098457967
 xb3_2 vb3_2 vb3_2 0 0 sg13_lv_nmos w=30u l=0.13u ng=10 m=1
 eg_2 gdc_2 0 vg1 0 1
 vg_2 g_2 gdc_2 dc 0 ac 1
 vrl_2 vdd rl_2 dc 0
-vc_2 vdd c_2 dc 0.174822
+vc_2 vdd c_2 dc 0.203011
 xcascaded_2 g_2 c_2 vb2_2 rl_2 0 cascaded_cell_2
-vcdc_2 vdd cdc_2 dc 0.174822
+vcdc_2 vdd cdc_2 dc 0.203011
 vin_2 in_2 cdc_2 dc 0 ac 1
-vo_2 vdd o_2 dc 0.0396873
+vo_2 vdd o_2 dc 0.0425505
 vs_2 s_2 0 dc 0
 xcs_2 in_2 o_2 vb3_2 vdd s_2 cs_cell_2
 

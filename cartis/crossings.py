@@ -102,8 +102,9 @@ def verdict(bound, value):
     return "met" if bound.met(value) else "missed"
 
 
-def summary(folder, crossings, targets):
-    """One line for each crossing, read from FOLDER/NAME, then the worst crossing of each target."""
+def summary(folder, crossings, targets, limits=None):
+    """One line for each crossing, read from FOLDER/NAME, then the worst crossing of each target and of the
+    specification's S11 and S22 limits."""
     if not crossings:
         raise CrossingError("no crossings to summarize")
     runs = [(crossing, read_run(Path(folder) / crossing.name, crossing)) for crossing in crossings]
@@ -117,7 +118,10 @@ def summary(folder, crossings, targets):
     widths = [max(len(row[index]) for row in rows) for index in range(len(COLUMNS))]
     lines = ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
     lines.append("")
-    for label, bound in (("least S21", s21), ("average NF", nf)):
+    held = [("least S21", s21), ("average NF", nf)]
+    if limits is not None:
+        held += [("highest S11", limits["s11_max_db"]), ("highest S22", limits["s22_max_db"])]
+    for label, bound in held:
         crossing, found = worst(runs, bound)
         value = found[bound.name]
         lines.append(f"worst {label}: {crossing.name}, {value:.3f} dB against {bound.text(unit='dB')}, "
@@ -152,7 +156,8 @@ def main(argv=None):
         if args.command == "at":
             print(at_arguments(named(specification, args.name)))
         else:
-            sys.stdout.write(summary(args.folder, specification.crossings, specification.crossing_targets))
+            sys.stdout.write(summary(args.folder, specification.crossings, specification.crossing_targets,
+                                     specification.limits))
     except (spec.SpecError, CrossingError) as error:
         print(f"cartis.crossings: {error}", file=sys.stderr)
         return 1

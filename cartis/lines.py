@@ -246,13 +246,15 @@ def bench(netlist, folder, amplifier, extracted_folder=EXTRACTED, schematics=SCH
     return cell, matrix.line_figures(nodes, run.frequency, run.s), run
 
 
-def model(amplifier, cell, tables=TABLES, table_of_parasitics=PARASITICS):
-    """The model's figures of the same line, with the design's bias cell solved on the tables."""
+def model(amplifier, cell, tables=TABLES, table_of_parasitics=PARASITICS, line_parasitics=None):
+    """The model's figures of the same line, with the design's bias cell solved on the tables, and with the drawn
+    line's parasitics where their table (design/line_parasitics.json) is given."""
     loaded = bias.Tables(tables)
     solution = bias.at_corner(amplifier, loaded, CORNER, TEMPERATURE, VDD)
     point = matrix.operating_point(amplifier, loaded("nmos", CORNER, TEMPERATURE), TEMPERATURE, VDD,
                                    solution.levels if solution else None, solution.supply if solution else 0.0)
-    return matrix.line_model(amplifier, point, TEMPERATURE, LABELS[cell], extracted.load(table_of_parasitics))
+    return matrix.line_model(amplifier, point, TEMPERATURE, LABELS[cell],
+                             extracted.load(table_of_parasitics, lines=line_parasitics))
 
 
 # comparison
@@ -320,12 +322,13 @@ def main(argv=None):
     parser.add_argument("--schematics", default=str(SCHEMATICS), help="folder of the other lines' netlists")
     parser.add_argument("--tables", default=str(TABLES))
     parser.add_argument("--parasitics", default=str(PARASITICS))
+    parser.add_argument("--line-parasitics", help="the drawn lines' table, for a drawn line (design/line_parasitics.json)")
     args = parser.parse_args(argv)
     try:
         amplifier = design.amplifier(args.design)
         folder = Path(args.folder) if args.folder else BUILD / "lines" / Path(args.netlist).stem
         cell, found, run = bench(args.netlist, folder, amplifier, args.extracted, args.schematics)
-        rows = compare(found, model(amplifier, cell, args.tables, args.parasitics))
+        rows = compare(found, model(amplifier, cell, args.tables, args.parasitics, args.line_parasitics))
     except ERRORS as error:
         print(f"cartis.lines: {error}", file=sys.stderr)
         return 1

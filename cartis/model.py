@@ -251,6 +251,8 @@ def main(argv=None):
         command.add_argument("--per-column", action="store_true", help="each column's own figures, not the fit")
         command.add_argument("--shunts", action="store_true",
                              help="every figure as a capacitance to vss on the net the table names")
+        command.add_argument("--line-parasitics", help="the drawn lines' table, design/line_parasitics.json; needs "
+                                                       "--parasitics")
     timing = commands.add_parser("benchmark", help="the model's time over ngspice's .sp time")
     timing.add_argument("design")
     timing.add_argument("--corner", default="tt", choices=deck.CORNERS)
@@ -262,9 +264,10 @@ def main(argv=None):
     try:
         table = None
         if args.action in ("run", "compare") and args.parasitics:
-            table = extracted.load(args.parasitics, "columns" if args.per_column else "fit", args.shunts)
-        elif args.action in ("run", "compare") and (args.per_column or args.shunts):
-            raise AnalysisError("--per-column and --shunts choose how the --parasitics table is read")
+            table = extracted.load(args.parasitics, "columns" if args.per_column else "fit", args.shunts,
+                                   args.line_parasitics)
+        elif args.action in ("run", "compare") and (args.per_column or args.shunts or args.line_parasitics):
+            raise AnalysisError("--per-column, --shunts and --line-parasitics go with the --parasitics table")
         if args.action == "run":
             result = simulate(args.design, args.corner, args.temperature, args.vdd, args.supply_inductance,
                               args.tables, table, args.resistors, args.capacitors)

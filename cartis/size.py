@@ -57,8 +57,19 @@ def cached_tables(folder):
 
 @lru_cache(maxsize=None)
 def cached_parasitics(path):
-    """The extracted cells' table, read once a process; None judges the drawn cells as schematics."""
-    return None if path is None else extracted.load(path)
+    """The extracted cells' table, read once a process; None judges the drawn cells as schematics. A pair
+    (cells' table, lines' table) adds the drawn lines' parasitics (design/line_parasitics.json)."""
+    if path is None:
+        return None
+    if isinstance(path, tuple):
+        return extracted.load(path[0], lines=path[1])
+    return extracted.load(path)
+
+
+def drawn_lines(parasitics):
+    """The drawn lines' table that the construction builds the lines around; None where there is none."""
+    found = cached_parasitics(parasitics)
+    return None if found is None or not found.lines else found.lines
 
 
 @dataclass(frozen=True)
@@ -87,11 +98,19 @@ class Levers:
 # 220 um, every M2 1.6 times wider), and each of them with the reference's R1, R2 and L1
 REFERENCE_TERMINATION = {"r1": 250.0, "l1": 0.37e-9, "termination": 88.0}
 NOISE_REGION = {"rl": 260.0, "m1_fingers": 73.0, "m2_width": 96.0}
+# the levers of the sizing loop's last pass, where the next pass starts
+LAST_PASS = {"m1_fingers": 63.73237144154784, "m1_density": 1.2841597230759638e-05, "rl": 177.5267155415184,
+             "m2_width": 54.290245082157575, "m2_density": 2.2917415478394118e-05, "m3_width": 98.24769036935781,
+             "m3_density": 1.126994035003164e-05, "m3_reverse_density": 3.419079440720844e-05,
+             "termination": 21.323180632373656, "r6_factor": 0.7548396019890073, "line_speed": 0.9048374180359595,
+             "output_reverse": 104.3711422119622, "output_reverse_block": 1.2375118849815127e-11,
+             "output_block": 1.5e-11, "choke": 6.549846024623855e-09, "r1": 1000.0, "l1": 4.0470218184736666e-10}
 STARTS = {
     "study": Levers(),
     "noise": Levers(**NOISE_REGION),
     "study_termination": Levers(**REFERENCE_TERMINATION),
     "noise_termination": Levers(**NOISE_REGION, **REFERENCE_TERMINATION),
+    "last_pass": Levers(**LAST_PASS),
 }
 
 
@@ -216,13 +235,28 @@ def spiral_capacitance(part):
     return matrix.spiral_of(part["w"], part["s"], part["d"], int(part["nr_r"])).capacitance if part else 0.0
 
 
-def line(taps, impedances, tau, cell_capacitance, width, reverse_half, forward_half, fixed_impedance=True):
+def drawn_wiring(lines, label, prefix, taps):
+    """The drawn line's wiring capacitance on each tap, from the drawn lines' table; zeros without one."""
+    wiring = {tap: 0.0 for tap in taps}
+    for entry_label, capacitance, _, _ in lines or ():
+        if entry_label == label:
+            for node, farad in capacitance:
+                for tap in taps:
+                    if node == f"{prefix}_{tap}":
+                        wiring[tap] += farad
+    return wiring
+
+
+def line(taps, impedances, tau, cell_capacitance, width, reverse_half, forward_half, fixed_impedance=True,
+         wiring=None):
     """Spirals and pads of one line of node impedances Z_k at the delay tau.
 
     Node k holds Z_k tau of series inductance and tau / Z_k of capacitance. A spiral between two
-    taps carries half of each node's inductance, an end spiral the half of its own node. Where
+    taps carries half of each node's inductance, an end spiral the half of its own node. The drawn
+    line's wiring capacitance on a tap (wiring, by tap) is held by the node as the cells are. Where
     fixed_impedance is false the impedances are scaled down together until no node needs negative
     padding, and the scale is returned."""
+    wiring = {tap: 0.0 for tap in taps} if wiring is None else wiring
     spirals = [None] * (len(taps) + 1)
     scale = 1.0
     for _ in range(CONSTRUCTION_PASSES):
@@ -233,7 +267,8 @@ def line(taps, impedances, tau, cell_capacitance, width, reverse_half, forward_h
             spirals[index] = spiral_rounded((z[index - 1] + z[index]) * tau / 2, width)
         if forward_half:
             spirals[-1] = spiral_rounded(z[-1] * tau / 2, width)
-        held = [cell_capacitance[tap] + (spiral_capacitance(spirals[index]) + spiral_capacitance(spirals[index + 1])) / 2
+        held = [cell_capacitance[tap] + wiring[tap]
+                + (spiral_capacitance(spirals[index]) + spiral_capacitance(spirals[index + 1])) / 2
                 for index, tap in enumerate(taps)]
         if not fixed_impedance:
             scale = min(tau / (impedance * capacitance) for impedance, capacitance in zip(impedances, held))
@@ -242,9 +277,12 @@ def line(taps, impedances, tau, cell_capacitance, width, reverse_half, forward_h
     return spirals, needed, scale, held
 
 
-def construct(levers, table, temperature=27.0, vdd=1.2, supply_inductance=1e-9, columns=3, s=3.0, tables=None):
+def construct(levers, table, temperature=27.0, vdd=1.2, supply_inductance=1e-9, columns=3, s=3.0, tables=None,
+              lines=None):
     """A whole design from the levers; the lines are built on the nominal operating point, and the
-    bias cell, where the tables' folder is given, is sized for the columns' densities."""
+    bias cell, where the tables' folder is given, is sized for the columns' densities. lines, where
+    given, is the drawn lines' table (cartis.line_parasitics.frozen), whose wiring on the output line's
+    taps its pads leave room for."""
     shape = taper.coefficients({"columns": columns, "s": s})
     ratios = shape.a
     taps = list(range(columns - 1, -1, -1))
@@ -308,9 +346,10 @@ def construct(levers, table, temperature=27.0, vdd=1.2, supply_inductance=1e-9, 
                                                          fixed_impedance=False)
         z0c = 50.0 * scale
 
-        # output line: 50 ohm at rfout and padded to the central line's delay
+        # output line: 50 ohm at rfout and padded to the central line's delay, its pads less the drawn wiring
         output_spirals, output_needed, _, _ = line(taps, [OUTPUT_Z0 * ratio for ratio in impedance_ratio], later,
-                                                   held["output"], OUTPUT_SPIRAL_UM, True, True)
+                                                   held["output"], OUTPUT_SPIRAL_UM, True, True,
+                                                   wiring=drawn_wiring(lines, "output", "out", taps))
 
         matrix_entry["gate_line"].update(spirals=gate_spirals, pads=pads(gate_needed))
         matrix_entry["central_line"].update(spirals=central_spirals, pads=pads(central_needed),
@@ -420,7 +459,8 @@ def judge(levers, tables, limits, targets, supply_inductance, scales=None, paras
     scales = SCALES if scales is None else scales
     nominal = cached_tables(tables)("nmos", *REFERENCE)
     try:
-        entry, built = construct(levers, nominal, supply_inductance=supply_inductance, tables=cached_tables(tables))
+        entry, built = construct(levers, nominal, supply_inductance=supply_inductance, tables=cached_tables(tables),
+                                 lines=drawn_lines(parasitics))
         amplifier = design.amplifier_from(entry, "candidate")
         report = {}
         cost = 0.0
@@ -619,14 +659,15 @@ def sized(specification, tables, rounds, jobs, keep, log=print, attempt=None, pa
     best, cost, report, built, history = results[chosen]
     nominal = gmid.load(tables, "nmos", *REFERENCE)
     entry, built = construct(best, nominal, vdd=specification.vdd, supply_inductance=specification.supply_inductance,
-                             tables=cached_tables(tables),
-                             columns=specification.columns, s=specification.s)
+                             tables=cached_tables(tables), columns=specification.columns, s=specification.s,
+                             lines=drawn_lines(parasitics))
     cells = dict(keep)
     cells.update(entry["cells"])
     text = json.dumps({
         "about": f"generated by cartis size from {specification.path}; lengths and widths in um, currents in A. "
                  f"cascaded_cell, cs_cell and spiral_test are the drawn unit cells and are kept as they were",
-        "sizing": {"attempt": attempt, "parasitics": parasitics, "start": chosen, "levers": asdict(best), "cost": cost,
+        "sizing": {"attempt": attempt, "parasitics": parasitics[0] if isinstance(parasitics, tuple) else parasitics,
+                   "line_parasitics": parasitics[1] if isinstance(parasitics, tuple) else None, "start": chosen, "levers": asdict(best), "cost": cost,
                    "rounds": rounds, "tau_s": built["tau"], "z0c_ohm": built["z0c"], "judged": report,
                    "starts": {name: {"cost": results[name][1], "levers": asdict(results[name][0]),
                                      "judged": results[name][2]} for name in starts}},
@@ -648,6 +689,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--attempt", choices=sorted(ATTEMPTS), help="an attempt on the rows at risk, written apart")
     parser.add_argument("--parasitics", help="the extracted cells' table (design/parasitics.json) that the judge adds")
+    parser.add_argument("--line-parasitics", help="the drawn lines' table (design/line_parasitics.json) that the "
+                        "judge adds and the lines are built around; needs --parasitics")
     parser.add_argument("--start", action="append", choices=list(STARTS),
                         help="a starting point of the search, repeated for more; every start by default")
     args = parser.parse_args(argv)
@@ -658,10 +701,13 @@ def main(argv=None):
         specification = specs.load(args.spec)
         current = design.load(args.design)
         keep = {name: current["cells"][name] for name in UNIT_CELLS if name in current["cells"]}
-        if args.parasitics is not None:
-            cached_parasitics(args.parasitics)
+        if args.line_parasitics is not None and args.parasitics is None:
+            raise ValueError("--line-parasitics needs --parasitics")
+        parasitics = args.parasitics if args.line_parasitics is None else (args.parasitics, args.line_parasitics)
+        if parasitics is not None:
+            cached_parasitics(parasitics)
         text, report = sized(specification, args.tables, args.rounds, args.jobs, keep, attempt=args.attempt,
-                             parasitics=args.parasitics, starts=args.start)
+                             parasitics=parasitics, starts=args.start)
         design.amplifier_from(json.loads(text), args.output)
         write(args.output, text)
     except (specs.SpecError, *ERRORS) as error:

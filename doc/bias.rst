@@ -35,7 +35,7 @@ Devices
    * - Device
      - Role
    * - MN1, MN2, R_B
-     - core; MN1 has 9 fingers of M1's width and length, MN2 36, R_B is 12 um wide
+     - core; MN1 has 9 fingers of M1's width and length, MN2 36, R_B is 11 um wide
    * - MN3
      - twin of MN2 with half its fingers and its drain on vdd; its current through R_B rises with vdd and cancels the rise of M1's own current with its drain level from 1.08 to 1.32 V
    * - RS
@@ -210,7 +210,7 @@ The loop's devices give 7.2% of sigma common to every output, against a budget o
 Figures
 -------
 
-The figures below come from ``python -m cartis.bias sweep`` on the netlist that ``signoff`` extracted (``build/extracted/bias_cell.spice``, bench ``benches/bias.sp``), at the five process corners, -40, 27, 85 and 125 C, and 1.08, 1.2 and 1.32 V, run on the committed design (pass 5 of the sizing loop).
+The figures below come from ``python -m cartis.bias sweep`` on the netlist that ``signoff`` extracted (``build/extracted/bias_cell.spice``, bench ``benches/bias.sp``), at the five process corners, -40, 27, 85 and 125 C, and 1.08, 1.2 and 1.32 V, run on the committed design, sized with the drawn lines' parasitics.
 
 .. list-table::
    :header-rows: 1
@@ -219,46 +219,60 @@ The figures below come from ``python -m cartis.bias sweep`` on the netlist that 
    * - Figure
      - Value
    * - gm of M1 (192 um) on vg1, tt, 27 C, 1.2 V
-     - 32.13 mS
+     - 31.90 mS
    * - spread over corners and temperature, each supply
-     - -1.5% (tt, 125 C, 1.08 V) to +1.1% (ff, -40 C, 1.08 V); the design's bound is 2.5%
+     - -1.5% (tt, 125 C, 1.08 V) to +1.0% (ff, -40 C, 1.08 V); the design's bound is 2.5%
    * - change from 1.08 to 1.32 V, tt, 27 C
-     - +0.34% (32.04 to 32.15 mS) against the bound of 1% (``test_gm_over_the_supply_range``). With RL of 208 ohm in an earlier sizing it moved +1.2% and was a listed miss; the present RL of 179.8 ohm leaves M1's drain higher
+     - +0.25% (31.82 to 31.90 mS) against the bound of 1% (``test_gm_over_the_supply_range``). With RL of 208 ohm in an earlier sizing it moved +1.2% and was a listed miss; the present RL of 174.7 ohm leaves M1's drain higher
    * - supply current of the cell
-     - 4.99 mA at tt, 27 C, 1.2 V, 6.22 mA at most (ss, 125 C, 1.08 V), against 2.5 mA in the plan (``test_supply_current_within_the_plan``, a listed miss)
+     - 5.03 mA at tt, 27 C, 1.2 V, 6.27 mA at most (ss, 125 C, 1.08 V), against 2.5 mA in the plan (``test_supply_current_within_the_plan``, a listed miss)
    * - gm against the hand value 2 (1 - sqrt((1 + s) / K)) / ((1 + s)(1 + t) R_B) times the width ratio
      - within 10% at tt, 27 C, where s is the shunt's share and t the twin's (test_gm_against_hand_calculation)
 
 The start-up ramp takes vdd from 0 V to its value in 1 us and runs a transient of 2000 fixed steps of 10 ns. At every corner, temperature and supply the reference ends within 2% of its operating point. With the start-up path patched out (``tests/cases/faults/no_startup.patch``), the cell stays at zero current at all 60 points. While the reference runs, MS3's VGS stays 343 mV or more under its threshold at every corner and temperature at 1.08 and 1.32 V (least at ff, 125 C, 1.32 V), so the start-up path adds no current that the loop does not control. ``test_startup_device_off_while_the_reference_runs`` holds 100 mV at 1.08 V.
 
-Every device but two keeps 100 mV or more of VDS over PSP's saturation voltage at 1.08 V at every corner and temperature, the least being MA1's 117 mV at ss, 125 C. MS2 is a switch that sits in triode while the reference runs, and MCAS is a capacitor with drain and source on vss. Both are listed.
+Every device but two keeps 100 mV or more of VDS over PSP's saturation voltage at 1.08 V at every corner and temperature, the least being MA1's 120 mV at ss, 125 C. MS2 is a switch that sits in triode while the reference runs, and MCAS is a capacitor with drain and source on vss. Both are listed.
 
 The DA under mismatch
 ---------------------
 
-``make mismatch`` runs the rf bench in 30 samples with ``signoff sim`` on the DA's netlist with the extracted columns and bias_cell in place of their schematics (the lines are still schematic).
+The rf bench runs in 100 mismatch samples (signoff's fixed seeds) at tt, 27 C, 1.2 V and at ss, 85 C, 1.08 V on two netlists of the committed design. In ``build/mixed/matrix_da.spice`` the extracted columns and bias_cell replace their schematics and the lines are still schematic. In ``build/lines/matrix_da.spice`` every cell and line is extracted. The runs on the first are ``make mismatch MISMATCH_SAMPLES=100``. Those on the second are ``signoff sim signoff/matrix_da.toml rf --samples 100 --corner tt --at temp=27 --at vdd=1.2 -D matrix_da_netlist=build/lines/matrix_da.spice --out build/mismatch_lines/tt`` and the same with ``--corner ss --at temp=85 --at vdd=1.08`` into ``build/mismatch_lines/ss``. Each pair is summarised by ``python -m cartis.mixed summary --samples 100``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 24 19 19 19 19
 
-   * - Figure, 30 samples
-     - former cell, tt
-     - this cell, tt
-     - this cell, ss, 85 C, 1.08 V
+   * - Figure, 100 samples
+     - schematic lines, tt
+     - schematic lines, ss, 85 C, 1.08 V
+     - extracted lines, tt
+     - extracted lines, ss, 85 C, 1.08 V
    * - S21 at 4 GHz
-     - -5.70 to 16.92 dB, sigma 4.86 dB
-     - 13.76 to 18.09 dB, sigma 0.99 dB
-     - 13.30 to 16.63 dB, sigma 0.76 dB
-   * - least S21, 1 to 8 GHz
-     - -8.97 dB
-     - 8.22 dB (11.61 dB without mismatch)
-     - 7.71 dB (10.41 dB without mismatch)
+     - 14.75 to 18.46 dB, sigma 0.79 dB
+     - 14.04 to 17.03 dB, sigma 0.63 dB
+     - 12.83 to 16.62 dB, sigma 0.81 dB
+     - 12.11 to 15.13 dB, sigma 0.64 dB
+   * - least S21, 1 to 8 GHz, least sample
+     - 9.02 dB
+     - 8.26 dB
+     - 9.77 dB
+     - 9.03 dB
+   * - least S21, mean less 3 sigma
+     - 8.27 dB
+     - 7.70 dB
+     - 8.96 dB
+     - 8.41 dB
+   * - least S21 without mismatch
+     - 10.93 dB
+     - 9.88 dB
+     - 11.56 dB
+     - 10.54 dB
    * - supply current
-     - 6.83 to 28.24 mA
-     - 17.72 to 24.56 mA
-     - 19.61 to 26.01 mA
+     - 19.27 to 25.77 mA
+     - 21.06 to 27.34 mA
+     - 19.27 to 25.77 mA
+     - 21.06 to 27.34 mA
 
-The former cell's figures were run on the committed design of the second landing, and this cell's on the committed design, sized with the cell and with the extracted columns in the judge, both with ``make mismatch``. Every sample at ss, 85 C, 1.08 V holds 7 dB, and every sample at tt stays under 25 mA. The sigma of S21 misses its 0.5 dB target, because the loop's 7.2% of common sigma moves every column at once, and it is listed (``cartis:target:s21_sigma_tt``). With the design sized before the extracted cells were in the judge, the same runs gave 4.42 dB of least S21 at ss, 85 C, 1.08 V (6.97 dB without mismatch) and one tt sample at 25.45 mA.
+Every sample holds 7 dB of least S21 and the limits of S11, S22, noise figure, K and delta at both corners on both netlists. One sample at tt (sample 96) draws 25.77 mA on either netlist, over the 25 mA of typical supply current, which the sign-off judges without mismatch (21.93 mA). The sigma of S21 at 4 GHz misses its 0.5 dB target, because the loop's 7.2% of common sigma moves every column at once, and it is listed (``cartis:target:s21_sigma_tt``). The former cell, with one-finger replicas, gave 4.86 dB of sigma in 30 samples on the design of the second landing.
 
 At ss, 85 C, 1.08 V one sample first gave 3.8 mA of supply current and S21 near -18 dB. Its .op had found a second DC solution of the bias loop at low current (vn 0.41 V, st 0.37 V with MS3 half on). A transient started from that solution, and a supply ramp from 0 V, both reach the running cell (vn 0.60 V, 24.3 mA) within 10 us, so the solution is unstable and the cell does not stay there. The rf bench therefore starts its .op from vn = 0.6 V with a .nodeset, and the start-up ramps of the bias bench hold the start-up itself.

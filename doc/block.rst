@@ -38,8 +38,8 @@ Parts
      - schematic
      - Section impedance following b_k. R6 terminates the forward end to vdd and feeds the M2 drains. The reverse end is open, because the current-ratio taper sends every column's current forward only into an open end.
    * - output line
-     - schematic
-     - Section impedance falling towards rfout. The reverse termination, the choke, the rfout block and the termination's block are sized together as one matching network for S22 from 1 GHz, with the termination at plus and minus 20% for the resistor corners. The reverse termination takes a share of the signal at the low band edge (about 37% of the power at 1 GHz), and the S21 budget counts it.
+     - drawn
+     - Section impedance falling towards rfout. Each pad leaves room for the wiring that the drawn line puts on its tap. The reverse termination, the choke, the rfout block and the termination's block are sized together as one matching network for S22 from 1 GHz, judged with the drawn line's wiring and leads at the sizing's corners and at the two slow crossings with res_wcs and cap_wcs. The reverse termination takes a share of the signal at the low band edge, and the S21 budget counts it.
    * - bias_cell
      - drawn
      - Constant-gm reference (a beta multiplier with its gm-setting resistor in rppd) with a start-up path. PMOS mirror branches feed one diode-connected replica for each biased device group, at that group's design density: vg1 for the gate line, vb2_0 to vb2_2 and vb3_0 to vb3_2 for the columns. vcas is vdd through rppd, decoupled in the cell. It draws 1 mA or less.

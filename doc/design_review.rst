@@ -238,3 +238,8 @@ With the extracted columns and bias cell in the DA's netlist the sized design lo
      - high
      - The matrix model and the rf bench take the kit's resistor and capacitor corners, the specification lists the seven crossings with their own targets (8.5 dB of least S21, 7.5 dB of NF), and the sizing judges the two crossings of ss with res_wcs and cap_wcs at 85 C and -40 C, 1.08 V.
      - ``tests/test_passive_corners.py`` holds the model to the rf bench at ss, 85 C, 1.08 V with wcs passives on the schematic and on the netlist with the extracted cells (S21 and NF within 0.5 dB, the move from typical passives within 0.3 dB and of the same sense). ``tests/test_size.py`` gives the judge crossing figures just past each target. ``make crossings`` runs the rf bench at the seven crossings on the netlist with the extracted columns and bias cell, and the table is in Sizing (section Corner crossings).
+   * - E9
+     - S22 passed -8 dB at three cap_wcs crossings on the drawn output line.
+     - high
+     - The model takes the drawn lines' parasitics, and the output pads leave room for their wiring.
+     - ``tests/test_crossings_drawn.py``, ``tests/test_extracted_model.py``

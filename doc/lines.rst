@@ -50,38 +50,38 @@ The figures below come from ``make`` on the committed design.
      - 29
      - 5
      - 22 (19)
-     - 1244 pH
-     - 985.4 fF (456.1 fF)
+     - 1219 pH
+     - 920.2 fF (453.0 fF)
      - 5
-     - 16 s
+     - 8.6 s
    * - central_line
      - 20
      - 3
      - 16 (16)
-     - 1267 pH
-     - 2041.2 fF (1752.6 fF)
+     - 1289 pH
+     - 2057.7 fF (1759.0 fF)
      - 0
-     - 7 s
+     - 3.8 s
    * - output_line
      - 28
      - 5
      - 20 (19)
-     - 1253 pH
-     - 1168.8 fF (347.2 fF)
+     - 1265 pH
+     - 1206.7 fF (374.1 fF)
      - 0
-     - 5 s
+     - 3.2 s
 
 The three lines pass drc, lvs (on the kit's KLayout deck, for the inductor2) and pex in ``signoff run`` of a configuration that holds the three cells alone, with the same files as ``signoff/matrix_da.toml``.
 
 Coupling of the spirals
 -----------------------
 
-``python -m cartis.coupling`` reads the spirals of each drawn line from its GDS and computes k of every pair by segment summation (see Inductor model). A study added the couplings as top-level K elements to the DA's netlist and ran the rf bench at tt 27 C 1.2 V, ss 85 C 1.08 V and ff -40 C 1.32 V (``doc/review/coupling_study``). The drawn couplings cost 0.042 dB of least S21 at each corner, and the cost grows linearly with k. Each pair's bound in ``design/coupling_bounds.toml`` is 4.742 times its drawn k, so that every pair at its bound costs 0.197 dB at most, and ``tests/test_coupling.py`` holds the drawn k of every pair under its bound. Pairs across lines need the top layout and are not computed yet. ``signoff sim`` drops a top-level K line, so the study runs its own deck on signoff's corner header, and the sign-off rows run without coupling.
+``python -m cartis.coupling`` reads the spirals of each drawn line from its GDS and computes k of every pair by segment summation (see Inductor model). A study on the design of pass 5 (see Sizing, section The sizing loop) added the couplings as top-level K elements to the DA's netlist and ran the rf bench at tt 27 C 1.2 V, ss 85 C 1.08 V and ff -40 C 1.32 V (``doc/review/coupling_study``). The drawn couplings cost 0.042 dB of least S21 at each corner, and the cost grows linearly with k. Each pair's bound in ``design/coupling_bounds.toml`` is 4.742 times its drawn k, so that every pair at its bound costs 0.197 dB at most, and ``tests/test_coupling.py`` holds the drawn k of every pair under its bound. Pairs across lines need the top layout and are not computed yet. ``signoff sim`` drops a top-level K line, so the study runs its own deck on signoff's corner header, and the sign-off rows run without coupling.
 
 Line figures against the model
 ------------------------------
 
-``python -m cartis.lines`` runs one line with its taps loaded by the extracted columns at tt, 27 C, 1.2 V and gives the phase delay from the line's first node to every later node and the driving-point impedance at every tap, at 1, 4 and 8 GHz (see Matrix model, section Line figures). On the schematic lines 47 of the 51 figures lie within 5% of the model, the four others being impedances at the central taps (5.1 to 7.7%). On the drawn lines (``build/pex/leads``) 44 of the 51 compared figures lie past 5%, up to 60%: the delays to the taps are 7 to 48% longer, because the model builds each line from the schematic's parts without the 1.24 to 1.27 nH of lead inductance and the wiring capacitance of the drawn line. These are listed misses (``tests/test_line_figures.py``, ``cartis:miss:line_figures``), and the lines' parasitics are not yet part of the sizing.
+``python -m cartis.lines`` runs one line with its taps loaded by the extracted columns at tt, 27 C, 1.2 V and gives the phase delay from the line's first node to every later node and the driving-point impedance at every tap, at 1, 4 and 8 GHz (see Matrix model, section Line figures). On the schematic lines 47 of the 51 figures lie within 5% of the model, the four others being impedances at the central taps (5.2 to 7.6%). On the drawn lines (``build/pex/leads``) the model takes the drawn lines' table (``--line-parasitics design/line_parasitics.json``, see Sizing, section The drawn lines), and 47 of the 51 figures lie within 5%. The four others are impedances at the central taps (5.5 to 9.8%, central_1 at 4 GHz the worst), where the extracted columns are more lossy than the model's from 4 GHz, as on the schematic lines. They are listed misses (``tests/test_line_figures.py``, ``cartis:miss:line_figures``). On the design of pass 5 without the table, 44 of the 51 lay past 5%, up to 60%.
 
 The DA with every cell extracted
 --------------------------------
@@ -97,39 +97,39 @@ The DA with every cell extracted
      - Lines schematic
      - Limit
    * - least S21
-     - 9.96 dB, ss 85 C 1.08 V
-     - 10.28 dB, ss 85 C 1.08 V
+     - 10.54 dB, ss 85 C 1.08 V
+     - 9.88 dB, ss 85 C 1.08 V
      - 7 dB
    * - highest S11
-     - -11.18 dB, tt 85 C 1.08 V
-     - -12.88 dB, tt 85 C 1.08 V
+     - -11.87 dB, tt 85 C 1.08 V
+     - -12.71 dB, ss 85 C 1.32 V
      - -10 dB
    * - highest S22
-     - -9.13 dB, ff 85 C 1.32 V
-     - -9.73 dB, ff 85 C 1.32 V
+     - -9.76 dB, ff 85 C 1.32 V
+     - -8.92 dB, ss 85 C 1.08 V
      - -8 dB
    * - average NF
-     - 6.85 dB, ss 85 C 1.32 V
-     - 6.96 dB
+     - 6.99 dB, ss 85 C 1.32 V
+     - 7.21 dB, tt 85 C 1.32 V
      - 8 dB
    * - least K
-     - 24.3, ff -40 C 1.32 V
-     - 27.2
+     - 28.5, ff -40 C 1.32 V
+     - 32.8
      - 1
    * - greatest abs(delta)
-     - 0.9928, ss 85 C 1.08 V
+     - 0.9926, ss 85 C 1.08 V
      - 0.972
      - 1
    * - supply current
-     - 21.97 mA at tt, 24.03 mA at most
-     - 21.97 mA, 24.03 mA
+     - 21.93 mA at tt, 24.00 mA at most
+     - 21.93 mA, 24.00 mA
      - 25 mA, 35 mA
    * - least S21 at 125 C
-     - 9.43 dB, ss 1.08 V
-     - 9.66 dB
+     - 10.03 dB, ss 1.08 V
+     - 9.34 dB
      - 7 dB
 
-The drawn lines cost 0.32 dB of least S21, within the 1 dB that the sizing leaves for them. abs(delta) comes within 0.007 of its limit, and S22 misses the sizing's target of -10 dB (listed, ``cartis:budget:delta_max`` and ``cartis:budget:s22``). The run holds no coupling between spirals and no wiring of the top.
+The design is sized with the drawn lines' wiring and leads in the judge (see Sizing, section The drawn lines), so the netlist with the drawn lines is the one it is made for. The schematic lines lack the wiring that the output pads leave room for, which costs them S21 and S22. abs(delta) comes within 0.0074 of its limit, and S22 misses the sizing's target of -10 dB (listed, ``cartis:budget:delta_max`` and ``cartis:budget:s22``). The run holds no coupling between spirals and no wiring of the top. The seven crossings of the specification on the same netlist are in Sizing, section Corner crossings.
 
 Faults
 ------

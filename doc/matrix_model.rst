@@ -201,7 +201,7 @@ Without the table the model reads S21 0.3 to 3.6 dB above the bench on the extra
 Line figures
 ------------
 
-The delay and impedance at the nodes of one line are held to a bench of that line's netlist alone (``python -m cartis.lines NETLIST``), so that a drawn line can be judged before the whole DA is run on it. The test runs it on the drawn line as the project's extraction writes it with the inductance of its leads (``build/pex/leads/CELL.spice``), and it runs as well on the schematic's netlist (``build/netlist/CELL.spice``). A drawn line is known only at its ports, so every figure is one that the ports give. A port is placed on every node in the order the wave runs: rfin and the gate taps, the central taps from the open reverse end, and the output taps and rfout. An .sp sweep from 0.25 to 8 GHz in 32 points gives S, which is turned into the impedance matrix with rfin and rfout held in 50 ohm, as in the amplifier, and every tap loaded by its columns alone. The figures are read at 1, 4 and 8 GHz.
+The delay and impedance at the nodes of one line are held to a bench of that line's netlist alone (``python -m cartis.lines NETLIST``), so that a drawn line can be judged before the whole DA is run on it. The test runs it on the drawn line as the project's extraction writes it with the inductance of its leads (``build/pex/leads/CELL.spice``), and it runs as well on the schematic's netlist (``build/netlist/CELL.spice``) by hand. A drawn line is known only at its ports, so every figure is one that the ports give. A port is placed on every node in the order the wave runs: rfin and the gate taps, the central taps from the open reverse end, and the output taps and rfout. An .sp sweep from 0.25 to 8 GHz in 32 points gives S, which is turned into the impedance matrix with rfin and rfout held in 50 ohm, as in the amplifier, and every tap loaded by its columns alone. The figures are read at 1, 4 and 8 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -216,7 +216,7 @@ The delay and impedance at the nodes of one line are held to a bench of that lin
 
 The sqrt(L C) and sqrt(L / C) of each tap (see Figures) are not used, because a drawn line has no share of series inductance to read.
 
-The columns sit as in the DA at tt, 27 C and 1.2 V. They are the cells of ``build/extracted``, biased by the extracted bias cell on an ideal supply. A column pin on another line is held at AC ground by 1 F and takes its DC level through 1 kH from a copy of that line from ``build/netlist``, so every column carries its current of the DA. The model's figures come from ``line_model``: the same line with the ends of the whole model, the columns with the fitted figures of ``design/parasitics.json`` and their far sides, vdd and the bias ports at AC ground, and the bias cell solved on the tables. ``tests/test_line_figures.py`` holds every figure within 5%.
+The columns sit as in the DA at tt, 27 C and 1.2 V. They are the cells of ``build/extracted``, biased by the extracted bias cell on an ideal supply. A column pin on another line is held at AC ground by 1 F and takes its DC level through 1 kH from a copy of that line from ``build/netlist``, so every column carries its current of the DA. The model's figures come from ``line_model``: the same line with the ends of the whole model, the columns with the fitted figures of ``design/parasitics.json``, the drawn line's wiring and leads where ``--line-parasitics`` gives their table and their far sides, vdd and the bias ports at AC ground, and the bias cell solved on the tables. ``tests/test_line_figures.py`` holds every figure within 5%.
 
 .. list-table::
    :header-rows: 1
@@ -229,21 +229,36 @@ The columns sit as in the DA at tt, 27 C and 1.2 V. They are the cells of ``buil
      - ngspice (s)
    * - gate_line
      - build/netlist
-     - 0.68% (gate_2, 8 GHz)
-     - 0.63% (gate_2, 8 GHz)
-     - 9.2 to 12.2
+     - 0.65% (gate_2, 1 GHz)
+     - 0.53% (gate_0, 8 GHz)
+     - 3.4
+   * - gate_line
+     - build/pex/leads
+     - 1.33% (gate_2, 8 GHz)
+     - 3.53% (gate_2, 8 GHz)
+     - 4.8
    * - central_line
      - build/netlist
-     - 2.15% (central_0, 8 GHz)
-     - 7.74% (central_0, 4 GHz)
-     - 7.0 to 7.4
+     - 2.45% (central_1, 8 GHz)
+     - 7.57% (central_0, 4 GHz)
+     - 3.9
+   * - central_line
+     - build/pex/leads
+     - 2.99% (central_1, 8 GHz)
+     - 9.82% (central_1, 4 GHz)
+     - 3.6
    * - output_line
      - build/netlist
-     - 0.31% (out_1, 8 GHz)
-     - 0.80% (out_2, 8 GHz)
-     - 8.0 to 10.1
+     - 0.83% (out_1, 8 GHz)
+     - 0.55% (out_0, 8 GHz)
+     - 3.2
+   * - output_line
+     - build/pex/leads
+     - 2.28% (rfout, 1 GHz)
+     - 4.18% (out_0, 8 GHz)
+     - 4.0
 
-On the schematic lines (the table above) four impedances of the central line lie 5.1 to 7.7% from the model. On the drawn lines 44 of the 51 figures lie past 5%, up to 60%, because the model has none of the drawn lines' lead inductance and wiring capacitance, and they are the listed misses of the test (see The three lines as cells). With the line taken out, the columns on the central taps show 10 to 25% more conductance at 4 and 8 GHz in the extracted cells than in the model. Column 2 also shows 243 fF there at 1 GHz against 228 fF with the fit and 238 fF with its own figures, which is the spread of the tier-2 input figure (see With the extracted cells). The cause of the extra loss was not traced.
+The drawn lines run against the model with the drawn lines' table (``--line-parasitics design/line_parasitics.json``, see Sizing, section The drawn lines), the schematic lines against the model without it, on the committed design. On either netlist four impedances of the central line lie past 5% (5.5 to 9.8% on the drawn lines), and on the drawn line they are the listed misses of the test (see The three lines as cells). On the design of pass 5 (see Sizing, section The sizing loop), with the line taken out, the columns on the central taps showed 10 to 25% more conductance at 4 and 8 GHz in the extracted cells than in the model. Column 2 also showed 243 fF there at 1 GHz against 228 fF with the fit and 238 fF with its own figures, which is the spread of the tier-2 input figure (see With the extracted cells). The cause of the extra loss was not traced.
 
 One spiral of the gate line's ends (0.855 nH) between two capacitors of 130 fF, with its own 85 fF, has a sqrt(L C) of 17.2 ps. The bench gives 16.9, 17.3 and 18.4 ps at 1, 4 and 8 GHz, and the test holds it within 10%.
 

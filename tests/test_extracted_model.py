@@ -13,6 +13,7 @@ from conftest import BUILD, ROOT, mixed_netlist
 
 DESIGN = ROOT / "design" / "matrix_da.json"
 TABLE = ROOT / "design" / "parasitics.json"
+LINE_TABLE = ROOT / "design" / "line_parasitics.json"
 DESIGNS = ROOT / "tests" / "cases" / "designs"
 TABLES = BUILD / "gmid"
 # S21 with the fitted figures against S21 with each column's own, at every spot and corner
@@ -50,6 +51,22 @@ def agreements(netlist, fitted, tmp_path_factory):
     return {agreement.corner: agreement for agreement in found}
 
 
+@pytest.fixture(scope="module")
+def drawn_agreements(tmp_path_factory):
+    """The model with the drawn lines' table against the rf bench on the DA with every cell and line extracted."""
+    path = tmp_path_factory.mktemp("lines") / "matrix_da.spice"
+    try:
+        mixed.write(BUILD / "netlist" / "matrix_da.spice", BUILD / "extracted", path,
+                    lines_folder=BUILD / "pex" / "leads")
+    except mixed.MixedError as error:
+        pytest.fail(f"{error}; run make first")
+    found = model.compare_all([DESIGN], tmp_path_factory.mktemp("drawn"), TABLES, jobs=len(model.CORNERS),
+                              parasitics=extracted.load(TABLE, lines=LINE_TABLE), netlist=path)
+    refusals = [result.text for result in found if isinstance(result, model.Refusal)]
+    assert not refusals, refusals
+    return {agreement.corner: agreement for agreement in found}
+
+
 def operating_point(amplifier, corner="tt", temperature=27.0, vdd=1.2):
     return matrix.operating_point(amplifier, tables(corner, temperature), temperature, vdd)
 
@@ -73,6 +90,11 @@ def test_agrees_with_the_extracted_bench(agreements, corner):
     assert kinds.count("level") >= 9
     assert all(row[4] == model.NETLIST_LIMITS[row[0]] for row in agreement.rows)
     assert agreement.misses == [], agreement.misses
+
+
+@pytest.mark.parametrize("corner", [case[0] for case in model.CORNERS])
+def test_agrees_with_the_bench_on_the_drawn_lines(drawn_agreements, corner):
+    assert drawn_agreements[corner].misses == [], drawn_agreements[corner].misses
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: at the sizes of the loop's third pass the fitted figures give "
@@ -275,7 +297,9 @@ def test_column_past_the_table_is_named(fitted):
 
 def test_command_refuses_a_choice_without_a_table(capsys):
     assert model.main(["run", str(DESIGN), "--per-column"]) == 1
-    assert "--per-column and --shunts choose how the --parasitics table is read" in capsys.readouterr().err
+    assert "go with the --parasitics table" in capsys.readouterr().err
+    assert model.main(["run", str(DESIGN), "--line-parasitics", str(LINE_TABLE)]) == 1
+    assert "go with the --parasitics table" in capsys.readouterr().err
 
 
 def test_command_names_a_garbled_table(tmp_path, capsys):

@@ -10,56 +10,16 @@ from conftest import BUILD, ROOT
 
 CASES = ROOT / "tests" / "cases" / "lines"
 DESIGN = ROOT / "design" / "matrix_da.json"
+LINE_TABLE = ROOT / "design" / "line_parasitics.json"
 HAND = 0.10
 
-# figures of the drawn lines past 5% (make, then python -m cartis.lines on build/pex/leads); the model builds the
-# lines from the schematic's parts, without the 1.24 to 1.27 nH of lead inductance and the wiring capacitance of
-# each drawn line, and its central taps see columns 10 to 25% less lossy than the extracted cells from 4 GHz
+# figures of the drawn lines past 5% (make, then python -m cartis.lines --line-parasitics design/line_parasitics.json on
+# build/pex/leads); the central taps see columns 10 to 25% less lossy in the model than the extracted cells from 4 GHz
 MISSES = {
-    ("gate_line", "delay_gate_2_1g"): "-6.24 ps on the bench against -12.34 ps in the model, 49.45% apart",
-    ("gate_line", "delay_gate_2_4g"): "24.92 ps on the bench against 19.77 ps in the model, 26.06% apart",
-    ("gate_line", "delay_gate_2_8g"): "25.53 ps on the bench against 18.86 ps in the model, 35.35% apart",
-    ("gate_line", "delay_gate_1_1g"): "36.14 ps on the bench against 31.31 ps in the model, 15.44% apart",
-    ("gate_line", "delay_gate_1_4g"): "66.83 ps on the bench against 50.83 ps in the model, 31.46% apart",
-    ("gate_line", "delay_gate_1_8g"): "57.64 ps on the bench against 47.80 ps in the model, 20.58% apart",
-    ("gate_line", "delay_gate_0_1g"): "100.36 ps on the bench against 93.21 ps in the model, 7.68% apart",
-    ("gate_line", "delay_gate_0_4g"): "91.16 ps on the bench against 72.53 ps in the model, 25.69% apart",
-    ("gate_line", "delay_gate_0_8g"): "99.63 ps on the bench against 82.08 ps in the model, 21.38% apart",
-    ("gate_line", "impedance_gate_2_1g"): "24.59 ohm +11.7 deg on the bench against 22.41 ohm +11.5 deg in the model, 9.73% apart",
-    ("gate_line", "impedance_gate_2_4g"): "22.80 ohm -2.0 deg on the bench against 24.61 ohm -5.3 deg in the model, 9.27% apart",
-    ("gate_line", "impedance_gate_2_8g"): "31.15 ohm -4.3 deg on the bench against 33.10 ohm -4.7 deg in the model, 5.92% apart",
-    ("gate_line", "impedance_gate_1_1g"): "19.57 ohm +12.0 deg on the bench against 18.38 ohm +8.9 deg in the model, 8.54% apart",
-    ("gate_line", "impedance_gate_1_4g"): "32.55 ohm +5.5 deg on the bench against 30.63 ohm +7.5 deg in the model, 7.23% apart",
-    ("gate_line", "impedance_gate_1_8g"): "48.30 ohm -2.3 deg on the bench against 38.20 ohm +4.2 deg in the model, 29.33% apart",
-    ("gate_line", "impedance_gate_0_1g"): "15.67 ohm +5.4 deg on the bench against 15.42 ohm +0.6 deg in the model, 8.73% apart",
-    ("gate_line", "impedance_gate_0_4g"): "39.69 ohm +17.4 deg on the bench against 32.09 ohm +22.9 deg in the model, 26.00% apart",
-    ("gate_line", "impedance_gate_0_8g"): "46.86 ohm -19.1 deg on the bench against 44.61 ohm -8.5 deg in the model, 19.59% apart",
-    ("central_line", "delay_central_1_4g"): "32.65 ps on the bench against 28.19 ps in the model, 15.82% apart",
-    ("central_line", "delay_central_1_8g"): "43.52 ps on the bench against 35.85 ps in the model, 21.38% apart",
-    ("central_line", "delay_central_0_1g"): "106.54 ps on the bench against 99.85 ps in the model, 6.70% apart",
-    ("central_line", "delay_central_0_4g"): "70.10 ps on the bench against 64.11 ps in the model, 9.34% apart",
-    ("central_line", "delay_central_0_8g"): "86.22 ps on the bench against 73.10 ps in the model, 17.94% apart",
-    ("central_line", "impedance_central_2_4g"): "103.02 ohm -18.2 deg on the bench against 121.66 ohm -9.1 deg in the model, 21.19% apart",
-    ("central_line", "impedance_central_2_8g"): "100.52 ohm -44.0 deg on the bench against 104.90 ohm -35.0 deg in the model, 16.02% apart",
-    ("central_line", "impedance_central_1_4g"): "31.05 ohm -28.9 deg on the bench against 43.48 ohm -28.6 deg in the model, 28.60% apart",
-    ("central_line", "impedance_central_1_8g"): "115.14 ohm -11.6 deg on the bench against 88.85 ohm +15.1 deg in the model, 60.24% apart",
-    ("central_line", "impedance_central_0_4g"): "25.20 ohm +25.1 deg on the bench against 16.77 ohm +14.9 deg in the model, 54.79% apart",
-    ("central_line", "impedance_central_0_8g"): "42.22 ohm -3.6 deg on the bench against 30.04 ohm -20.9 deg in the model, 54.07% apart",
-    ("output_line", "delay_out_1_1g"): "28.48 ps on the bench against 26.32 ps in the model, 8.22% apart",
-    ("output_line", "delay_out_1_8g"): "48.86 ps on the bench against 32.92 ps in the model, 48.42% apart",
-    ("output_line", "delay_out_0_1g"): "56.13 ps on the bench against 50.63 ps in the model, 10.87% apart",
-    ("output_line", "delay_out_0_4g"): "81.11 ps on the bench against 74.65 ps in the model, 8.65% apart",
-    ("output_line", "delay_out_0_8g"): "89.83 ps on the bench against 75.12 ps in the model, 19.58% apart",
-    ("output_line", "delay_rfout_1g"): "27.77 ps on the bench against 18.93 ps in the model, 46.68% apart",
-    ("output_line", "delay_rfout_4g"): "96.28 ps on the bench against 86.03 ps in the model, 11.91% apart",
-    ("output_line", "delay_rfout_8g"): "111.72 ps on the bench against 90.19 ps in the model, 23.87% apart",
-    ("output_line", "impedance_out_2_1g"): "50.38 ohm +17.9 deg on the bench against 48.80 ohm +20.7 deg in the model, 5.90% apart",
-    ("output_line", "impedance_out_2_4g"): "59.76 ohm +7.5 deg on the bench against 55.74 ohm +11.2 deg in the model, 9.79% apart",
-    ("output_line", "impedance_out_2_8g"): "74.23 ohm +8.1 deg on the bench against 54.82 ohm -4.5 deg in the model, 43.73% apart",
-    ("output_line", "impedance_out_1_1g"): "40.61 ohm +19.6 deg on the bench against 39.21 ohm +22.0 deg in the model, 5.56% apart",
-    ("output_line", "impedance_out_1_4g"): "36.97 ohm +9.4 deg on the bench against 36.55 ohm +3.8 deg in the model, 9.81% apart",
-    ("output_line", "impedance_out_1_8g"): "110.28 ohm -18.6 deg on the bench against 94.14 ohm +3.0 deg in the model, 44.10% apart",
-    ("output_line", "impedance_out_0_8g"): "32.02 ohm -3.6 deg on the bench against 28.09 ohm -12.1 deg in the model, 21.15% apart",
+    ("central_line", "impedance_central_2_8g"): "106.00 ohm -46.4 deg on the bench against 116.91 ohm -47.5 deg in the model, 9.51% apart",
+    ("central_line", "impedance_central_1_4g"): "29.05 ohm -26.4 deg on the bench against 30.20 ohm -31.7 deg in the model, 9.82% apart",
+    ("central_line", "impedance_central_1_8g"): "128.31 ohm -20.4 deg on the bench against 137.11 ohm -23.3 deg in the model, 8.08% apart",
+    ("central_line", "impedance_central_0_8g"): "46.18 ohm -10.5 deg on the bench against 48.77 ohm -11.3 deg in the model, 5.47% apart",
 }
 
 
@@ -93,7 +53,7 @@ def compared(tmp_path_factory):
             path = netlist(cell)
             try:
                 _, bench, sweep = lines.bench(path, tmp_path_factory.mktemp(cell), amplifier)
-                rows = lines.compare(bench, lines.model(amplifier, cell))
+                rows = lines.compare(bench, lines.model(amplifier, cell, line_parasitics=LINE_TABLE))
             except lines.ERRORS as error:
                 pytest.fail(f"{cell} on {path}: {error}")
             print(f"{cell}: bench on {path.relative_to(ROOT)}, ngspice {sweep.seconds:.1f} s")

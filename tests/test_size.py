@@ -326,3 +326,22 @@ def test_crossing_targets_just_past(s21, nf, costly, monkeypatch):
     crossed, report, _ = size.judge(size.STARTS["study"], str(TABLES), limits, targets, 1e-9, crossings=(crossing,))
     assert crossing.label in report
     assert (crossed > plain) == costly
+
+
+def test_output_pads_leave_room_for_the_drawn_wiring():
+    nominal = tables()
+    plain, _ = size.construct(size.STARTS["study_termination"], nominal)
+    wiring = (("output", (("out_0", 40e-15), ("out_1", 30e-15), ("out_fwd", 500e-15)), (), ()),
+              ("central", (("central_0", 300e-15),), (), ()))
+    entry, _ = size.construct(size.STARTS["study_termination"], nominal, lines=wiring)
+
+    def pad_farads(design_entry, line, index):
+        pad = design_entry["matrix"][line]["pads"][index]
+        return 0.0 if pad is None else passives.cap_cmim(pad["w"], pad["l"]).capacitance
+
+    # taps run 2, 1, 0, so pad 2 sits on out_0 and pad 1 on out_1; the 5 nm grid of a side moves C by under 0.5 fF
+    assert pad_farads(plain, "output_line", 2) - pad_farads(entry, "output_line", 2) == pytest.approx(40e-15, abs=0.5e-15)
+    assert pad_farads(plain, "output_line", 1) - pad_farads(entry, "output_line", 1) == pytest.approx(30e-15, abs=0.5e-15)
+    assert pad_farads(plain, "output_line", 0) == pad_farads(entry, "output_line", 0)
+    assert entry["matrix"]["output_line"]["spirals"] == plain["matrix"]["output_line"]["spirals"]
+    assert entry["matrix"]["central_line"] == plain["matrix"]["central_line"]

@@ -1,12 +1,13 @@
 """The table of the extracted column cells (design/parasitics.json) read for the matrix model: the extra
 capacitance on each net of a column cell, per um of the width of the device it is counted on."""
 
+import dataclasses
 import json
 import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from cartis import parasitics
+from cartis import line_parasitics, parasitics
 from cartis.analysis.common import AnalysisError
 
 RESISTANCE = "ohm um"
@@ -31,6 +32,9 @@ class Parasitics:
     choice: str = "fit"
     # every figure as a capacitance to vss on the net the table names, without the model's placement
     shunts_only: bool = False
+    # the drawn lines' parasitics (cartis.line_parasitics.frozen), empty where the lines are judged as schematics
+    lines: tuple = ()
+    lines_path: str | None = None
 
     def capacitances(self, base, k, widths):
         """(net, farads) of every capacitance figure of column k; widths are the cell's device widths in um."""
@@ -116,7 +120,19 @@ def read(table, path="the table", choice="fit", shunts_only=False):
     return Parasitics(str(path), tuple(cells.items()), frequency, choice, shunts_only)
 
 
-def load(path, choice="fit", shunts_only=False):
+def load(path, choice="fit", shunts_only=False, lines=None):
+    """The extracted cells' table, and with lines the drawn lines' table (design/line_parasitics.json) too."""
+    found = load_cells(path, choice, shunts_only)
+    if lines is None:
+        return found
+    try:
+        table = line_parasitics.frozen(line_parasitics.load(lines))
+    except line_parasitics.LineParasiticsError as error:
+        raise AnalysisError(str(error)) from None
+    return dataclasses.replace(found, lines=table, lines_path=str(lines))
+
+
+def load_cells(path, choice="fit", shunts_only=False):
     path = Path(path)
     if not path.is_file():
         raise AnalysisError(f"{path}: no such table of parasitics")

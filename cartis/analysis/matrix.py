@@ -11,6 +11,7 @@ the device's design current density, and the cascode gates sit at vdd.
 import dataclasses
 import functools
 import math
+import re
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -565,6 +566,9 @@ def elements(amplifier, point, temperature, supply_inductance, parasitics=None, 
     parts += part("output.choke", vdd, "out_fwd", output.ends["choke"])
     parts += part("output.block", "out_fwd", "rfout", output.ends["output_block"])
 
+    if parasitics is not None and parasitics.lines:
+        parts = drawn(parts, parasitics.lines, vdd)
+
     # columns
     for k in range(amplifier.columns):
         parts += cascaded_cell(amplifier, k, f"gate_{k}", f"central_{k}", vdd, point, temperature, parasitics,
@@ -572,6 +576,54 @@ def elements(amplifier, point, temperature, supply_inductance, parasitics=None, 
         parts += cs_cell(amplifier, k, f"central_{k}", f"out_{k}", point, temperature, parasitics, resistors,
                          capacitors)
     return parts
+
+
+# the drawn lines' parasitics (cartis.line_parasitics): a candidate may lack a pad or the gate line's R1 and L1,
+# whose leads are then left out
+OPTIONAL = ("gate.r1", "gate.l1")
+
+
+def owner_of(name, owners):
+    return next((owner for owner in owners if name == owner or name.startswith(owner + ".")), None)
+
+
+def drawn(parts, lines, vdd):
+    """The lines' elements with each drawn line's wiring capacitance at its nodes, the capacitance between its
+    nodes and the lead inductance in series with each element terminal that the table names."""
+    def node(name):
+        return vdd if name == "vdd" else name
+
+    leads = {element: {node(name): henry for name, henry in by_node}
+             for _, _, _, lead_table in lines for element, by_node in lead_table}
+    present = {owner_of(part.name, leads) for part in parts} - {None}
+    missing = sorted(owner for owner in set(leads) - present
+                     if owner not in OPTIONAL and not re.fullmatch(r"\w+\.pad\d+", owner))
+    if missing:
+        raise AnalysisError(f"the drawn lines' table names {', '.join(missing)}, which the design does not hold")
+    found = []
+    for part in parts:
+        owner = owner_of(part.name, leads)
+        if owner is not None:
+            part = dataclasses.replace(part, nodes=tuple(f"{name}~{owner}" if name in leads[owner] and name != GROUND
+                                                         else name for name in part.nodes))
+        found.append(part)
+    for owner in sorted(present):
+        for name, henry in sorted(leads[owner].items()):
+            if name != GROUND:
+                found.append(Branch(f"{owner}.lead.{name}", (name, f"{name}~{owner}"), l=henry))
+    for label, capacitance, coupling, _ in lines:
+        for name, farad in capacitance:
+            if node(name) != GROUND:
+                found.append(Shunt(f"{label}.wiring.{name}", (node(name),), farad))
+        for a, b, farad in coupling:
+            a, b = node(a), node(b)
+            if a == b:
+                continue
+            if GROUND in (a, b):
+                found.append(Shunt(f"{label}.wiring.{a}.{b}", (b if a == GROUND else a,), farad))
+            else:
+                found.append(Branch(f"{label}.wiring.{a}.{b}", (a, b), c=farad))
+    return found
 
 
 # column transconductance and node delays
@@ -669,6 +721,8 @@ def line_sparameters(amplifier, point, temperature, label, frequency, parasitics
     corners = {"resistors": resistors, "capacitors": capacitors}
     parts = [part for part in elements(amplifier, point, temperature, 0.0, **corners)
              if part.name.startswith(f"{label}.")]
+    if parasitics is not None and parasitics.lines:
+        parts = drawn(parts, [entry for entry in parasitics.lines if entry[0] == label], GROUND)
     prefix = dict(LINES)[label]
     for tap in line_of(amplifier, label).taps:
         parts += tap_elements(amplifier, point, temperature, label, tap, f"{prefix}_{tap}", parasitics, **corners)
