@@ -1,7 +1,7 @@
 The 3x2 tapered matrix DA
 =========================
 
-The amplifier is a matrix of two tiers and three columns. The input drives a gate line that feeds the three tier-1 cells, whose currents add on a tapered central line. The central line feeds the three tier-2 cells, whose currents add on a tapered output line that drives the 50 ohm load. Only kit devices are used, and every inductor is the kit's inductor2.
+The amplifier is a matrix of two tiers and three columns. The input drives a gate line that feeds the three tier-1 cells, whose currents add on a tapered central line. The central line feeds the three tier-2 cells, whose currents add on a tapered output line that drives the 50 ohm load. Only kit devices are used, and every inductor is the kit's inductor2. Every figure holds with vss and the grounds of both 50 ohm ports on one node. Inductance common to vss and the ports' grounds, as in a bonded package, lowers K and is not covered by the figures.
 
 Parts
 -----
@@ -42,7 +42,7 @@ Parts
      - Section impedance falling towards rfout. Each pad leaves room for the wiring that the drawn line puts on its tap. The reverse termination, the choke, the rfout block and the termination's block are sized together as one matching network for S22 from 1 GHz, judged with the drawn line's wiring and leads at the sizing's corners and at the two slow crossings with res_wcs and cap_wcs. The reverse termination takes a share of the signal at the low band edge, and the S21 budget counts it.
    * - bias_cell
      - drawn
-     - Constant-gm reference (a beta multiplier with its gm-setting resistor in rppd) with a start-up path. PMOS mirror branches feed one diode-connected replica for each biased device group, at that group's design density: vg1 for the gate line, vb2_0 to vb2_2 and vb3_0 to vb3_2 for the columns. vcas is vdd through rppd, decoupled in the cell. It draws 1 mA or less.
+     - Constant-gm reference (a beta multiplier with its gm-setting resistor in rppd) with a start-up path. PMOS mirror branches feed one diode-connected replica for each biased device group, at that group's design density: vg1 for the gate line, vb2_0 to vb2_2 and vb3_0 to vb3_2 for the columns. vcas is vdd through rppd, decoupled in the cell. It draws 5.03 mA at tt, 27 C, 1.2 V (see Bias cell).
    * - matrix_da
      - schematic
      - The top: the three lines, the six columns, the decoupler and bias_cell, written by ``cartis views`` as xschem schematics and a symbol. Not laid out yet.
