@@ -170,23 +170,23 @@ mismatch: build/mixed/matrix_da.spice
 		ss_85C_1.08V=build/mismatch/ss > build/mismatch/summary.txt
 	@cat build/mismatch/summary.txt
 
-# the rf bench at every corner of the specification on the netlist with the extracted columns and bias cell,
-# outside all and test; signoff sim exits non-zero when a row misses, so a run counts when it printed its rows
+# the rf bench at every corner of the specification on the netlist $< into the folder $(1), outside all and test;
+# signoff sim exits non-zero when a row misses, so a run counts when it printed its rows
+define every_corner
+	@mkdir -p $(1)
+	signoff sim $(CONFIG) rf --samples 0 -D matrix_da_netlist=$< --out $(1)/signoff > $(1)/rf.txt 2>&1; \
+		grep -Eq '^row s21, [^:]*: [-+]?[0-9.]+ dB' $(1)/rf.txt || { tail -n 5 $(1)/rf.txt; exit 1; }
+	@grep '^row' $(1)/rf.txt
+endef
+
+# on the netlist with the extracted columns and bias cell
 corners-extracted: build/mixed/matrix_da.spice
-	@mkdir -p build/corners
-	signoff sim $(CONFIG) rf --samples 0 -D matrix_da_netlist=$< --out build/corners/signoff \
-		> build/corners/rf.txt 2>&1; grep -Eq '^row s21, [^:]*: [-+]?[0-9.]+ dB' build/corners/rf.txt || \
-		{ tail -n 5 build/corners/rf.txt; exit 1; }
-	@grep '^row' build/corners/rf.txt
+	$(call every_corner,build/corners)
 
 # the whole DA with every cell and line extracted, and the rf bench at every corner of the specification on it,
 # outside all and test until the top is drawn; a run counts when it printed its rows
 lines-extracted: build/lines/matrix_da.spice
-	@mkdir -p build/lines
-	signoff sim $(CONFIG) rf --samples 0 -D matrix_da_netlist=$< --out build/lines/signoff \
-		> build/lines/rf.txt 2>&1; grep -Eq '^row s21, [^:]*: [-+]?[0-9.]+ dB' build/lines/rf.txt || \
-		{ tail -n 5 build/lines/rf.txt; exit 1; }
-	@grep '^row' build/lines/rf.txt
+	$(call every_corner,build/lines)
 
 build/lines/matrix_da.spice: build/netlist/matrix_da.spice $(MIXED_CELLS:%=build/extracted/%.spice) \
 	$(LINE_CELLS:%=build/pex/%.spice) cartis/mixed.py $(VENV)/.installed
