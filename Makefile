@@ -235,7 +235,7 @@ parasitics: $(COLUMN_CELLS:%=build/extracted/%.spice) $(COLUMN_CELLS:%=build/net
 	$(PYTHON) -m cartis.parasitics fit --table design/parasitics.json --jobs $(JOBS)
 
 # the drawn lines' wiring capacitance and lead inductance on the schematic's nodes, refit into design/ like the
-# columns' table; outside all and test, whose pytest refits it and holds the committed table to it within 2%
+# columns' table; outside all and test, whose pytest refits it and compares the committed table with it
 line-parasitics: $(OWN_EXTRACTED) $(LINE_CELLS:%=build/netlist/%.spice) $(VENV)/.installed
 	$(PYTHON) -m cartis.line_parasitics fit --table design/line_parasitics.json
 

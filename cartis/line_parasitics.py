@@ -2,12 +2,14 @@
 reduced from each line's extraction with its leads; Sizing, section The drawn lines, gives the rules."""
 
 import argparse
-import csv
 import json
 import math
 import re
 import sys
 from pathlib import Path
+
+from cartis import extract
+from cartis.analysis.network import GROUND
 
 LINES = ("gate_line", "central_line", "output_line")
 LABELS = {"gate_line": "gate", "central_line": "central", "output_line": "output"}
@@ -24,13 +26,11 @@ ELEMENTS = {
                     (r"out_rev_r", "output.reverse"), (r"out_rev_block(?:_\d+)?", "output.reverse_block"),
                     (r"choke", "output.choke"), (r"output_block(?:_\d+)?", "output.block")),
 }
-GROUND = "0"
 NODES = {"gate_line": {"vss": GROUND, "vg1": GROUND},
          "central_line": {"vss": GROUND, "decoupler": "decoupler_m"},
          "output_line": {"vss": GROUND, "out_rev_mid": "out_rev_b"}}
 # the devices of a line and how many of their nodes are signal pins (the rest is the body or the shield)
 PINS = {"cap_cmim": 2, "rppd": 2, "rhigh": 2, "inductor2": 2}
-SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 DIGITS = 4
 # a refit figure may move this far from the committed one (or FLOOR_FF / FLOOR_PH, whichever is larger)
 MOVE = 0.02
@@ -43,13 +43,11 @@ class LineParasiticsError(ValueError):
 
 
 def value(text, where):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnum])?", text.strip().lower())
-    if not match:
-        raise LineParasiticsError(f"{where}: unreadable value {text!r}")
-    number = float(match.group(1)) * (1e6 if match.group(2) == "meg" else SCALE.get(match.group(2), 1.0))
-    if not math.isfinite(number):
-        raise LineParasiticsError(f"{where}: value {text!r} is not finite")
-    return number
+    """A SPICE number in SI units, read as the extraction reads Magic's."""
+    try:
+        return extract.value(text)
+    except (extract.ExtractionError, ValueError) as error:
+        raise LineParasiticsError(f"{where}: {error}") from None
 
 
 def parameters(fields, where):
@@ -153,15 +151,15 @@ def read_extracted(path, cell):
 
 
 def read_nets(path):
-    """The net of each lead, by its number (the row of the leads file)."""
+    """The net of each lead, by its number (the row of the leads file), with the file checked as the extraction
+    checks it."""
     path = Path(path)
     if not path.is_file():
         raise LineParasiticsError(f"{path}: no such leads file")
-    with open(path, newline="") as handle:
-        rows = list(csv.DictReader(handle))
-    if not rows or any(not row.get("net") for row in rows):
-        raise LineParasiticsError(f"{path}: no net in every row")
-    return {number: row["net"] for number, row in enumerate(rows, start=1)}
+    try:
+        return {lead["number"]: lead["net"] for lead in extract.read_leads(path)}
+    except extract.ExtractionError as error:
+        raise LineParasiticsError(str(error)) from None
 
 
 def model_element(cell, instance):

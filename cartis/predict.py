@@ -59,18 +59,9 @@ def run_corner(design_path, tables, corner, hot, inductance, parasitics=None, re
                                    capacitors=capacitors)
     found = bias.at_corner(amplifier, loaded, corner.process, corner.temperature, corner.vdd,
                            resistor_corner=resistors)
-    table_of_cells = loaded_parasitics(parasitics)
+    table_of_cells = extracted.load_key(parasitics)
     return row(corner, hot, matrix.simulate(amplifier, table, conditions, bias=found, parasitics=table_of_cells),
                amplifier.bias is None)
-
-
-def loaded_parasitics(parasitics):
-    """None, the extracted cells' table, or for a pair (cells' table, lines' table) both."""
-    if parasitics is None:
-        return None
-    if isinstance(parasitics, tuple):
-        return extracted.load(parasitics[0], lines=parasitics[1])
-    return extracted.load(parasitics)
 
 
 def run_crossing(design_path, tables, crossing, inductance, parasitics=None):
@@ -105,7 +96,7 @@ def predict(design_path, specification, tables=TABLES, jobs=4, parasitics=None):
     """One row of figures, levels, margins, currents and delays for every corner and hot corner."""
     amplifier = design.amplifier(design_path)
     check(amplifier, design_path, specification)
-    loaded_parasitics(parasitics)
+    extracted.load_key(parasitics)
     cases = [(corner, False) for corner in spec.corners(specification)]
     cases += [(corner, True) for corner in spec.hot_corners(specification)]
     for corner, hot in cases:

@@ -27,14 +27,15 @@ def netlist(cell):
     return path
 
 
-def mixed_netlist(folder):
-    """The DA's netlist with the extracted columns and bias cell, written afresh from build/netlist and
-    build/extracted into folder."""
+def mixed_netlist(folder, lines=False):
+    """The DA's netlist with the extracted columns and bias cell, and with lines the three drawn lines with their
+    leads (build/pex/leads), written afresh from build/netlist and build/extracted into folder."""
     from cartis import mixed
 
     path = Path(folder) / "matrix_da.spice"
     try:
-        mixed.write(BUILD / "netlist" / "matrix_da.spice", BUILD / "extracted", path)
+        mixed.write(BUILD / "netlist" / "matrix_da.spice", BUILD / "extracted", path,
+                    lines_folder=BUILD / "pex" / "leads" if lines else None)
     except mixed.MixedError as error:
         pytest.fail(f"{error}; run make first")
     return path

@@ -189,3 +189,25 @@ def test_command_refuses_a_specification_without_crossings(tmp_path, capsys):
     path = written_spec(tmp_path, [])
     assert crossings.main(["--spec", str(path), "summary", str(tmp_path)]) == 1
     assert "the specification names no crossings" in capsys.readouterr().err
+
+
+def limits(s22):
+    return {"s11_max_db": spec.Bound("s11_max_db", None, -10.0), "s22_max_db": spec.Bound("s22_max_db", None, s22)}
+
+
+@pytest.mark.parametrize("order", [[EDGE_NF, FAST, EDGE_S21], [EDGE_S21, FAST, EDGE_NF]],
+                         ids=["highest_s22_middle_last", "highest_s22_middle_first"])
+def test_worst_crossing_of_the_limits_in_either_order(tmp_path, order):
+    text = crossings.summary(lay_out(tmp_path, *order), order, TARGETS, limits(-8.72))
+    assert worst_lines(text)[2:] == ["worst highest S11: fast, -11.900 dB against <= -10 dB, met",
+                                     "worst highest S22: fast, -8.710 dB against <= -8.72 dB, missed"]
+
+
+def test_s22_limit_just_met(tmp_path):
+    text = crossings.summary(lay_out(tmp_path, EDGE_NF, FAST), [EDGE_NF, FAST], TARGETS, limits(-8.71))
+    assert worst_lines(text)[3] == "worst highest S22: fast, -8.710 dB against <= -8.71 dB, met"
+
+
+def test_summary_without_limits_holds_the_targets_alone(tmp_path):
+    text = crossings.summary(lay_out(tmp_path, FAST), [FAST], TARGETS)
+    assert [line.split(":")[0] for line in worst_lines(text)] == ["worst least S21", "worst average NF"]

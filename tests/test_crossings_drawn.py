@@ -1,15 +1,13 @@
 import subprocess
-import sys
 
 import pytest
 
 from cartis import crossings, spec
 
-from conftest import ROOT
+from conftest import ROOT, mixed_netlist
 
 SPEC = ROOT / "specs" / "matrix_da.yaml"
 CONFIG = ROOT / "signoff" / "crossings.toml"
-BUILD = ROOT / "build"
 
 # the crossings where S22 on the drawn output line came past -8 dB before the lines' parasitics joined the sizing
 HELD = ("slow_hot", "slow_cold", "transistors_against_passives")
@@ -23,14 +21,7 @@ def specification():
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
     """The DA with every cell and line extracted, the lines with their lead inductance."""
-    output = tmp_path_factory.mktemp("lines") / "matrix_da.spice"
-    inputs = [BUILD / "netlist" / "matrix_da.spice", BUILD / "extracted", BUILD / "pex" / "leads"]
-    missing = [str(path) for path in inputs if not path.exists()]
-    assert not missing, f"make has not built {', '.join(missing)}"
-    subprocess.run([sys.executable, "-m", "cartis.mixed", "netlist", "--netlist", str(inputs[0]), "--extracted",
-                    str(inputs[1]), "--lines", str(inputs[2]), "--output", str(output)], cwd=ROOT, check=True,
-                   capture_output=True)
-    return output
+    return mixed_netlist(tmp_path_factory.mktemp("lines"), lines=True)
 
 
 def run_crossing(crossing, netlist, folder):

@@ -54,12 +54,7 @@ def agreements(netlist, fitted, tmp_path_factory):
 @pytest.fixture(scope="module")
 def drawn_agreements(tmp_path_factory):
     """The model with the drawn lines' table against the rf bench on the DA with every cell and line extracted."""
-    path = tmp_path_factory.mktemp("lines") / "matrix_da.spice"
-    try:
-        mixed.write(BUILD / "netlist" / "matrix_da.spice", BUILD / "extracted", path,
-                    lines_folder=BUILD / "pex" / "leads")
-    except mixed.MixedError as error:
-        pytest.fail(f"{error}; run make first")
+    path = mixed_netlist(tmp_path_factory.mktemp("lines"), lines=True)
     found = model.compare_all([DESIGN], tmp_path_factory.mktemp("drawn"), TABLES, jobs=len(model.CORNERS),
                               parasitics=extracted.load(TABLE, lines=LINE_TABLE), netlist=path)
     refusals = [result.text for result in found if isinstance(result, model.Refusal)]

@@ -34,7 +34,6 @@ class Parasitics:
     shunts_only: bool = False
     # the drawn lines' parasitics (cartis.line_parasitics.frozen), empty where the lines are judged as schematics
     lines: tuple = ()
-    lines_path: str | None = None
 
     def capacitances(self, base, k, widths):
         """(net, farads) of every capacitance figure of column k; widths are the cell's device widths in um."""
@@ -129,7 +128,17 @@ def load(path, choice="fit", shunts_only=False, lines=None):
         table = line_parasitics.frozen(line_parasitics.load(lines))
     except line_parasitics.LineParasiticsError as error:
         raise AnalysisError(str(error)) from None
-    return dataclasses.replace(found, lines=table, lines_path=str(lines))
+    return dataclasses.replace(found, lines=table)
+
+
+def load_key(key):
+    """None, the extracted cells' table by its path, or both tables for a pair (cells' path, lines' path), as
+    cartis size and cartis predict pass them to their workers."""
+    if key is None:
+        return None
+    if isinstance(key, tuple):
+        return load(key[0], lines=key[1])
+    return load(key)
 
 
 def load_cells(path, choice="fit", shunts_only=False):
