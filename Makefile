@@ -28,7 +28,7 @@ VIEWS += $(TOP_VIEWS:%=build/xschem/%.sch) $(TOP_SYMBOLS:%=build/xschem/%.sym)
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/xschem
 
 .PHONY: all venv sweep size starts predict adopt views netlists layout extract mixed mismatch corners-extracted lines-extracted \
-	crossings crossings-lines parasitics line-parasitics test \
+	crossings crossings-lines parasitics line-parasitics latchup test \
 	clean
 
 all: venv sweep size predict views netlists layout extract
@@ -227,6 +227,12 @@ $(CROSSING_RUNS): build/crossings/%.txt: build/mixed/matrix_da.spice
 
 $(LINE_CROSSING_RUNS): build/crossings/lines/%.txt: build/lines/matrix_da.spice
 	$(crossing_run)
+
+# the kit's latch-up rule LU.b on every drawn cell, measured from the farthest point of each N+ Activ shape to the
+# nearest substrate tie; the kit's deck flags a shape only where no part of it comes near a tie. pytest runs the
+# same check on every cell
+latchup: $(GDS) $(VENV)/.installed
+	$(PYTHON) -m cartis.latchup $(GDS)
 
 # extra capacitance and source resistance of the drawn columns per unit width, refit every time into design/,
 # where it is committed with cartis/parasitics.py; outside all and test, whose pytest refits it and holds the

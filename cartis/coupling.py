@@ -6,7 +6,6 @@ import importlib.util
 import itertools
 import json
 import math
-import os
 import re
 import subprocess
 import sys
@@ -14,7 +13,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from cartis import design, inductor, spice
+from cartis import design, gds, inductor, spice
 from cartis.views import deck
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -29,19 +28,6 @@ DUT = "xdut"
 # a drawn spiral lies on its floorplan centre within this (um), and its parameters match the schematic's within this
 PLACE_TOLERANCE = 0.01
 SIZE_TOLERANCE = 0.006
-
-READ = """
-import json
-import sys
-
-import klayout.db as db
-
-sys.path.insert(0, sys.argv[2])
-from cartis.coupling import read_gds
-
-print(json.dumps(read_gds(sys.argv[1], db)))
-"""
-
 
 class CouplingError(ValueError):
     pass
@@ -134,20 +120,7 @@ def drawn_spirals(path):
     path = Path(path)
     if not path.is_file():
         raise CouplingError(f"{path}: no such GDS; the layout of the lines is built by make")
-    try:
-        import klayout.db as db
-    except ImportError:
-        db = None
-    if db is not None:
-        return [Drawn(**entry) for entry in read_gds(path, db)]
-    python = os.environ.get("PYTHON_EXE")
-    if not python:
-        raise CouplingError("this Python has no klayout module and PYTHON_EXE is not set, so no Python reads the GDS")
-    result = subprocess.run([python, "-c", READ, str(path), str(ROOT)], capture_output=True, text=True)
-    if result.returncode != 0:
-        lines = result.stderr.strip().splitlines()
-        raise CouplingError(f"reading {path} with {python} failed: {lines[-1] if lines else 'no message'}")
-    return [Drawn(**entry) for entry in json.loads(result.stdout)]
+    return [Drawn(**entry) for entry in gds.read("cartis.coupling", path, CouplingError)]
 
 
 # naming the drawn spirals

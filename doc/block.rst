@@ -18,7 +18,7 @@ Parts
      - M1 on the gate line, its load RL (rppd) to vdd, and M2 on the central line. CC (cap_cmim) couples M1's drain to M2's gate, and RB (rhigh, about 21 kohm) feeds that gate from the port vb, so that RL sets the gain and the column ratio a_k without moving M2's bias.
    * - cs_cell
      - drawn
-     - The cascode of M3 and MC. CB (cap_cmim) blocks the central line from M3's gate, which RB (rhigh) feeds from the port vb. MC's gate is fed from the port vcas through RC (rppd, 1 kohm) and decoupled to vss by CD (cap_cmim, 1 pF), because inductance in a direct supply connection gives the output a negative conductance above 10 GHz.
+     - The cascode of M3 and MC. CB (cap_cmim) blocks the central line from M3's gate, which RB (rhigh) feeds from the port vb. MC's gate is fed from the port vcas through RC (rppd, 1 kohm) and decoupled to vss by CD (cap_cmim, 1 pF), because inductance in a direct supply connection gives the output a negative conductance above 10 GHz. A substrate tie under M3's source bar holds the stack within the kit's latch-up distance of a tie, because the guard ring lies around the largest part and passes over 20 um from the middle of the stack (see Latch-up).
    * - cascaded_cell_0, _1, _2
      - drawn
      - The three tier-1 columns, the topology of cascaded_cell with the sizes that ``cartis size`` gives each column. M1 and RL are equal in every column, and so is M2's width, so that every column has the same internal pole; M2's current sets a_k. Each M2 gate has its own bias level.
@@ -89,6 +89,29 @@ Ports of the cells
    * -
      - vss
      - ground ring and the spiral's substrate terminal
+
+Latch-up
+--------
+
+The kit's rule LU.b wants every part of N+ Activ outside NWell within 20 um of a p+ substrate tie. The sign-off's drc runs the kit's deck, whose LU.b flags an N+ Activ shape only where no part of it reaches a tie, so a wide device whose middle lies farther out passes there. ``make latchup`` (``python -m cartis.latchup``) measures the rule as written: the farthest point of each N+ Activ shape from the nearest tie, with the layers derived as the kit's deck derives them, sampled on a 50 nm grid and raised by half the grid's diagonal, so the figure never lies under the true distance. ``tests/test_latchup.py`` runs it on every drawn cell, and on cs_cell_0 drawn from a copy of the layout script without its tie, which it refuses at 24.56 um.
+
+Every cell with transistors has its ties in a guard ring. In the tier-2 cells the ring lies around the blocking and decoupling capacitors and the bias resistors, so a second tie runs under M3's source bar. The figures of ``python -m cartis.latchup build/gds/*.gds`` on the committed design:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Farthest N+ Activ from a tie
+   * - cs_cell, cs_cell_0, _1, _2
+     - 8.85 to 8.86 um, at the top of MC's Activ
+   * - cascaded_cell
+     - 10.09 um
+   * - cascaded_cell_0, _1, _2
+     - 9.09 um
+   * - bias_cell
+     - 7.13 um
+   * - spiral_test and the three lines
+     - no N+ Activ
 
 Gain cells at the first budget
 ------------------------------

@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from lib import Box, begin, guard_ring, mim, mos, resistor  # noqa: E402
+from lib import Box, begin, guard_ring, mim, mos, resistor, substrate_tie  # noqa: E402
 
 MODEL = "sg13_lv_nmos"
 
@@ -46,6 +46,12 @@ inner = Box(min(b.x1 for b in content), min(b.y1 for b in content), max(b.x2 for
 ring = guard_ring(drawing, inner)
 drawing.box("Metal1", m3["source"].x1, inner.y1 - 0.1, m3["source"].x2, m3["source"].y2)
 drawing.box("Metal1", inner.x1 - 0.1, decap["bottom"].cy - 0.3, decap["bottom"].x2 - 0.1, decap["bottom"].cy + 0.3)
+
+# a substrate tie under M3's source bar, on the Metal1 that takes the bar to the ring: the ring lies as far out as
+# the largest part, and the kit's latch-up rule LU.b wants every part of the stack's N+ Activ within 20 um of a tie;
+# where the ring passes within 2 um of the bar it is the tie, and a strip there would crowd its pSD
+if m3["source"].y1 - inner.y1 > 2.0:
+    substrate_tie(drawing, Box(m3["source"].x1, m3["source"].y1 - 1.25, m3["source"].x2, m3["source"].y1 - 0.45))
 
 # ports
 drawing.port("Metal1", "vss", Box(ring.x1, ring.y1, ring.x1 + 0.8, ring.y1 + 0.8))

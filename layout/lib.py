@@ -281,6 +281,16 @@ def guard_ring(drawing, inner, width=0.8):
     return outer
 
 
+def substrate_tie(drawing, tie):
+    """A p+ substrate tie on Activ and pSD over the box tie (um), with one row of contacts along its middle. The
+    Metal1 over the contacts is the caller's."""
+    drawing.rect("Activ", tie)
+    drawing.rect("pSD", tie.grown(0.03))
+    for index in range(int((tie.x2 - tie.x1 - 0.3) // 0.36)):
+        x = tie.x1 + 0.15 + index * 0.36
+        drawing.box("Cont", x, tie.cy - 0.08, x + 0.16, tie.cy + 0.08)
+
+
 def begin_line(name):
     """The output path and an empty drawing of a cell sized under matrix in the design file, not under cells."""
     return os.environ.get("CARTIS_GDS", f"build/gds/{name}.gds"), Drawing(name)
@@ -580,12 +590,7 @@ class LineCell:
         x1 = min([x1] + [via.cx - self.DROP / 2 for via in drops])
         x2 = max([x2] + [via.cx + self.DROP / 2 for via in drops])
         rail = self.drawing.box("Metal1", x1, top - self.RAIL, x2, top)
-        tie = Box(rail.x1 + 0.5, rail.cy - 0.4, rail.x2 - 0.5, rail.cy + 0.4)
-        self.drawing.rect("Activ", tie)
-        self.drawing.rect("pSD", tie.grown(0.03))
-        for index in range(int((tie.x2 - tie.x1 - 0.3) // 0.36)):
-            x = tie.x1 + 0.15 + index * 0.36
-            self.drawing.box("Cont", x, tie.cy - 0.08, x + 0.16, tie.cy + 0.08)
+        substrate_tie(self.drawing, Box(rail.x1 + 0.5, rail.cy - 0.4, rail.x2 - 0.5, rail.cy + 0.4))
         for via in drops:
             self.drawing.box("Metal1", via.cx - self.DROP / 2, rail.cy, via.cx + self.DROP / 2, via.y2)
         return rail

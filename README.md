@@ -24,6 +24,7 @@ The package's own commands, run from the repository's root with `.venv/bin/pytho
 | `make mixed` | writes `build/mixed/matrix_da.spice`, the DA's netlist with the extracted columns and bias_cell in place of their schematics (the lines stay schematic) |
 | `make corners-extracted` | runs the rf bench with `signoff sim` at every corner of the specification on `build/mixed/matrix_da.spice` and prints the worst of each row (outside CI) |
 | `make parasitics` | writes `design/parasitics.json`, the capacitance that the extraction adds at each column cell's nodes per um of device width, from .ac runs of the extracted and schematic cells; a test refits it in CI |
+| `make latchup` | measures the kit's latch-up rule LU.b on every drawn cell: the farthest point of each N+ Activ shape outside NWell from the nearest substrate tie, against the kit's 20 um (`python -m cartis.latchup GDS ...`); pytest runs it on every cell |
 | `make line-parasitics` | writes `design/line_parasitics.json`, each drawn line's extraction with its leads reduced to the schematic's nodes (wiring capacitance, capacitance between nodes, lead inductance in series with each part); a test refits it in CI |
 | `make crossings-lines` | runs the rf bench at the seven crossings of the specification on `build/lines/matrix_da.spice` and prints each crossing's figures against the crossing targets and the specification's S11 and S22 limits (outside CI; `tests/test_crossings_drawn.py` holds S22 at three of them) |
 | `make lines-extracted` | runs the rf bench at every corner of the specification on `build/lines/matrix_da.spice`, the DA's netlist with every column, the bias cell and the three lines extracted, the lines with the inductance of their leads (outside CI) |
