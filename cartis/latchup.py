@@ -4,7 +4,8 @@ rule's distance of a p+ substrate tie.
 The kit's deck flags an N+ Activ shape only where no part of it reaches the tie's sized outline, so a long device
 whose far end lies past the distance passes there. This check measures the farthest point of every N+ Activ shape
 instead. The layers are derived as the kit's deck derives them: N+ Activ is Activ outside pSD and nSD:block, a tie
-is Activ inside pSD, and both count only outside NWell and PWell:block.
+is Activ inside pSD, and both count only outside NWell and PWell:block. The deck also takes the 1 nm edge of
+DigiSub out of PWell; the project draws no DigiSub, and this check leaves that edge in.
 
 Distances are Euclidean. Each N+ Activ rectangle is sampled on a grid of STEP um and at its corners, and the
 farthest sample's distance to the nearest tie edge, plus half the grid's diagonal, is the figure: it lies at or

@@ -93,7 +93,7 @@ Ports of the cells
 Latch-up
 --------
 
-The kit's rule LU.b wants every part of N+ Activ outside NWell within 20 um of a p+ substrate tie. The sign-off's drc runs the kit's deck, whose LU.b flags an N+ Activ shape only where no part of it reaches a tie, so a wide device whose middle lies farther out passes there. ``make latchup`` (``python -m cartis.latchup``) measures the rule as written: the farthest point of each N+ Activ shape from the nearest tie, with the layers derived as the kit's deck derives them, sampled on a 50 nm grid and raised by half the grid's diagonal, so the figure never lies under the true distance. ``tests/test_latchup.py`` runs it on every drawn cell, and on cs_cell_0 drawn from a copy of the layout script without its tie, which it refuses at 24.56 um.
+The kit's rule LU.b wants every part of N+ Activ outside NWell within 20 um of a p+ substrate tie. The sign-off's drc runs the kit's deck, whose LU.b flags an N+ Activ shape only where no part of it reaches a tie, so a wide device whose middle lies farther out passes there. ``make latchup`` (``python -m cartis.latchup``) measures the rule as written: the farthest point of each N+ Activ shape from the nearest tie, with the layers derived as the kit's deck derives them (but for the 1 nm edge of DigiSub, which no cell draws), sampled on a 50 nm grid and raised by half the grid's diagonal, so the figure never lies under the true distance. ``tests/test_latchup.py`` runs it on every drawn cell, and on cs_cell_0 drawn from a copy of the layout script without its tie, which it refuses at 24.56 um.
 
 Every cell with transistors has its ties in a guard ring. In the tier-2 cells the ring lies around the blocking and decoupling capacitors and the bias resistors, so a second tie runs under M3's source bar. The figures of ``python -m cartis.latchup build/gds/*.gds`` on the committed design:
 
